@@ -1,0 +1,140 @@
+Design notes
+============
+
+These notes keep the failures met while the circuits and testbenches were
+built, each with its cause and its fix. Figures are from the schematic.
+
+Bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first operating point settled with 165 uA injected by the start-up.
+     - XM2 and the XMREF diode drained into a node that was not vbp.
+     - Both drains moved onto vbp.
+   * - The reference reached 2 % only 4.8 us after the ramp, with chatter.
+     - A full-unit XMS1 released the start-up at about 1.3 uA while the vbp
+       filter was still charged, and the core then regenerated slowly.
+     - XRF cut to 10 kohm, XMS1 made a quarter unit and XMS2 weaker, so the
+       start-up holds on until about 6 uA.
+
+Op-amp
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Settling took 89 ns at tt.
+     - With 3.75 pF and 50 kohm on vbp the slewing kick moved the filtered
+       bias by 11 mV, so I5 and I7 drifted for hundreds of nanoseconds.
+     - Filter capacitance raised to 16.9 pF (two 75 um units). The kick is
+       now 2.9 to 4.2 mV.
+   * - The hold-loop crossover was 68 MHz at ss_hot.
+     - gm1 falls by 11 % at 110 C and the 200 um pair was too small.
+     - A 250 um pair and Rz*gm6 of 2.5, which also keeps the ff_cold track
+       margin above 45 degrees.
+   * - Rz*gm6 spread from 1.93 to 2.17 over the corners.
+     - XMZ had 5.5 um fingers against 2 um in XM10, and XM6 8 um fingers
+       against 2.67 um in XM11, so narrow-width effects did not cancel.
+     - Equal finger widths (XMZ with XM10, XM6 with XM11). The spread is now
+       under 0.3 %.
+
+Bootstrapped switch and sampling switches
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The pedestal was +6.8 mV at tt and +13.6 mV at ff_cold.
+     - XMBP had the same W*L as XMBN, but the NMOS has the larger overdrive at
+       vcm, so its channel charge dominated.
+     - XMBP widened to 56 um (1.5 times the W*L of XMBN) from a sweep. The tt
+       pedestal is +0.26 mV.
+   * - vin was pulled down by 0.28 V and the bootstrap capacitor's bottom
+       plate reached -0.74 V at each falling phi1.
+     - The XMPASS gate floated low after XMON turned off, so the discharge
+       stack drained Cb through XMPASS.
+     - XMPU pulls the XMPASS gate to vdd when phi1 falls.
+   * - The bottom plate reached -0.56 V and XMON saw 4.0 V at each rising
+       phi1.
+     - The boosted gate charged from Cb while the bottom plate still floated.
+     - XMPRE precharges the boosted gate from vdd, and a small XMLIFT holds
+       the bottom plate.
+   * - XMPROT saw 3.74 V drain to source at ff_cold.
+     - The stack node collapsed before the boosted gate fell.
+     - XMPROT widened to 120 um. It now sees 3.27 V at ff_cold, with a short
+       overshoot to 3.44 V at the ss corners.
+   * - x and top were kicked to -0.28 V when Ms turned off.
+     - The channel charge of a 120 um Ms was dumped on the floating top
+       plate.
+     - Ms reduced to 96 um, still 43 ohm at ss_hot.
+
+Clock generator
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The last phase came 4.8 ns after clk at ss_hot.
+     - An input inverter, a long-channel delay chain and a split stage before
+       each driver put too many stages in the path.
+     - The early split is fed straight from the clk pin and the delay chain
+       is one inverter for each polarity.
+   * - With split stages behind a NAND latch the delay was still 2.5 ns.
+     - Each split added a stage to each gap.
+     - Each split replaced by a NAND and NOR pair that gives both polarities
+       in one stage.
+   * - Larger delay inverters pushed the phi1e lead below 0.3 ns at ff_cold.
+     - The gap stages scale differently from the lead stage over the corners.
+     - Delay inverters held at 1.7 times the first size.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The rising settling step read 50 ns at tt.
+     - The input was stepped by 1.6 V in 200 ps during the hold being
+       measured, and the step coupled through the open input switch as a
+       0.46 mV glitch.
+     - The input now moves only at the start of a track phase.
+   * - One mismatch sample of the offset bench stopped with no operating
+       point.
+     - At t = 0 the clock is low, so node x floats at DC behind Cs and the
+       off switches.
+     - ``rshunt=1e12`` in the simulator options. At 1.65 V it leaks 1.65 pA,
+       33 nV of droop over a 50 ns hold.
+   * - The start-up run from the zero-current state stopped with a time step
+       too small.
+     - With ``uic`` the supply node and the filtered bias line started at 0 V
+       while the supply source stood at vdd.
+     - The initial conditions set the supply and both PMOS gate lines to the
+       supply level.
+   * - The hold-phase noise read 6.5 mV.
+     - The 1 GH fixture inductor resonates with Cs near 3 Hz, and the leakage
+       noise of the off bottom-plate switch into x peaks there.
+     - Noise is integrated from 1 MHz. Below that the track-to-hold sequence
+       cancels the op-amp's noise within the 50 ns between sampling and
+       reading, and x is reset every cycle.

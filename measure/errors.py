@@ -1,0 +1,5 @@
+"""Measurement errors."""
+
+
+class MeasureError(ValueError):
+    """A measurement that can't be made from its input."""

@@ -1,0 +1,218 @@
+"""Figures from the benches' transient and AC records.
+
+Run as `python3 -m measure.post BENCH` after the bench's deck; the deck's
+files are read from $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.errors import MeasureError
+from measure.loop import phase_margin, tian_loop_gain
+from measure.noise import contributions, integrate_density, ktc_uv, rss
+from measure.netlist import mos_devices
+from measure.sampling import sample_at
+from measure.settling import settle_time, worst
+from measure.spectrum import sfdr_db, sndr_db
+from measure.stress import device_stress
+from measure.table import read_operating_points, read_raw, read_table, spice_number
+
+# Clock schedule shared with the decks
+PERIOD = 100e-9
+FIRST_READ = 148e-9
+HOLD_TO_READ = 48e-9
+SETTLE_TOLERANCE = 0.4e-3
+OPERATING_POINT_TOLERANCE = 10e-3
+MIN_MS_VGS = 2.0
+SAMPLING_CAPACITANCE = 2.5e-12
+NOISE_LOW_HZ = 1e6
+STARTUP_TOLERANCE = 0.02
+RATED_VOLTS = 3.3
+
+
+def read_waveforms(folder, name):
+    """Time, vout and vin from a wrdata file of v(vout) v(vin)."""
+    table = read_table(Path(folder) / name, 4)
+    if not np.array_equal(table[:, 0], table[:, 2]):
+        raise MeasureError(f"{name}: the two time columns differ")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def held_errors(time, vout, vin, reads):
+    """Held output minus the input level at each sampling edge."""
+    held = sample_at(time, vout, reads)
+    level = sample_at(time, vin, reads - HOLD_TO_READ)
+    return held - level
+
+
+def function(folder):
+    time, vout, vin = read_waveforms(folder, "function.txt")
+    reads = FIRST_READ + PERIOD * np.arange(2, 10)
+    errors = held_errors(time, vout, vin, reads)
+    for read, error in zip(reads, errors):
+        print(f"held at {read * 1e9:.0f} ns: error {error * 1e3:+.3f} mV")
+    print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.4f}")
+
+    devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
+    stress = device_stress(read_raw(Path(folder) / "function.raw"), devices)
+    for path, volts, pair in stress:
+        if volts > RATED_VOLTS:
+            print(f"above rating: {path} v{pair} {volts:.3f} V")
+    print(f"stress_v = {stress[0][1]:.4f}")
+
+
+def sfdr(folder):
+    time, vout, _ = read_waveforms(folder, "sfdr.txt")
+    reads = FIRST_READ + PERIOD * np.arange(1, 65)
+    samples = sample_at(time, vout, reads)
+    print(f"samples {samples.size}, from {samples.min():.4f} to {samples.max():.4f} V")
+    print(f"sfdr_db = {sfdr_db(samples, 31):.3f}")
+    print(f"sndr_db = {sndr_db(samples, 31):.3f}")
+
+
+def settling(folder):
+    time, vout, _ = read_waveforms(folder, "settling.txt")
+    times = []
+    for edge, end in ((350.1e-9, 548e-9), (600.1e-9, 798e-9)):
+        window = (time >= edge - 1e-9) & (time <= end)
+        final = sample_at(time, vout, [end])[0]
+        settled = settle_time(time[window], vout[window], edge, final, SETTLE_TOLERANCE)
+        print(f"step at {edge * 1e9:.1f} ns to {final:.4f} V: settled in {settled * 1e9:.2f} ns")
+        times.append(settled)
+    print(f"settle_ns = {worst(times) * 1e9:.3f}")
+
+
+def offset(folder):
+    time, vout, vin = read_waveforms(folder, "offset.txt")
+    reads = FIRST_READ + PERIOD * np.arange(2, 6)
+    errors = held_errors(time, vout, vin, reads)
+    print(f"held errors {', '.join(f'{e * 1e3:+.3f}' for e in errors)} mV")
+    print(f"offset_mv = {np.mean(errors) * 1e3:.4f}")
+
+
+def check_operating_point(name, values, min_ms_vgs=MIN_MS_VGS):
+    """Refuse a clock-held run whose fixtures missed their target."""
+    error = values["vout"] - values["target"]
+    print(f"operating point {name}: vout {values['vout']:.4f} V, target {values['target']:.4f} V")
+    if abs(error) > OPERATING_POINT_TOLERANCE:
+        raise MeasureError(f"operating point {name}: vout is {error * 1e3:+.1f} mV from its target")
+    if "ms_vgs" in values:
+        print(f"operating point {name}: Ms Vgs {values['ms_vgs']:.3f} V")
+        if values["ms_vgs"] < min_ms_vgs:
+            raise MeasureError(f"operating point {name}: Ms has only {values['ms_vgs']:.3f} V of Vgs")
+
+
+def blocks(table, name):
+    """Split appended AC sweeps where the frequency starts again."""
+    starts = [0] + list(np.nonzero(np.diff(table[:, 0]) < 0)[0] + 1) + [len(table)]
+    parts = [table[a:b] for a, b in zip(starts[:-1], starts[1:])]
+    if len({len(part) for part in parts}) != 1:
+        raise MeasureError(f"{name}: the appended sweeps differ in length")
+    return parts
+
+
+def loop_margins(folder, count):
+    """Phase margin and crossover of each double-injection pair in turn."""
+    voltages = blocks(read_table(Path(folder) / "pm_voltage.txt", 6), "pm_voltage.txt")
+    currents = blocks(read_table(Path(folder) / "pm_current.txt", 3), "pm_current.txt")
+    if len(voltages) != count or len(currents) != count:
+        raise MeasureError(f"{count} operating points but {len(voltages)} and {len(currents)} injection sweeps")
+    result = []
+    for voltage, current in zip(voltages, currents):
+        if voltage.shape[0] != current.shape[0] or not np.allclose(voltage[:, 0], current[:, 0]):
+            raise MeasureError("the two injections have different frequencies")
+        driver = voltage[:, 1] + 1j * voltage[:, 2]
+        load = voltage[:, 4] + 1j * voltage[:, 5]
+        source = current[:, 1] + 1j * current[:, 2]
+        result.append(phase_margin(voltage[:, 0], tian_loop_gain(driver, load, source)))
+    return result
+
+
+def loop(folder):
+    points = read_operating_points(Path(folder) / "run.log")
+    names = sorted(points)
+    for name in names:
+        check_operating_point(name, points[name])
+    margins = []
+    for name, (margin, crossover) in zip(names, loop_margins(folder, len(names))):
+        print(f"loop {name}: margin {margin:.2f} deg at {crossover / 1e6:.1f} MHz")
+        margins.append(margin)
+    middle = points.get("1")
+    if middle and "rz_gm6" in middle:
+        print(f"rz_gm6 = {middle['rz_gm6']:.4f}")
+        print(f"zero_mhz = {middle['zero_mhz']:.2f}")
+    print(f"phase_margin_deg = {worst(margins, larger_is_worse=False):.3f}")
+
+
+def noise(folder):
+    points = read_operating_points(Path(folder) / "run.log")
+    for name in ("hold", "track"):
+        if name not in points:
+            raise MeasureError(f"no {name} operating point printed")
+        check_operating_point(name, points[name])
+
+    totals = {}
+    for name in ("track", "hold"):
+        vectors = read_raw(Path(folder) / f"noise_{name}.raw")
+        totals[name] = integrate_density(vectors["frequency"], vectors["onoise_spectrum"], NOISE_LOW_HZ) * 1e6
+        print(f"{name} phase: {totals[name]:.2f} uV rms from {NOISE_LOW_HZ:g} Hz, largest contributions:")
+        for device, rms in contributions(vectors, low=NOISE_LOW_HZ)[:8]:
+            print(f"  {device}: {rms * 1e6:.2f} uV")
+
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    reference = ktc_uv(temp, SAMPLING_CAPACITANCE)
+    print(f"kT/Cs at {temp:g} C: {reference:.2f} uV")
+    if totals["track"] < reference:
+        raise MeasureError("track-phase noise lies below kT/Cs, so a switch's thermal noise is missing")
+    print(f"track_uv = {totals['track']:.3f}")
+    print(f"hold_uv = {totals['hold']:.3f}")
+    print(f"noise_uv = {rss(totals['track'], totals['hold']):.3f}")
+
+
+def startup(folder):
+    table = read_table(Path(folder) / "startup.txt", 4)
+    time, reference, injection = table[:, 0], table[:, 1], table[:, 3]
+    ramp = spice_number(os.environ.get("SIGNOFF_TRAMP", ""))
+    final = reference[-1]
+    if final <= 0:
+        raise MeasureError("no reference current at the end of the run")
+    settled = settle_time(time, reference, max(ramp, time[0]), final, STARTUP_TOLERANCE * final)
+    print(f"ramp {ramp * 1e6:g} us: reference {final * 1e6:.2f} uA, start-up device {injection[-1] * 1e9:.2f} nA")
+    print(f"settle_us = {settled * 1e6:.4f}")
+    print(f"iref_ua = {final * 1e6:.4f}")
+    print(f"startup_pct = {injection[-1] / final * 100:.4g}")
+
+
+BENCHES = {
+    "function": function,
+    "sfdr": sfdr,
+    "settling": settling,
+    "offset": offset,
+    "pm_hold": loop,
+    "pm_track": loop,
+    "noise": noise,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,84 @@
+# daetrackhold
+
+daetrackhold is a 10 MS/s single-ended flip-around track-and-hold for the
+10-bit SAR ADCs that digitize column outputs on an AI accelerator die. It is
+built from IHP SG13G2 sg13_hv devices and kit passives, runs from one 3.0 to
+3.6 V supply over 0 to 110 C, takes a 1.6 Vpp input around a 1.65 V common
+mode and drives the SAR's 1 pF sampling capacitor.
+
+The op-amp is a two-stage PMOS-input Miller amplifier. Its compensation
+capacitor Cc is in series with a triode NMOS (Mz) whose gate is biased from a
+replica of the second stage, so Mz's resistance tracks 1/gm6 and the
+right-half-plane zero stays in the left half plane at every corner.
+
+```
+            bootstrap_switch          sampling_switches             opamp
+ vin --50R--[ Ms + Cb ]--+-- top --[ Cs 2.5 pF ]--+-- x --------(-)\
+                |        |                        |                  >--+-- vout --[ 1 pF SAR ]
+               phi1      +-----[ TG phi2 ]--------|------------------|--+
+                                                  +-----[ TG phi1e ]-|--+
+ vcm ------------------------------------------------------------(+)/
+ clk --[ clock_gen ]--> phi1 phi1e phi2 and complements     [ bias ]--> vbp
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
+with `venv`, and `signoff`, the project's sign-off command. Two commands do
+all the set-up on a fresh machine and run the work:
+
+| command | what it does |
+| --- | --- |
+| `make typical` | sets up the Python environment and runs every bench at the typical corner |
+| `make test` | the test command: the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
+
+`make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`).
+`bash .ci/run` is what CI runs: it installs the system packages, prints the
+pending list and calls `make test`.
+
+signoff's last line is its verdict. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is on the pending list
+(`signoff/pending`), which CI prints.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| vin | input | signal, 0.85 to 2.45 V, from a 50 ohm source |
+| vcm | input | common mode, 1.65 V |
+| clk | input | 10 MHz, 0 to vdd, high for track and low for hold |
+| vout | output | held sample, for a 1 pF SAR sampling capacitor |
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground |
+
+## Timing
+
+| phase | high during | drives |
+| --- | --- | --- |
+| phi1e, phi1eb | track, starting first and ending first | bottom-plate switch |
+| phi2, phi2b | hold | feedback switch |
+| phi1, phi1b | track | bootstrapped input switch |
+
+At the start of track phi1e rises while phi2 is still high, then phi2 falls,
+then phi1 rises. At the start of hold phi1e falls first, which fixes the
+charge on the sampling capacitor, then phi1 falls, then phi2 rises. phi1 and
+phi2 never overlap.
+
+vout is valid from 40 ns after clk falls until clk rises. The SAR's sampling
+switch must be fully open before clk rises, because the rising edge closes the
+bottom-plate switch at once and vout then slews back towards vcm.
+
+## Layout of the repository
+
+| folder | content |
+| --- | --- |
+| ip/ | one block a file, and the top level `daetrackhold.spice` |
+| benches/ | ngspice testbenches, one for each figure of the specification |
+| measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements |
+| doc/ | design review and design notes |
