@@ -14,7 +14,7 @@ from measure.errors import MeasureError
 from measure.loop import phase_margin, tian_loop_gain
 from measure.noise import contributions, integrate_density, ktc_uv, rss
 from measure.netlist import mos_devices
-from measure.sampling import sample_at
+from measure.sampling import largest_change, sample_at
 from measure.settling import settle_time, worst
 from measure.spectrum import sfdr_db, sndr_db
 from measure.stress import device_stress
@@ -24,6 +24,9 @@ from measure.table import read_operating_points, read_raw, read_table, spice_num
 PERIOD = 100e-9
 FIRST_READ = 148e-9
 HOLD_TO_READ = 48e-9
+CLOCK_RISE = 150e-9
+EDGE = 0.2e-9
+VALID_AFTER = 40e-9
 SETTLE_TOLERANCE = 0.4e-3
 OPERATING_POINT_TOLERANCE = 10e-3
 MIN_MS_VGS = 2.0
@@ -55,6 +58,12 @@ def function(folder):
     for read, error in zip(reads, errors):
         print(f"held at {read * 1e9:.0f} ns: error {error * 1e3:+.3f} mV")
     print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.4f}")
+
+    # Check the valid window of each hold, from 40 ns after clk falls until clk starts to rise
+    rises = reads - FIRST_READ + CLOCK_RISE
+    windows = [(rise - PERIOD / 2 + EDGE / 2 + VALID_AFTER, rise) for rise in rises]
+    span = largest_change(time, vout, windows)
+    print(f"window_mv = {span * 1e3:.4f}")
 
     devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
     stress = device_stress(read_raw(Path(folder) / "function.raw"), devices)

@@ -22,3 +22,22 @@ def sample_at(time, value, instants):
             f"{time[0]:.4g} to {time[-1]:.4g} s"
         )
     return np.interp(instants, time, value)
+
+
+def largest_change(time, value, windows):
+    """Largest peak-to-peak change of a waveform within any of the windows."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value must be equal one-dimensional records")
+    if not windows:
+        raise MeasureError("no windows to read")
+    spans = []
+    for start, end in windows:
+        if not time[0] <= start < end <= time[-1]:
+            raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the record")
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two samples in the window {start:.4g} to {end:.4g} s")
+        spans.append(float(np.ptp(value[inside])))
+    return max(spans)

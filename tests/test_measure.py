@@ -242,3 +242,26 @@ def test_sample_at_refuses_instants_outside_the_record():
         sample_at(time, time, [3e-9])
     with pytest.raises(MeasureError, match="no instants"):
         sample_at(time, time, [])
+
+
+def test_largest_change_finds_the_step_in_either_window_order():
+    from measure.sampling import largest_change
+
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where(time > 80e-9, 1.0015, 1.0)
+    windows = [(10e-9, 30e-9), (70e-9, 90e-9)]
+    assert largest_change(time, value, windows) == pytest.approx(1.5e-3)
+    assert largest_change(time, value, windows[::-1]) == pytest.approx(1.5e-3)
+    assert largest_change(time, value, windows[:1]) == 0.0
+
+
+def test_largest_change_refuses_windows_outside_or_empty():
+    from measure.sampling import largest_change
+
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(MeasureError, match="outside"):
+        largest_change(time, time, [(90e-9, 120e-9)])
+    with pytest.raises(MeasureError, match="fewer than two"):
+        largest_change(time, time, [(11e-9, 12e-9)])
+    with pytest.raises(MeasureError, match="no windows"):
+        largest_change(time, time, [])
