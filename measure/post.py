@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.clock import PHASES, phase_timing
 from measure.errors import MeasureError
 from measure.loop import phase_margin, tian_loop_gain
 from measure.noise import contributions, integrate_density, ktc_uv, rss
@@ -27,6 +28,7 @@ HOLD_TO_READ = 48e-9
 CLOCK_RISE = 150e-9
 EDGE = 0.2e-9
 VALID_AFTER = 40e-9
+CLOCK_WINDOW = 25e-9
 SETTLE_TOLERANCE = 0.4e-3
 OPERATING_POINT_TOLERANCE = 10e-3
 MIN_MS_VGS = 2.0
@@ -65,12 +67,31 @@ def function(folder):
     span = largest_change(time, vout, windows)
     print(f"window_mv = {span * 1e3:.4f}")
 
+    vectors = read_raw(Path(folder) / "function.raw")
     devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
-    stress = device_stress(read_raw(Path(folder) / "function.raw"), devices)
+    stress = device_stress(vectors, devices)
     for path, volts, pair in stress:
         if volts > RATED_VOLTS:
             print(f"above rating: {path} v{pair} {volts:.3f} V")
     print(f"stress_v = {stress[0][1]:.4f}")
+
+    clock(vectors)
+
+
+def clock(vectors):
+    """Phase order, delay and complement skew at the top level's phase nets."""
+    names = ["time", "v(clk)", "v(vdd)"] + [f"v(xdut.xcore.{phase})" for phase in PHASES]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"function.raw lacks {', '.join(missing)}")
+    level = float(np.median(vectors["v(vdd)"])) / 2
+    phases = {phase: vectors[f"v(xdut.xcore.{phase})"] for phase in PHASES}
+    timing = phase_timing(vectors["time"], vectors["v(clk)"], phases, level, CLOCK_WINDOW)
+    for figure, (what, start, value) in timing.items():
+        print(f"clock {figure}: {what} {value * 1e9:.3f} ns, at the clk edge of {start * 1e9:.1f} ns")
+    print(f"clock_gap_ns = {timing['gap'][2] * 1e9:.4f}")
+    print(f"clock_delay_ns = {timing['delay'][2] * 1e9:.4f}")
+    print(f"clock_skew_ns = {timing['skew'][2] * 1e9:.4f}")
 
 
 def sfdr(folder):

@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasureError
 from measure.noise import contributions
-from measure.post import check_operating_point, loop_margins, main, startup
+from measure.post import check_operating_point, clock, loop_margins, main, startup
 from measure.table import read_operating_points, spice_number
 
 
@@ -122,3 +122,9 @@ def test_main_fails_without_its_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["post", "sfdr"]) == 1
     assert main(["post", "nobench"]) == 2
+
+
+def test_clock_refuses_a_record_without_its_phases():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError, match="phi1e"):
+        clock({"time": time, "v(clk)": time, "v(vdd)": time, "v(xdut.xcore.phi1)": time})

@@ -68,6 +68,12 @@ then phi1 rises. At the start of hold phi1e falls first, which fixes the
 charge on the sampling capacitor, then phi1 falls, then phi2 rises. phi1 and
 phi2 never overlap.
 
+| timing, at vdd/2 | limit |
+| --- | --- |
+| gap between edges that follow each other in the order above | at least 0.3 ns |
+| clk edge to the last phase it starts (phi1 in track, phi2 in hold) | at most 2 ns |
+| phi1e to phi1eb, and phi2 to phi2b | within 0.2 ns |
+
 vout is valid from 40 ns after clk falls until clk rises. The SAR's sampling
 switch must be fully open before clk rises, because the rising edge closes the
 bottom-plate switch at once and vout then slews back towards vcm.
