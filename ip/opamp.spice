@@ -10,12 +10,13 @@ XCF2 vbpf vdd cap_cmim w=75u l=75u                     ; 8.4 pF
 XM5 tail vbpf vdd vdd sg13_hv_pmos w=300u l=1u ng=30   ; 15 bias units, 300 uA
 XM1 mirror inn tail vdd sg13_hv_pmos w=250u l=0.5u ng=25 ; gm 1.76 mS at 150 uA, moderate inversion
 XM2 n1 inp tail vdd sg13_hv_pmos w=250u l=0.5u ng=25   ; matches XM1
-XM3 mirror mirror vss vss sg13_hv_nmos w=20u l=1u ng=4 ; gm3/gm1 0.45, strong inversion for low noise
+XM3 mirror mirror vss vss sg13_hv_nmos w=20u l=1u ng=4 ; gm3/gm1 0.42, strong inversion for low noise
 XM4 n1 mirror vss vss sg13_hv_nmos w=20u l=1u ng=4     ; matches XM3
 
 * second stage
-XM6 out n1 vss vss sg13_hv_nmos w=64u l=1u ng=24       ; 3.2 times XM3 W/L, so 480 uA at Vgs3
-XM7 out vbpf vdd vdd sg13_hv_pmos w=480u l=1u ng=48    ; 24 bias units, 480 uA
+XM6 out n1 vss vss sg13_hv_nmos w=80.1u l=1u ng=30     ; 4 times XM3 W/L, so 600 uA at Vgs3
+XM7 out vbpf vdd vdd sg13_hv_pmos w=600u l=1u ng=60    ; 30 bias units, 600 uA
+XCO out vss cap_cmim w=42u l=42u                       ; 2.6 pF, narrows the hold noise bandwidth
 
 * nulling transistor replica
 XM12 gatez vbpf vdd vdd sg13_hv_pmos w=20u l=1u ng=2   ; one bias unit, 20 uA
@@ -23,10 +24,12 @@ XM10 gatez gatez replica vss sg13_hv_nmos w=2u l=1u ng=1 ; W/L 2, sets the XMZ o
 XM11 replica replica vss vss sg13_hv_nmos w=2.67u l=1u ng=1 ; one XM6 finger, 20 uA at the XM6 density
 
 * compensation
-XMZ zc gatez n1 vss sg13_hv_nmos w=18u l=1u ng=9       ; triode, XM10 finger width, Rz*gm6 2.5 at every corner
-XCC1 zc out cap_cmim w=20.4u l=20.4u                   ; four 0.62 pF units make Cc 2.5 pF
+XMZ zc gatez n1 vss sg13_hv_nmos w=30u l=1u ng=15      ; triode, XM10 finger width, Rz*gm6 1.86 at every corner
+XCC1 zc out cap_cmim w=20.4u l=20.4u                   ; six 0.62 pF units make Cc 3.75 pF
 XCC2 zc out cap_cmim w=20.4u l=20.4u
 XCC3 zc out cap_cmim w=20.4u l=20.4u
 XCC4 zc out cap_cmim w=20.4u l=20.4u
+XCC5 zc out cap_cmim w=20.4u l=20.4u
+XCC6 zc out cap_cmim w=20.4u l=20.4u
 
 .ends opamp
