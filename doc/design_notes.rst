@@ -47,6 +47,14 @@ Op-amp
        against 2.67 um in XM11, so narrow-width effects did not cancel.
      - Equal finger widths (XMZ with XM10, XM6 with XM11). The spread is now
        under 0.3 %.
+   * - The output noise at tt, 3.3 V and 110 C was 198.7 uV against 150 uV
+       (track 99.1 uV, hold 172.2 uV).
+     - The second stage and the nulling transistor set the hold phase (XM7
+       85.8, XMZ 69.6, XM6 67.0 uV). Their noise reaches the second pole, so
+       it goes as kT/C2 times about (1 + gm7/gm6 + Rz*gm6), and Rz*gm6 was 2.5.
+     - A 2.65 pF cap_cmim on the output, Cc of 3.75 pF, Rz*gm6 of 1.86, and
+       I7 raised to 600 uA to keep the second pole and the slew rate. The
+       noise is now 136.0 uV and the power 3.36 mW.
 
 Bootstrapped switch and sampling switches
 -----------------------------------------
@@ -104,6 +112,14 @@ Clock generator
    * - Larger delay inverters pushed the phi1e lead below 0.3 ns at ff_cold.
      - The gap stages scale differently from the lead stage over the corners.
      - Delay inverters held at 1.7 times the first size.
+   * - At the top level phi2 rose 0.215 ns after phi1 fell at ff_cold, and
+       phi1 rose 0.248 ns after phi2 fell, against 0.3 ns.
+     - The series devices of each gap gate were as wide as the parallel ones,
+       so each gap was one fast gate and one driver.
+     - Series NMOS of the NANDs cut to 1.6 um and series PMOS of the NORs to
+       4 um. The lighter gate nodes also shortened the phi1e lead, so the delay
+       inverters were cut to 0.7 and 1.75 um. The smallest gap is now
+       0.345 ns at ff_cold and the longest delay 1.76 ns at ss_hot.
 
 Testbenches
 -----------
@@ -138,3 +154,57 @@ Testbenches
      - Noise is integrated from 1 MHz. Below that the track-to-hold sequence
        cancels the op-amp's noise within the 50 ns between sampling and
        reading, and x is reset every cycle.
+
+Simulator accuracy
+------------------
+
+Every run uses ``method=gear reltol=1e-4``. The settling bench at ss_cold and
+the sfdr bench at ss_hot were run once more with ``reltol=1e-5``, outside CI,
+on the first cut's schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - reltol 1e-4
+     - reltol 1e-5
+   * - settle_ns at ss_cold
+     - 28.215
+     - 28.213
+   * - sfdr_db at ss_hot
+     - 71.539
+     - 71.515
+
+Output noise attempts
+---------------------
+
+The row output_noise (at most 150 uV at tt, 3.3 V and 110 C) was missed by the
+first cut and met by the second attempt. Each figure below is from
+``signoff sim signoff/daetrackhold.toml noise --corner tt --at temp=110`` on
+the schematic. For the kept design every other bench was run with
+``signoff sim`` at all four corners, and the hold-loop margin with ten
+mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - attempt
+     - design
+     - noise_uv (track, hold)
+     - outcome
+   * - 1
+     - First cut: Cc 2.5 pF, I7 480 uA, Rz*gm6 2.5, no output capacitor.
+     - 198.7 (99.1, 172.2)
+     - missed
+   * - 2
+     - Output capacitor 2.65 pF, Cc 3.75 pF, I7 600 uA, Rz*gm6 1.86.
+     - 136.0 (88.2, 103.5)
+     - met, every other row met at every corner
+
+Within the second attempt some variants were ruled out by other rows. PMOS
+current sources of 2 um length removed about 7 uV of XM7 noise, but the bias
+start-up then took 5.67 us at ss_hot against 5 us. A larger Cc (seven or eight
+units) or an output capacitor of 2.9 pF or more reached 127 to 131 uV, but the
+settling at ss_cold rose to 38 to 44 ns, because the step to 2.45 V slews and
+then overshoots. A wider input pair or a smaller XM3 and XM4 gave no gain.

@@ -37,7 +37,9 @@ Findings
      - The noise sum left out the second stage and the bias line and reached
        168 to 189 uV against 150 uV.
      - high
-     - RC filter on vbp at the op-amp; Cs and Cc of 2.5 pF, I5 of 300 uA.
+     - RC filter on vbp at the op-amp, Cs of 2.5 pF and I5 of 300 uA. The
+       first cut still read 198.7 uV, so Cc went to 3.75 pF, Rz*gm6 to 1.86,
+       and a 2.65 pF capacitor was placed on the op-amp output.
      - ``noise`` at tt, 110 C, with the bias block in the deck, prints each
        device's contribution.
    * - R3
@@ -59,8 +61,9 @@ Findings
      - medium
      - phi1e rises while phi2 is still high, then phi2 falls, then phi1
        rises.
-     - The clock generator's edge order is measured in its block testbench at
-       four corners. The overrange run at ss_cold and ff_cold is *open*.
+     - ``function`` measures the phase order, the clk-to-phase delay and the
+       complement skew at the top level's phase nets at every corner. The
+       overrange run at ss_cold and ff_cold is *open*.
    * - R6
      - Device stress was held to vdd rather than the kit's 3.3 V rating.
      - medium
@@ -80,8 +83,9 @@ Findings
      - The row ``startup_release`` holds the start-up current at the end to
        1 % of the reference, from three ramps including the zero-current state
        at full supply.
-     - ``startup`` at every corner and ramp. The planted faults (start-up held
-       on, start-up removed) are *open*.
+     - ``startup`` at every corner and ramp, and two planted faults: a
+       start-up held on fails ``startup_release`` and a start-up that never
+       injects fails ``startup_current``.
    * - R9
      - The replica formula left out the slope factors, so Rz*gm6 landed at
        1.38 instead of 1.7.
@@ -102,8 +106,9 @@ Findings
      - medium
      - vout is valid from 40 ns after clk falls until clk rises, and the
        SAR's sampling switch must be open before clk rises.
-     - The README's timing table states the window; ``function``, ``sfdr``
-       and ``offset`` read vout 2 ns before clk rises.
+     - The README's timing table states the window. The own row
+       ``output_valid_window`` holds the largest change of vout inside the
+       window in ``function`` to 0.78 mV at every corner.
    * - C3
      - The model has only a cubic hold term, so it can't show the tracking
        error's second harmonic that the linearity budget expects.
