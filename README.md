@@ -23,7 +23,39 @@ right-half-plane zero stays in the left half plane at every corner.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/daetrackhold.toml` in one
+run of `bash .ci/run` on a clean clone, which took 354 s of wall time on
+8 cores. All figures are from the schematic with estimated wire loads, since
+no block is drawn yet. Each is the worst over the corners that its row names
+(tt, ss_hot, ss_cold, ff_cold).
+
+| figure | limit | worst | where |
+| --- | --- | --- | --- |
+| held error, eight levels (function, tt) | at most 20 mV | 2.12 mV | tt |
+| held error, eight levels (function) | at most 20 mV | 9.00 mV | ff_cold |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.7 dB | ss_cold |
+| SFDR at typical (stretch) | at least 70 dB | 78.2 dB | tt |
+| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.4 ns | ss_hot |
+| hold-loop phase margin | at least 60 deg | 68.9 deg | ff_cold |
+| hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.7 deg | ff_cold |
+| track-loop phase margin | at least 45 deg | 53.7 deg | ss_hot |
+| bias start-up time, three ramps | at most 5 us | 3.96 us | ss_hot |
+| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
+| start-up device current after start-up | at most 1 % | 2.4e-5 % | ss_hot |
+| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 2.16 mV | tt |
+| output noise, .noise estimate plus kT/C | at most 150 uV | 136 uV | tt, 110 C |
+| supply power | at most 3.6 mW | 3.34 mW | tt |
+| model SFDR against transistors | within 3 dB | not built | |
+| change of vout inside the valid window | at most 0.78 mV | 0.18 mV | ss_cold |
+| clock phase gap | at least 0.3 ns | 0.345 ns | ff_cold |
+| clk to last phase | at most 2 ns | 1.76 ns | ss_hot |
+| complement skew of the switch phases | at most 0.2 ns | 0.093 ns | ss_cold |
+
+The last four rows are the project's own, beside the specification's.
+The output noise is an estimate from `.noise` of the track and hold phases plus
+kT/C, since ngspice has no periodic noise analysis. The largest device voltage
+in the same run is 3.98 V at ff_cold, on the clock generator, and is still
+open. Every open item is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -86,5 +118,5 @@ bottom-plate switch at once and vout then slews back towards vcm.
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements |
+| tests/ | tests of the measurements, and the planted faults in `tests/faults/` |
 | doc/ | design review and design notes |
