@@ -44,7 +44,7 @@ while index < 3
   let gm6 = @n.xdut.xamp.xm6.nsg13_hv_nmos[gm]
   let rz_gm6 = rz * gm6
 
-  * Place the zero with the nominal Cc, six units
+  * Find the zero with the nominal Cc of six units
   let cc_nominal = 3.75e-12
   let zero_mhz = 1e-6 / (2 * pi * cc_nominal * (rz - 1 / gm6))
   echo "operating point $&index: vout $&vout_op target $&level rz_gm6 $&rz_gm6 zero_mhz $&zero_mhz"

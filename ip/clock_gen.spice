@@ -20,8 +20,8 @@ XINVP1E_P phi1e early_a vdd vdd sg13_hv_pmos w=15u l=0.5u ng=2    ; 0.27 pF bott
 XINVP1EB_N phi1eb early_b vss vss sg13_hv_nmos w=6u l=0.6u ng=2   ; 0.27 pF bottom-plate TG load
 XINVP1EB_P phi1eb early_b vdd vdd sg13_hv_pmos w=15u l=0.5u ng=2  ; 0.27 pF bottom-plate TG load
 
-* Size XDLYA and XDLYB for the phi1e lead. A larger width shortens the lead below
-* 0.3 ns at ff_cold, and a smaller one pushes clk to phi2 beyond 2 ns at ss_hot.
+* Size XDLYA and XDLYB for the phi1e lead. A larger width shortens the lead at
+* ff_cold, and a smaller one lengthens clk to phi2 at ss_hot (1.76 ns of 2 ns).
 
 * delayed clock pair
 XDLYA_N late early_a vss vss sg13_hv_nmos w=0.7u l=0.6u          ; sets the phi1e lead

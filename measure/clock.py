@@ -3,16 +3,14 @@
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.sampling import as_record
 
 PHASES = ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b")
 
 
 def crossings(time, value, level, rising):
     """Times at which a waveform crosses a level in one direction, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional records")
+    time, value = as_record(time, value)
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
         raise MeasureError("the record holds a value that is not a number")
     if np.any(np.diff(time) <= 0):
@@ -71,6 +69,7 @@ def phase_timing(time, clk, phases, level, limit):
         (clk_rises, "clk rise", [("phi1e", True), ("phi2", False), ("phi1", True)]),
         (clk_falls, "clk fall", [("phi1e", False), ("phi1", False), ("phi2", True)]),
     ):
+        directions = dict(order)
         for start in starts:
             times = {name: edge(name, rising, start) for name, rising in order}
             for (first, first_rising), (then, then_rising) in zip(order, order[1:]):
@@ -79,7 +78,7 @@ def phase_timing(time, clk, phases, level, limit):
             last, last_rising = order[-1]
             delays.append((f"{clk_edge} to {label(last, last_rising)}", start, times[last] - start))
             for name in ("phi1e", "phi2"):
-                complement = edge(name + "b", not dict(order)[name], start)
+                complement = edge(name + "b", not directions[name], start)
                 skews.append((f"{name} and {name}b", start, abs(complement - times[name])))
 
     return {

@@ -5,13 +5,19 @@ import numpy as np
 from measure.errors import MeasureError
 
 
-def sample_at(time, value, instants):
-    """Values of a waveform at given instants, by linear interpolation."""
+def as_record(time, value):
+    """Time and value as float arrays of one equal dimension, two samples or more."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    instants = np.asarray(instants, dtype=float)
     if time.shape != value.shape or time.ndim != 1 or time.size < 2:
         raise MeasureError("time and value must be equal one-dimensional records")
+    return time, value
+
+
+def sample_at(time, value, instants):
+    """Values of a waveform at given instants, by linear interpolation."""
+    time, value = as_record(time, value)
+    instants = np.asarray(instants, dtype=float)
     if np.any(np.diff(time) < 0):
         raise MeasureError("time does not increase")
     if instants.size == 0:
@@ -26,10 +32,7 @@ def sample_at(time, value, instants):
 
 def largest_change(time, value, windows):
     """Largest peak-to-peak change of a waveform within any of the windows."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1:
-        raise MeasureError("time and value must be equal one-dimensional records")
+    time, value = as_record(time, value)
     if not windows:
         raise MeasureError("no windows to read")
     spans = []
