@@ -7,10 +7,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/daetrackhold.toml
 BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 CORNER ?= tt
+LAYOUT_CELLS := bias
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup typical test pytest signoff $(BENCHES) clean
+.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean
 
 all: typical
 
@@ -22,15 +25,21 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# Draw the blocks
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/common.py
+	$(KLAYOUT) -r $<
+
 # Run every bench at one corner
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
 # Run one bench at one corner
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Run the measurement tests, then sign-off on every configuration
@@ -39,7 +48,7 @@ test: pytest signoff
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \
