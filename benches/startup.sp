@@ -22,13 +22,24 @@ Rin in_source vin 50
 .ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp.vbpf)={ramp_start} v(xdut.xcore.xbias.vbn)=0
 + v(xdut.xcore.x)={ramp_start / 2}
 
+* Copies of the reference and start-up devices, read through their drains
+* Their gates and drains follow the block's nodes, so they carry the same currents as XMREF and
+* XMST without loading the block, and work on an extracted netlist, where devices are renumbered.
+Eref_gate ref_gate 0 xdut.xcore.vbp 0 1
+Vref_sense ref_gate ref_drain 0
+XREF ref_drain ref_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2
+Einj_gate inj_gate 0 xdut.xcore.xbias.sense 0 1
+Einj_drain inj_node 0 xdut.xcore.xbias.vbn 0 1
+Vinj_sense inj_node inj_drain 0
+XINJ inj_drain inj_gate vdd vdd sg13_hv_pmos w=2u l=1u
+
 .tran 2n {ramp_end + 10u}
 
 .control
-save @n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids] @n.xdut.xcore.xbias.xmst.nsg13_hv_pmos[ids]
+save i(Vref_sense) i(Vinj_sense)
 run
-let reference = abs(@n.xdut.xcore.xbias.xmref.nsg13_hv_pmos[ids])
-let injection = abs(@n.xdut.xcore.xbias.xmst.nsg13_hv_pmos[ids])
+let reference = abs(i(Vref_sense))
+let injection = abs(i(Vinj_sense))
 wrdata startup.txt reference injection
 .endc
 .end
