@@ -55,7 +55,7 @@ pulldown = block.mos("nmosHV", "0.5u", "100u", 1, 4.0, 13.5)
 block.drop(pulldown.a, pulldown.strips[0].center().x, VSS)
 block.drop(pulldown.gate, pulldown.gate.box.left + 0.2, VDD)
 block.drop(pulldown.b, pulldown.strips[1].center().x, SENSE)
-for x in (30.0, 55.0, 80.0):
+for x in (30.0, 55.0, 80.0, 103.0):
     tie = block.tap("ptap1", x, 11.6, "0.78u", "0.78u")
     block.drop(tie, tie.box.center().x, VSS)
 
