@@ -78,20 +78,24 @@ def function(folder):
     clock(vectors)
 
 
-def clock(vectors):
-    """Phase order, delay and complement skew at the top level's phase nets."""
-    names = ["time", "v(clk)", "v(vdd)"] + [f"v(xdut.xcore.{phase})" for phase in PHASES]
+def clock(vectors, prefix="xdut.xcore.", record="function.raw"):
+    """Phase order, delay and complement skew at the phase nets."""
+    names = ["time", "v(clk)", "v(vdd)"] + [f"v({prefix}{phase})" for phase in PHASES]
     missing = [name for name in names if name not in vectors]
     if missing:
-        raise MeasureError(f"function.raw lacks {', '.join(missing)}")
+        raise MeasureError(f"{record} lacks {', '.join(missing)}")
     level = float(np.median(vectors["v(vdd)"])) / 2
-    phases = {phase: vectors[f"v(xdut.xcore.{phase})"] for phase in PHASES}
+    phases = {phase: vectors[f"v({prefix}{phase})"] for phase in PHASES}
     timing = phase_timing(vectors["time"], vectors["v(clk)"], phases, level, CLOCK_WINDOW)
     for figure, (what, start, value) in timing.items():
         print(f"clock {figure}: {what} {value * 1e9:.3f} ns, at the clk edge of {start * 1e9:.1f} ns")
     print(f"clock_gap_ns = {timing['gap'][2] * 1e9:.4f}")
     print(f"clock_delay_ns = {timing['delay'][2] * 1e9:.4f}")
     print(f"clock_skew_ns = {timing['skew'][2] * 1e9:.4f}")
+
+
+def clock_gen(folder):
+    clock(read_raw(Path(folder) / "clock_gen.raw"), "", "clock_gen.raw")
 
 
 def sfdr(folder):
@@ -225,6 +229,7 @@ BENCHES = {
     "pm_track": loop,
     "noise": noise,
     "startup": startup,
+    "clock_gen": clock_gen,
 }
 
 
