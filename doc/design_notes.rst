@@ -56,6 +56,86 @@ Op-amp
        I7 raised to 600 uA to keep the second pole and the slew rate. The
        noise is now 136.0 uV and the power 3.36 mW.
 
+Op-amp layout
+-------------
+
+The op-amp is drawn by ``layout/opamp.py`` and signed off alone by
+``signoff run signoff/opamp.toml``, which ends in SIGNOFF PASS. Its own row,
+the smallest open-loop DC gain over the output range, reads 73.3 dB at ss_hot
+with a 0.85 V output on the extracted layout, the same as on the schematic,
+against at least 66 dB. Each failure below was met in that run, on the drawn
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - DRC reported 9 NW.e1 errors at the well ties.
+     - Ties inside the thick-gate-oxide marker need 0.62 um of NWell around
+       them, and the wells left 0.5 to 0.6 um.
+     - Both wells widened to leave at least 0.7 um.
+   * - DRC reported 35 minimum-area errors (19 M2.d, 5 M3.d, 11 M4.d).
+     - Single-cut via stacks and the inner-strip pads of the dummies left
+       0.29 um squares on the metals between the ends, under 0.144 um2.
+     - Stacks draw 0.6 um pads on their inner metals, and every dummy gets a
+       0.6 um Metal2 pad.
+   * - DRC reported M2.b and V2.b on the mirror trunk.
+     - The drain drop of the lower-row XM1 unit left of centre landed 0.38 um
+       from a mirror gate drop coming up from the NMOS row.
+     - That unit drains from its first inner strip.
+
+The rows that judge the op-amp were also run on the whole track-and-hold with
+the drawn op-amp in place, by giving opamp its GDS as ``layout`` in a
+``[[cell]]`` entry of the models configuration and running ``signoff sim`` on
+each bench at the corner below. The other blocks stayed schematic. The
+schematic column comes from the same command without that entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - limit
+     - schematic
+     - extracted op-amp
+   * - hold-loop phase margin
+     - ff_cold
+     - at least 60 deg
+     - 68.9 deg
+     - 68.2 deg
+   * - hold-loop phase margin, 10 mismatch samples
+     - ff_cold
+     - at least 60 deg
+     - 67.7 deg
+     - 66.5 deg
+   * - settling of the 0.8 V hold step
+     - ss_hot
+     - at most 40 ns
+     - 34.4 ns
+     - 34.1 ns
+   * - track-loop phase margin
+     - ss_hot
+     - at least 45 deg
+     - 53.7 deg
+     - 53.2 deg
+   * - output noise, .noise estimate plus kT/C
+     - tt, 110 C
+     - at most 150 uV
+     - 136.0 uV
+     - 128.1 uV
+
+The hold-loop bench prints Rz*gm6 from device probes, which the extracted
+netlist does not have, so it stops there. The extracted figures above come from
+a copy of that bench without the print. The extracted noise is lower. A run of
+the same netlist without its 635 fF of wiring, made by hand in ngspice, gave
+127.3 uV, so the wiring does not lower it. The extraction writes every finger
+as its own transistor with its drawn junctions, and a hand check of XM6 and XM7
+alone at one bias point gave about 4 % less integrated drain noise for separate
+fingers than for one instance with the same fingers.
+
 Bootstrapped switch and sampling switches
 -----------------------------------------
 
@@ -154,6 +234,14 @@ Testbenches
      - Noise is integrated from 1 MHz. Below that the track-to-hold sequence
        cancels the op-amp's noise within the 50 ns between sampling and
        reading, and x is reset every cycle.
+
+   * - The first op-amp gain bench read 84.8 dB at a 1.65 V output (tt,
+       schematic), against 78.3 dB with x held at AC ground.
+     - The stimulus sat on inp while the inductor closed the loop, so both
+       inputs moved together and the common-mode gain added to the reading.
+     - The stimulus is in series with the loop's inductor, so x moves and inp
+       stays still, as in hold. Both ways of reading now agree within
+       0.001 dB.
 
 Simulator accuracy
 ------------------
