@@ -40,14 +40,7 @@ while index < 3
   * Operating point
   op
   let vout_op = v(vout)
-  let rz = 1 / @n.xdut.xamp.xmz.nsg13_hv_nmos[gds]
-  let gm6 = @n.xdut.xamp.xm6.nsg13_hv_nmos[gm]
-  let rz_gm6 = rz * gm6
-
-  * Find the zero with the nominal Cc of six units
-  let cc_nominal = 3.75e-12
-  let zero_mhz = 1e-6 / (2 * pi * cc_nominal * (rz - 1 / gm6))
-  echo "operating point $&index: vout $&vout_op target $&level rz_gm6 $&rz_gm6 zero_mhz $&zero_mhz"
+  echo "operating point $&index: vout $&vout_op target $&level"
 
   * Voltage injection
   alter @vbreak[acmag] = 1

@@ -174,10 +174,6 @@ def loop(folder):
     for name, (margin, crossover) in zip(names, loop_margins(folder, len(names))):
         print(f"loop {name}: margin {margin:.2f} deg at {crossover / 1e6:.1f} MHz")
         margins.append(margin)
-    middle = points.get("1")
-    if middle and "rz_gm6" in middle:
-        print(f"rz_gm6 = {middle['rz_gm6']:.4f}")
-        print(f"zero_mhz = {middle['zero_mhz']:.2f}")
     print(f"phase_margin_deg = {worst(margins, larger_is_worse=False):.3f}")
 
 
