@@ -120,6 +120,34 @@ Clock generator
        4 um. The lighter gate nodes also shortened the phi1e lead, so the delay
        inverters were cut to 0.7 and 1.75 um. The smallest gap is now
        0.345 ns at ff_cold and the longest delay 1.76 ns at ss_hot.
+   * - At ff_cold the function bench showed 3.98 V drain to source on
+       XNAND1_NA and XNAND2_NA, and 3.68 V at tt on a 3.3 V supply.
+     - The late input of each NAND (phi2b, phi1b) drove the device next to
+       ground. At the end of track late had already turned the upper device
+       off, so the falling phi2b edge coupled through the gate-drain overlap
+       of XNAND1_NB into the floating stack node and pulled it to -0.38 V.
+     - The series inputs were swapped, so the late input drives the device
+       next to the output. The stack node now follows the output through the
+       upper device and is grounded before the output falls. The stress fell
+       to 3.79 V at ff_cold and 3.48 V at tt.
+   * - The keepers XKEEP1 still saw 3.79 V gate to drain at ff_cold.
+     - At the start of track start1_n rose 0.11 V above vdd while start1_p
+       fell 0.08 V below ground. The rising phi2b couples into start1_n
+       through the 5.4 um XNAND1_PB, and the falling phi2 into start1_p
+       through XNOR1_NB, before either gate switches.
+     - XNAND1_PB and XNAND2_PB were cut to 1.5 um and XNOR1_NB and XNOR2_NB
+       to 0.6 um. They only hold the output between the late clock and the
+       feedback phase. The stress fell to 3.74 V at ff_cold, and the smallest
+       phase gap to 0.327 ns.
+   * - At the crossing ss_cold_high (ss, 3.6 V, 0 C) XNOR1_PA saw 3.91 V
+       drain to source on the first clock edge.
+     - The PMOS stack node of each NOR floats while both of its inputs are
+       high. Its start level comes from leakage, and the first falling
+       late_b edge coupled it to -0.31 V.
+     - A small holding device on each stack node (XSTACK1_N, XSTACK1_P,
+       XSTACK2_N, XSTACK2_P), gated by the feedback phase, keeps the node on
+       its rail while the series pair is off. The stress is now 3.73 V at
+       ss_cold_high and ff_cold, set by edge overshoot on the phase nets.
 
 Testbenches
 -----------
@@ -208,3 +236,60 @@ start-up then took 5.67 us at ss_hot against 5 us. A larger Cc (seven or eight
 units) or an output capacitor of 2.9 pF or more reached 127 to 131 uV, but the
 settling at ss_cold rose to 38 to 44 ns, because the step to 2.45 V slews and
 then overshoots. A wider input pair or a smaller XM3 and XM4 gave no gain.
+
+Device stress attempts
+----------------------
+
+The function bench at ff_cold (3.6 V) showed 3.98 V on the clock generator,
+above the 3.6 V that its rating exception covers. Each figure below is from
+``signoff sim signoff/daetrackhold.toml function`` on the schematic. The phase
+rows were read in the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 22 24 10
+
+   * - attempt
+     - design
+     - stress_v, ff_cold (tt)
+     - phase rows
+     - outcome
+   * - 0
+     - First cut.
+     - 3.980 (3.681)
+     - gap 0.345 ns at ff_cold, delay 1.757 ns at ss_hot
+     -
+   * - 1
+     - Late input of each NAND on the device next to the output.
+     - 3.793 (3.484)
+     - gap 0.351 ns at ff_cold, delay 1.802 ns at ss_hot
+     - kept
+   * - 2
+     - Attempt 1 with XNAND1_PB and XNAND2_PB of 1.5 um, XNOR1_NB and
+       XNOR2_NB of 0.6 um.
+     - 3.736 (3.428)
+     - gap 0.327 ns at ff_cold, delay 1.738 ns at ss_hot
+     - kept
+   * - 3
+     - Attempt 2 without the keepers XKEEP1 and XKEEP2.
+     - 3.737
+     - gap 0.280 ns at ff_cold (missed), skew 0.124 ns at ss_cold
+     - dropped
+   * - 4
+     - Attempt 2 with a holding device on each stack node.
+     - 3.729 (3.423), 3.734 at ss_cold_high
+     - gap 0.329 ns at ff_cold, delay 1.741 ns at ss_hot
+     - kept
+
+Removing the keepers moved the largest stress onto the phi1 driver at the
+same 3.74 V and cost the phase order, so they stay. After attempt 4 no stack
+node leaves the rails. What remains is the overshoot of every fast edge through
+gate-drain overlap, 0.06 to 0.12 V beyond a rail. The first inverter on clk
+reaches 3.69 V at ff_cold from the 200 ps clock edge alone, and phi1 is lifted
+to 3.72 V by XMPRE of the bootstrap switch as the boosted gate rises. At a
+3.6 V supply any such overshoot exceeds 3.6 V, so the figure at ff_cold can't
+reach 3.6 V with static CMOS and these edges, and slower edges on every phase
+net would cost the 0.3 ns phase gap, which is 0.329 ns at ff_cold. The stress
+row is therefore not written, and ``stress_overshoot`` stays on the pending
+list. The 3.0 V corners are at 3.363 V (ss_hot) and 3.396 V (ss_cold), where
+the largest device is XMPROT of the bootstrap switch.
