@@ -12,11 +12,12 @@ import numpy as np
 
 from measure.clock import PHASES, phase_timing
 from measure.errors import MeasureError
+from measure.excursion import extremes, recovery_holds, worst_excursion
 from measure.loop import phase_margin, tian_loop_gain
 from measure.noise import contributions, integrate_density, ktc_uv, rss
 from measure.netlist import mos_devices
 from measure.sampling import largest_change, sample_at
-from measure.settling import settle_time, worst
+from measure.settling import settle_time, tail_drift, worst
 from measure.spectrum import sfdr_db, sndr_db
 from measure.stress import device_stress
 from measure.table import read_operating_points, read_raw, read_table, spice_number
@@ -29,13 +30,19 @@ CLOCK_RISE = 150e-9
 EDGE = 0.2e-9
 VALID_AFTER = 40e-9
 CLOCK_WINDOW = 25e-9
+OVERRANGE_HOLDS = 14
 SETTLE_TOLERANCE = 0.4e-3
+SETTLE_LIMIT = 40e-9
+SETTLING_STEPS = ((350.1e-9, 548e-9), (600.1e-9, 798e-9))
 OPERATING_POINT_TOLERANCE = 10e-3
 MIN_MS_VGS = 2.0
 SAMPLING_CAPACITANCE = 2.5e-12
 NOISE_LOW_HZ = 1e6
 STARTUP_TOLERANCE = 0.02
 RATED_VOLTS = 3.3
+SPAN = (0.85, 2.45)
+SAMPLING_NODES = {"top": "v(xdut.xcore.top)", "x": "v(xdut.xcore.x)"}
+OVERRANGE_NODES = dict(SAMPLING_NODES, cbbot="v(xdut.xcore.xinput.cbbot)", boost="v(xdut.xcore.xinput.boost)")
 
 
 def read_waveforms(folder, name):
@@ -68,6 +75,7 @@ def function(folder):
     print(f"window_mv = {span * 1e3:.4f}")
 
     vectors = read_raw(Path(folder) / "function.raw")
+    excursion(vectors)
     devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
     stress = device_stress(vectors, devices)
     for path, volts, pair in stress:
@@ -76,6 +84,57 @@ def function(folder):
     print(f"stress_v = {stress[0][1]:.4f}")
 
     clock(vectors)
+
+
+def node_vectors(vectors, nodes, name):
+    """Named node records of a raw file, with the supply."""
+    wanted = ["time", "v(vdd)"] + list(nodes.values())
+    missing = [key for key in wanted if key not in vectors]
+    if missing:
+        raise MeasureError(f"{name} lacks {', '.join(missing)}")
+    return {label: vectors[key] for label, key in nodes.items()}
+
+
+def excursion(vectors):
+    """Forward bias of the sampling network's junctions: top and x beyond the rails."""
+    nodes = node_vectors(vectors, SAMPLING_NODES, "function.raw")
+    name, volts, when = worst_excursion(vectors["time"], nodes, vectors["v(vdd)"])
+    if volts > 0:
+        print(f"rail excursion: {name} {volts:.4f} V beyond a rail at {when * 1e9:.2f} ns")
+    else:
+        print(f"rail excursion: {name} stays {-volts:.4f} V inside the rails, closest at {when * 1e9:.2f} ns")
+    print(f"rail_excursion_v = {max(volts, 0.0):.4f}")
+
+
+def overrange(folder):
+    vectors = read_raw(Path(folder) / "overrange.raw")
+    nodes = node_vectors(vectors, OVERRANGE_NODES, "overrange.raw")
+    for wanted in ("v(vout)", "v(vin)"):
+        if wanted not in vectors:
+            raise MeasureError(f"overrange.raw lacks {wanted}")
+    time = vectors["time"]
+
+    # Find the first in-span hold after each overrange hold
+    reads = FIRST_READ + PERIOD * np.arange(2, OVERRANGE_HOLDS + 2)
+    levels = sample_at(time, vectors["v(vin)"], reads - HOLD_TO_READ)
+    errors = held_errors(time, vectors["v(vout)"], vectors["v(vin)"], reads)
+    recovered = recovery_holds(levels, *SPAN)
+    if not recovered:
+        raise MeasureError("no in-span hold follows an overrange hold")
+    for index, (read, level, error) in enumerate(zip(reads, levels, errors)):
+        mark = ", first in span after overrange" if index in recovered else ""
+        print(f"held at {read * 1e9:.0f} ns: level {level:.4f} V, error {error * 1e3:+.3f} mV{mark}")
+    print(f"recovery_error_mv = {np.max(np.abs(errors[recovered])) * 1e3:.4f}")
+
+    # Report the extremes of each node
+    for name, value in nodes.items():
+        (low, low_time), (high, high_time) = extremes(time, value)
+        print(f"{name}: lowest {low:+.4f} V at {low_time * 1e9:.2f} ns, highest {high:+.4f} V at {high_time * 1e9:.2f} ns")
+        print(f"{name}_min_v = {low:.4f}")
+        print(f"{name}_max_v = {high:.4f}")
+    name, volts, when = worst_excursion(time, {key: nodes[key] for key in SAMPLING_NODES}, vectors["v(vdd)"])
+    print(f"rail excursion: {name} {volts:+.4f} V at {when * 1e9:.2f} ns")
+    print(f"overrange_excursion_v = {volts:.4f}")
 
 
 def clock(vectors):
@@ -103,16 +162,45 @@ def sfdr(folder):
     print(f"sndr_db = {sndr_db(samples, 31):.3f}")
 
 
-def settling(folder):
-    time, vout, _ = read_waveforms(folder, "settling.txt")
+def step_settling(time, vout):
+    """Settling time of each hold step, printed, and the worst of them."""
     times = []
-    for edge, end in ((350.1e-9, 548e-9), (600.1e-9, 798e-9)):
+    for edge, end in SETTLING_STEPS:
         window = (time >= edge - 1e-9) & (time <= end)
         final = sample_at(time, vout, [end])[0]
         settled = settle_time(time[window], vout[window], edge, final, SETTLE_TOLERANCE)
         print(f"step at {edge * 1e9:.1f} ns to {final:.4f} V: settled in {settled * 1e9:.2f} ns")
         times.append(settled)
-    print(f"settle_ns = {worst(times) * 1e9:.3f}")
+    return worst(times)
+
+
+def settling(folder):
+    time, vout, _ = read_waveforms(folder, "settling.txt")
+    print(f"settle_ns = {step_settling(time, vout) * 1e9:.3f}")
+
+
+def vbp_filter(folder):
+    time, vout, _ = read_waveforms(folder, "vbp_filter.txt")
+    settled = step_settling(time, vout)
+
+    # Read the second-stage current and the bias line through each hold
+    table = read_table(Path(folder) / "bias_line.txt", 4)
+    if not np.array_equal(table[:, 0], table[:, 2]):
+        raise MeasureError("bias_line.txt: the two time columns differ")
+    bias_time, current, line = table[:, 0], table[:, 1], table[:, 3]
+    drifts, kicks = [], []
+    for edge, end in SETTLING_STEPS:
+        drift = tail_drift(bias_time, current, edge + SETTLE_LIMIT, end)
+        kick = largest_change(bias_time, line, [(edge, end)])
+        print(
+            f"step at {edge * 1e9:.1f} ns: I7 {drift * 100:+.3f} % from its final value "
+            f"{SETTLE_LIMIT * 1e9:.0f} ns after the edge, vbp moves {kick * 1e3:.2f} mV"
+        )
+        drifts.append(abs(drift))
+        kicks.append(kick)
+    print(f"settle_ns = {settled * 1e9:.3f}")
+    print(f"i7_drift_pct = {worst(drifts) * 100:.4f}")
+    print(f"vbp_kick_mv = {worst(kicks) * 1e3:.4f}")
 
 
 def offset(folder):
@@ -225,6 +313,8 @@ BENCHES = {
     "pm_track": loop,
     "noise": noise,
     "startup": startup,
+    "overrange": overrange,
+    "vbp_filter": vbp_filter,
 }
 
 

@@ -47,3 +47,21 @@ def worst(figures, larger_is_worse=True):
     if not figures:
         raise MeasureError("no figures to choose from")
     return max(figures) if larger_is_worse else min(figures)
+
+
+def tail_drift(time, value, at, end):
+    """Change of a waveform from `at` to `end`, relative to its value at `end`.
+
+    Reads how far a bias current still sits from its final value at the
+    instant that a settling limit is judged.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional records")
+    if not time[0] <= at < end <= time[-1]:
+        raise MeasureError(f"instants {at:g} and {end:g} s must lie in order inside the record")
+    early, final = np.interp([at, end], time, value)
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    return float((early - final) / final)
