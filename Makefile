@@ -10,7 +10,12 @@ CORNER ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup typical test pytest signoff $(BENCHES) clean
+SWEEPS := build/sweeps
+SWEEP_JOBS ?= 3
+CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
+CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: all setup typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress
 
 all: typical
 
@@ -48,6 +53,36 @@ signoff: setup
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Sweeps outside CI
+# Each runs one bench at one corner per core, SWEEP_JOBS at once, and leaves
+# every run's folder and a summary.txt under build/sweeps/.
+
+# Run each block's shortest bench at the crossings of the corners
+crossings: setup
+	sweeps/run.sh sweeps/crossings.toml $(SWEEPS)/crossings $(SWEEP_JOBS) "--samples 0" \
+		$(foreach corner,$(CROSSINGS),function:$(corner) startup:$(corner) pm_hold:$(corner)) \
+		pm_track:ss_bcs settling:ff_wcs sfdr:ss_bcs
+
+# Step the input beyond the span and back
+overrange: setup
+	sweeps/run.sh sweeps/overrange.toml $(SWEEPS)/overrange $(SWEEP_JOBS) "" \
+		overrange:ss_cold overrange:ff_cold
+
+# Compare settling with and without the op-amp's vbp filter
+vbp_filter: setup
+	rm -rf $(SWEEPS)/vbp_filter/ip && mkdir -p $(SWEEPS)/vbp_filter
+	cp -r ip $(SWEEPS)/vbp_filter/ip
+	patch -p1 -s -d $(SWEEPS)/vbp_filter < sweeps/no_vbp_filter.patch
+	sweeps/run.sh sweeps/vbp_filter.toml $(SWEEPS)/vbp_filter/with $(SWEEP_JOBS) "--schematic" \
+		vbp_filter:ss_cold vbp_filter:tt
+	sweeps/run.sh sweeps/vbp_filter.toml $(SWEEPS)/vbp_filter/without $(SWEEP_JOBS) \
+		"--schematic -D ip=$(SWEEPS)/vbp_filter/ip" vbp_filter:ss_cold vbp_filter:tt
+
+# List the device stress of the function bench at every corner
+stress: setup
+	sweeps/run.sh $(CONFIG) $(SWEEPS)/stress $(SWEEP_JOBS) "" $(foreach corner,$(CORNERS),function:$(corner))
+	@grep -h "above rating\|stress_v" $(SWEEPS)/stress/function_*/spec/function/*/post.log
 
 clean:
 	rm -rf build

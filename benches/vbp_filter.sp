@@ -1,0 +1,32 @@
+Settling with the bias current of the second stage
+.param fs_period=250n
+
+* Device under test
+.include ip/daetrackhold.spice
+Xdut vin vcm clk vout vdd 0 daetrackhold
+XCL vout 0 cap_cmim w=25.8u l=25.8u
+
+* Supply, common mode and clock
+Vdd vdd 0 {vdd}
+Vcm cm_source 0 1.65
+Rcm cm_source vcm 50
+Vclk clk_source 0 PULSE(0 {vdd} 50n 200p 200p 49.8n {fs_period})
+Rclk clk_source clk 50
+
+* Hold steps to full scale and to zero scale, each tracked from common mode
+* The input moves only at the start of a track phase, so no step couples into a hold being measured.
+Vin in_source 0 PWL(0 1.65 301n 1.65 301.2n 2.45 551n 2.45 551.2n 0.85)
+Rin in_source vin 50
+
+* Start x at common mode
+* The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
+.ic v(xdut.xcore.x)=1.65
+
+.control
+save v(vout) v(vin) v(xdut.xcore.vbp) @n.xdut.xcore.xamp.xm7.nsg13_hv_pmos[ids]
+tran 0.05n 800n
+wrdata vbp_filter.txt v(vout) v(vin)
+let second_stage = abs(@n.xdut.xcore.xamp.xm7.nsg13_hv_pmos[ids])
+wrdata bias_line.txt second_stage v(xdut.xcore.vbp)
+.endc
+.end
