@@ -47,7 +47,8 @@ Findings
        settling tail.
      - high
      - The vbp filter of R2 (rppd and cap_cmim to vdd).
-     - ``settling`` at every corner. The run with the filter removed is *open*.
+     - ``settling`` at every corner. ``make vbp_filter`` at ss_cold: 33.8 ns
+       with the filter, 128.4 ns without it (corner runs, vbp filter).
    * - R4
      - A bottom-plate TG sized only for pedestal (2.6 kohm) puts a 26 MHz pole
        in the track loop and leaves 31 to 40 degrees of margin.
@@ -62,8 +63,11 @@ Findings
      - phi1e rises while phi2 is still high, then phi2 falls, then phi1
        rises.
      - ``function`` measures the phase order, the clk-to-phase delay and the
-       complement skew at the top level's phase nets at every corner. The
-       overrange run at ss_cold and ff_cold is *open*.
+       complement skew at the top level's phase nets at every corner, and the
+       own row ``sampling_junctions`` holds top and x within 0.3 V of the
+       rails. ``make overrange`` records the overrange run at ss_cold and
+       ff_cold. Its recovery at ss_cold is *open* (corner runs, overrange
+       input).
    * - R6
      - Device stress was held to vdd rather than the kit's 3.3 V rating.
      - medium
@@ -71,7 +75,9 @@ Findings
        gate, rated gate lengths; the clock generator's 3.6 V at ff_cold is a
        rating exception.
      - ``function`` prints ``stress_v`` and every device above 3.3 V at every
-       corner.
+       corner. The clock generator's stack nodes were fixed, and the figure
+       at ff_cold (3.73 V) is still above 3.6 V, so a stress row is *open*
+       (corner runs, device stress).
    * - R7
      - Slewing and headroom were budgeted at the wrong corners.
      - medium

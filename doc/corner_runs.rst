@@ -1,0 +1,333 @@
+Corner runs
+===========
+
+The sign-off configuration judges the design at four corners (tt, ss_hot,
+ss_cold and ff_cold). The runs on this page go beyond them and are made outside
+CI by make targets. Each target runs one bench at one corner on one core, at
+most ``SWEEP_JOBS`` at once (3 by default), and leaves every run's folder and a
+``summary.txt`` under ``build/sweeps/``. A target fails when a run fails or a
+row that its configuration holds is missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - target
+     - configuration
+     - runs
+   * - ``make crossings``
+     - ``sweeps/crossings.toml``
+     - function, startup and pm_hold at four crossing corners, pm_track and
+       sfdr at ss_bcs, settling at ff_wcs
+   * - ``make overrange``
+     - ``sweeps/overrange.toml``
+     - overrange at ss_cold and ff_cold
+   * - ``make vbp_filter``
+     - ``sweeps/vbp_filter.toml``
+     - vbp_filter at ss_cold and tt, with the op-amp as drawn and with a copy
+       in ``build/`` that has no vbp filter
+   * - ``make stress``
+     - ``signoff/daetrackhold.toml``
+     - function at tt, ss_hot, ss_cold and ff_cold, listing every device above
+       3.3 V
+
+The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
+runs them. Every figure below is from the schematic with estimated wire loads,
+from the runs of the design as committed with this page.
+
+Crossings
+---------
+
+The specification allows any supply from 3.0 to 3.6 V at any temperature from
+0 to 110 C, and the kit's passives vary apart from its transistors.
+``sweeps/crossings.toml`` includes the sign-off configuration and adds four
+corners that the locked ones do not cover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - vdd
+     - temp
+     - res, cap
+     - what it crosses
+   * - ss_cold_high
+     - ss
+     - 3.6 V
+     - 0 C
+     - wcs
+     - slow and cold at the high supply
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 110 C
+     - bcs
+     - fast and hot at the low supply
+   * - ff_wcs
+     - ff
+     - 3.6 V
+     - 0 C
+     - wcs
+     - fast devices with slow passives, at the ff_cold supply and temperature
+   * - ss_bcs
+     - ss
+     - 3.0 V
+     - 110 C
+     - bcs
+     - slow devices with fast passives, at the ss_hot supply and temperature
+
+Each block's shortest bench is run once at each crossing. The function bench is
+the shortest that exercises the bootstrapped switch, the sampling switches and
+the clock generator, and it also checks the whole track-and-hold. The startup
+bench (three ramps) covers the bias and pm_hold covers the op-amp's loop,
+without mismatch samples (``--samples 0``). Three more runs cover the rows
+whose margin the crossings can move most. Settling runs at ff_wcs, where the
+constant-gm bias gives its lowest reference current (15.9 uA) while the
+capacitors are largest. pm_track and sfdr run at ss_bcs, where the smaller
+Cc raises the track loop's crossover and the smaller bootstrap capacitor
+lowers the switch drive at the slow hot corner.
+
+Every row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ss_cold_high
+     - ff_hot_low
+     - ff_wcs
+     - ss_bcs
+   * - function, max_error_mv (at most 20)
+     - 7.77
+     - 7.44
+     - 7.40
+     - 5.49
+   * - output_valid_window, window_mv (at most 0.78)
+     - 0.133
+     - 0.012
+     - 0.166
+     - 0.009
+   * - sampling_junctions, rail_excursion_v (at most 0.3)
+     - 0
+     - 0
+     - 0.020
+     - 0
+   * - clock_phase_order, clock_gap_ns (at least 0.3)
+     - 0.406
+     - 0.525
+     - 0.329
+     - 0.632
+   * - clock_delay, clock_delay_ns (at most 2)
+     - 1.162
+     - 1.457
+     - 0.950
+     - 1.741
+   * - clock_complement_skew, clock_skew_ns (at most 0.2)
+     - 0.064
+     - 0.075
+     - 0.044
+     - 0.091
+   * - startup_time, settle_us, worst ramp (at most 5)
+     - 3.10
+     - 2.75
+     - 2.82
+     - 2.90
+   * - startup_current, iref_ua (at least 5)
+     - 16.6
+     - 28.4
+     - 15.9
+     - 30.1
+   * - startup_release, startup_pct (at most 1)
+     - 1.1e-8
+     - 9.9e-5
+     - 2.1e-7
+     - 1.6e-5
+   * - phase_margin_hold, phase_margin_deg (at least 60)
+     - 71.6
+     - 68.1
+     - 71.7
+     - 67.5
+   * - phase_margin_track, phase_margin_deg (at least 45)
+     -
+     -
+     -
+     - 49.9
+   * - settling, settle_ns (at most 40)
+     -
+     -
+     - 33.4
+     -
+   * - sfdr, sfdr_db (at least 64)
+     -
+     -
+     -
+     - 76.2
+   * - stress_v, no row (see below)
+     - 3.734
+     - 3.194
+     - 3.730
+     - 3.303
+
+The track-loop margin at ss_bcs (49.9 degrees) is the lowest found so far, 3.8
+degrees under the 53.7 degrees of ss_hot. The settling at ff_wcs (33.4 ns) is
+shorter than at ss_cold (33.8 ns) and ss_hot (34.4 ns).
+
+The first pass of these runs, on the first cut's clock generator, met the same
+rows and showed 4.01 V of device stress at ss_cold_high. A later pass, after the
+clock generator's NAND inputs were reordered, showed 3.91 V there on the first
+clock edge, from a NOR stack node that floated. Both were mended in the clock
+generator (design notes, clock generator).
+
+Overrange input
+---------------
+
+``benches/overrange.sp`` steps the input between 0.2 V and vdd - 0.3 V and
+follows each overrange hold with an in-span level (0.85, 1.65 or 2.45 V), 14
+holds in all. Each level is changed 20 ns into the hold before it is tracked,
+as in the function bench. The post reads the held error of the first in-span
+hold after each overrange hold and the extremes of the sampling network. The
+own row ``overrange_recovery`` of ``sweeps/overrange.toml`` holds that error to
+the function row's 20 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold (3.0 V)
+     - ff_cold (3.6 V)
+   * - top, lowest and highest
+     - -0.353 V, 3.358 V
+     - -0.287 V, 4.143 V
+   * - x, lowest and highest
+     - 0.286 V, 2.880 V
+     - 0.206 V, 3.222 V
+   * - cbbot, lowest and highest
+     - -0.286 V, 2.709 V
+     - -0.299 V, 3.309 V
+   * - boost, lowest and highest
+     - -0.036 V, 5.421 V
+     - -0.038 V, 6.444 V
+   * - largest excursion of top or x beyond a rail
+     - 0.358 V
+     - 0.543 V
+   * - recovery_error_mv (at most 20)
+     - 50.06, missed
+     - 9.03, met
+
+The top plate goes below ground at the start of a hold on a 0.2 V sample, and above vdd
+at the start of track after an overrange hold. In the second case x, which
+sits at vcm, joins vout at the held level while the feedback switch is still
+closed, and the step couples through Cs into the top plate faster than the
+feedback switch can hold it. At ff_cold the top plate reaches 4.14 V, which
+forward biases the drain junction of XMFP by 0.54 V for about 1.5 ns.
+
+At ff_cold every first in-span hold lies within 9.1 mV of its level, as in the
+function bench. At ss_cold five of the six do (worst 9.8 mV), but the hold at
+0.85 V after a hold at 0.2 V is 50.1 mV low. After that hold vout sits at
+0.2 V. At the start of track x joins vout and both fall to about 0.62 V. XM6 is
+then cut off, so vout rises only at the rate that the class-A XM7 current
+allows into the track-phase load (about 36 V/us at ss_cold), and it reaches vcm
+37 ns into the 50 ns track phase. While it slews, the first stage pulls XM6's
+gate down to 0.45 V, so vout overshoots vcm by 0.29 V before XM6 conducts
+again, and x is still about 47 mV above vcm when phi1e opens. The same run on the
+first cut's clock generator gave 48.7 mV, so the clock generator work did not
+cause it. The case is listed in ``signoff/pending`` as ``overrange_recovery``.
+
+Over the normal span the own row ``sampling_junctions`` of
+``signoff/daetrackhold.toml`` holds the excursion of top and x beyond the rails
+in the function bench to 0.3 V at every corner. In ``make stress`` the figure
+was 0 at all four corners. The top plate came closest to a rail at ss_cold,
+10 mV inside vdd at the start of track after the 2.45 V hold, and stayed
+65 mV inside at ss_hot, 108 mV at ff_cold and 180 mV at tt.
+
+vbp filter
+----------
+
+The op-amp filters its bias line (XRF, XCF1 and XCF2) so that the kick that
+XM7's gate-drain overlap couples into it during slewing does not leave a slow
+tail in the second-stage current. ``make vbp_filter`` runs the settling steps
+of the settling bench, and also records XM7's current and the bias line at the
+bias block's output (vbp). The case without the filter is a copy of ``ip/`` in
+``build/sweeps/vbp_filter/ip`` with ``sweeps/no_vbp_filter.patch`` applied,
+which removes the three devices and ties XM5, XM7 and XM12 to vbp. It is
+selected with ``-D ip=...`` and is never part of the product.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, with filter
+     - ss_cold, without
+     - tt, with filter
+     - tt, without
+   * - settle_ns (at most 40)
+     - 33.77
+     - 128.43
+     - 29.56
+     - 124.58
+   * - XM7 current 40 ns after the edge, from its final value
+     - 1.14 %
+     - 14.75 %
+     - 1.20 %
+     - 12.29 %
+   * - largest movement of vbp in the hold
+     - 2.76 mV
+     - 30.16 mV
+     - 3.09 mV
+     - 31.52 mV
+
+Without the filter, vbp moves by about 30 mV, XM7's current is still 12 to
+15 % off 40 ns after the edge, and the settling takes more than three times the
+40 ns limit. The filter is kept.
+
+Device stress
+-------------
+
+The function bench lists every device whose gate-source, gate-drain or
+drain-source voltage exceeds the kit's 3.3 V rating, and prints the largest as
+``stress_v`` at every corner. The clock generator's rating exception covers
+3.6 V, the top of the supply range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first cut
+     - now
+     - largest now
+   * - tt (3.3 V)
+     - 3.681
+     - 3.423
+     - XKEEP1, gate to drain
+   * - ss_hot (3.0 V)
+     - 3.357
+     - 3.363
+     - XMPROT, drain to source
+   * - ss_cold (3.0 V)
+     - 3.390
+     - 3.396
+     - XMPROT, drain to source
+   * - ff_cold (3.6 V)
+     - 3.980
+     - 3.729
+     - XKEEP1, gate to drain
+   * - ss_cold_high (3.6 V)
+     - 4.014
+     - 3.734
+     - XKEEP1, gate to drain
+   * - ff_wcs (3.6 V)
+     - 3.980
+     - 3.730
+     - XKEEP1, gate to drain
+
+The stack nodes of the NAND and NOR gates no longer leave the rails, and every
+remaining overshoot is the usual one of a fast CMOS edge, 0.06 to 0.12 V beyond
+a rail. The keepers XKEEP1 see start1_n above vdd and start1_p below ground at
+the same instant, the phi1 driver sees the bootstrap switch lift phi1 through
+XMPRE as the boosted gate rises, and the first inverter on clk already reaches
+3.69 V at ff_cold from the 200 ps clock edge alone. With a 3.6 V supply any
+overshoot takes the figure past 3.6 V, so a row of 3.6 V at every corner can't
+be met at ff_cold by static CMOS with these edges. The row is not written, and
+``stress_overshoot`` in ``signoff/pending`` keeps the analysis. The attempts
+are recorded in the design notes (device stress attempts).

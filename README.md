@@ -53,9 +53,30 @@ no block is drawn yet. Each is the worst over the corners that its row names
 
 The last four rows are the project's own, beside the specification's.
 The output noise is an estimate from `.noise` of the track and hold phases plus
-kT/C, since ngspice has no periodic noise analysis. The largest device voltage
-in the same run is 3.98 V at ff_cold, on the clock generator, and is still
-open. Every open item is listed in `signoff/pending`.
+kT/C, since ngspice has no periodic noise analysis. Every open item is listed in
+`signoff/pending`.
+
+The clock generator was changed after that run to keep its stack nodes on the
+rails, and the own row `sampling_junctions` (top and x at most 0.3 V beyond
+the rails over the span) was added. These figures come from `make stress`
+(function at the four corners), `signoff sim` of sfdr at ss_cold and of
+settling at ss_hot on the schematic, and not yet from a CI run:
+
+| figure | limit | worst | where |
+| --- | --- | --- | --- |
+| held error, eight levels (function) | at most 20 mV | 9.00 mV | ff_cold |
+| change of vout inside the valid window | at most 0.78 mV | 0.18 mV | ss_cold |
+| top and x beyond the rails | at most 0.3 V | 0 V | every corner |
+| clock phase gap | at least 0.3 ns | 0.329 ns | ff_cold |
+| clk to last phase | at most 2 ns | 1.74 ns | ss_hot |
+| complement skew of the switch phases | at most 0.2 ns | 0.090 ns | ss_hot |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.7 dB | ss_cold |
+| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.4 ns | ss_hot |
+
+The largest device voltage is now 3.73 V at ff_cold (it was 3.98 V), still
+above the 3.6 V of the clock generator's rating exception, so no stress row is
+written yet. The runs beyond the four corners (crossings, overrange input, the
+vbp filter and the device stress) are described in `doc/corner_runs.rst`.
 
 ## Getting started
 
@@ -69,6 +90,17 @@ all the set-up on a fresh machine and run the work:
 | `make test` | the test command: the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
 `make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`).
+
+Four targets run outside CI and leave their runs under `build/sweeps/`. Each
+runs one bench at one corner on one core, at most `SWEEP_JOBS` at once (3 by
+default).
+
+| command | what it runs |
+| --- | --- |
+| `make crossings` | each block's shortest bench at four corners beyond the locked ones (`sweeps/crossings.toml`) |
+| `make overrange` | the input stepped to 0.2 V and vdd - 0.3 V at ss_cold and ff_cold |
+| `make vbp_filter` | settling with and without the op-amp's vbp filter at ss_cold and tt |
+| `make stress` | function at the four corners, listing every device above 3.3 V |
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
 
@@ -118,5 +150,6 @@ bottom-plate switch at once and vout then slews back towards vcm.
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+| sweeps/ | configurations and the runner of the make targets outside CI |
 | tests/ | tests of the measurements, and the planted faults in `tests/faults/` |
 | doc/ | design review and design notes |
