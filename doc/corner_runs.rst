@@ -173,8 +173,9 @@ The track-loop margin at ss_bcs (49.9 degrees) is the lowest found so far, 3.8
 degrees under the 53.7 degrees of ss_hot. The settling at ff_wcs (33.4 ns) is
 shorter than at ss_cold (33.8 ns) and ss_hot (34.4 ns).
 
-The first pass of these runs, on the first cut's clock generator, met the same
-rows and showed 4.01 V of device stress at ss_cold_high. A later pass, after the
+A first pass of the function, startup and pm_hold runs, on the first cut's
+clock generator, met the same rows and showed 4.01 V of device stress at
+ss_cold_high. A later pass, after the
 clock generator's NAND inputs were reordered, showed 3.91 V there on the first
 clock edge, from a NOR stack node that floated. Both were mended in the clock
 generator (design notes, clock generator).
