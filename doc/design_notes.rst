@@ -228,6 +228,16 @@ Clock generator
        XSTACK2_N, XSTACK2_P), gated by the feedback phase, keeps the node on
        its rail while the series pair is off. The stress is now 3.73 V at
        ss_cold_high and ff_cold, set by edge overshoot on the phase nets.
+   * - With the drawn clock generator in the track-and-hold the delay from
+       clk to the last phase was 2.53 ns at ss_hot against 2 ns (function
+       bench, other blocks schematic).
+     - The first layout joined each net's trunks beyond the right edge, 540 fF
+       of wiring in all. Local joins cut it to 280 fF, but the weak delay
+       inverters and the 1.6 um series pairs still carried the extra load.
+     - Delay inverters doubled to 1.4 and 3.5 um, the NAND release PMOS to
+       8 um, the NOR release NMOS to 3.2 um, the NAND series NMOS to 2.4 um
+       and the NOR series PMOS to 6 um. On the extracted clock generator the
+       delay is 1.92 ns at ss_hot and the smallest gap 0.356 ns at ff_cold.
 
 Testbenches
 -----------

@@ -24,23 +24,23 @@ XINVP1EB_P phi1eb early_b vdd vdd sg13_hv_pmos w=15u l=0.5u ng=2  ; 0.27 pF bott
 * ff_cold, and a smaller one lengthens clk to phi2 at ss_hot (1.76 ns of 2 ns).
 
 * delayed clock pair
-XDLYA_N late early_a vss vss sg13_hv_nmos w=0.7u l=0.6u          ; sets the phi1e lead
-XDLYA_P late early_a vdd vdd sg13_hv_pmos w=1.75u l=0.5u         ; sets the phi1e lead
-XDLYB_N late_b early_b vss vss sg13_hv_nmos w=0.7u l=0.6u        ; sets the phi1e lead
-XDLYB_P late_b early_b vdd vdd sg13_hv_pmos w=1.75u l=0.5u       ; sets the phi1e lead
+XDLYA_N late early_a vss vss sg13_hv_nmos w=1.4u l=0.6u          ; sets the phi1e lead
+XDLYA_P late early_a vdd vdd sg13_hv_pmos w=3.5u l=0.5u         ; sets the phi1e lead
+XDLYB_N late_b early_b vss vss sg13_hv_nmos w=1.4u l=0.6u        ; sets the phi1e lead
+XDLYB_P late_b early_b vdd vdd sg13_hv_pmos w=3.5u l=0.5u       ; sets the phi1e lead
 
 * phi1 gates
 * The feedback phase arrives last, so it drives the series device next to the output. On
 * the device next to the rail its edge coupled into the floating stack node and drove it
 * 0.38 V beyond the rail. XSTACK holds each stack node on its rail while its pair is off.
-XNAND1_NA start1_n phi2b stack1_n vss sg13_hv_nmos w=1.6u l=0.6u  ; series pair, sets the phi2 to phi1 gap
-XNAND1_NB stack1_n late vss vss sg13_hv_nmos w=1.6u l=0.6u         ; series pair, sets the phi2 to phi1 gap
-XNAND1_PA start1_n late vdd vdd sg13_hv_pmos w=5.4u l=0.5u        ; fast release at the end of track
+XNAND1_NA start1_n phi2b stack1_n vss sg13_hv_nmos w=2.4u l=0.6u  ; series pair, sets the phi2 to phi1 gap
+XNAND1_NB stack1_n late vss vss sg13_hv_nmos w=2.4u l=0.6u         ; series pair, sets the phi2 to phi1 gap
+XNAND1_PA start1_n late vdd vdd sg13_hv_pmos w=8u l=0.5u        ; fast release at the end of track
 XNAND1_PB start1_n phi2b vdd vdd sg13_hv_pmos w=1.5u l=0.5u       ; small, so phi2b couples little into start1_n
-XNOR1_NA start1_p late_b vss vss sg13_hv_nmos w=2.16u l=0.6u          ; fast release at the end of track
+XNOR1_NA start1_p late_b vss vss sg13_hv_nmos w=3.2u l=0.6u          ; fast release at the end of track
 XNOR1_NB start1_p phi2 vss vss sg13_hv_nmos w=0.6u l=0.6u         ; small, so phi2 couples little into start1_p
-XNOR1_PA stack1_p late_b vdd vdd sg13_hv_pmos w=4u l=0.5u          ; series pair matched to the NAND fall
-XNOR1_PB start1_p phi2 stack1_p vdd sg13_hv_pmos w=4u l=0.5u     ; series pair matched to the NAND fall
+XNOR1_PA stack1_p late_b vdd vdd sg13_hv_pmos w=6u l=0.5u          ; series pair matched to the NAND fall
+XNOR1_PB start1_p phi2 stack1_p vdd sg13_hv_pmos w=6u l=0.5u     ; series pair matched to the NAND fall
 XSTACK1_N stack1_n phi2 vss vss sg13_hv_nmos w=0.4u l=0.6u         ; holds the stack node in hold
 XSTACK1_P stack1_p phi2b vdd vdd sg13_hv_pmos w=1u l=0.5u          ; holds the stack node in hold
 XKEEP1_AN start1_p start1_n vss vss sg13_hv_nmos w=0.4u l=0.6u      ; weak, only aligns the pair
@@ -55,14 +55,14 @@ XINVP1B_N phi1b start1_p vss vss sg13_hv_nmos w=3.75u l=0.6u     ; 0.17 pF boots
 XINVP1B_P phi1b start1_p vdd vdd sg13_hv_pmos w=9u l=0.5u        ; 0.17 pF bootstrap switch load
 
 * phi2 gates
-XNAND2_NA start2_n phi1b stack2_n vss sg13_hv_nmos w=1.6u l=0.6u  ; series pair, sets the phi1 to phi2 gap
-XNAND2_NB stack2_n late_b vss vss sg13_hv_nmos w=1.6u l=0.6u       ; series pair, sets the phi1 to phi2 gap
-XNAND2_PA start2_n late_b vdd vdd sg13_hv_pmos w=5.4u l=0.5u          ; fast release at the end of hold
+XNAND2_NA start2_n phi1b stack2_n vss sg13_hv_nmos w=2.4u l=0.6u  ; series pair, sets the phi1 to phi2 gap
+XNAND2_NB stack2_n late_b vss vss sg13_hv_nmos w=2.4u l=0.6u       ; series pair, sets the phi1 to phi2 gap
+XNAND2_PA start2_n late_b vdd vdd sg13_hv_pmos w=8u l=0.5u          ; fast release at the end of hold
 XNAND2_PB start2_n phi1b vdd vdd sg13_hv_pmos w=1.5u l=0.5u       ; small, so phi1b couples little into start2_n
-XNOR2_NA start2_p late vss vss sg13_hv_nmos w=2.16u l=0.6u        ; fast release at the end of hold
+XNOR2_NA start2_p late vss vss sg13_hv_nmos w=3.2u l=0.6u        ; fast release at the end of hold
 XNOR2_NB start2_p phi1 vss vss sg13_hv_nmos w=0.6u l=0.6u         ; small, so phi1 couples little into start2_p
-XNOR2_PA stack2_p late vdd vdd sg13_hv_pmos w=4u l=0.5u        ; series pair matched to the NAND fall
-XNOR2_PB start2_p phi1 stack2_p vdd sg13_hv_pmos w=4u l=0.5u     ; series pair matched to the NAND fall
+XNOR2_PA stack2_p late vdd vdd sg13_hv_pmos w=6u l=0.5u        ; series pair matched to the NAND fall
+XNOR2_PB start2_p phi1 stack2_p vdd sg13_hv_pmos w=6u l=0.5u     ; series pair matched to the NAND fall
 XSTACK2_N stack2_n phi1 vss vss sg13_hv_nmos w=0.4u l=0.6u         ; holds the stack node in track
 XSTACK2_P stack2_p phi1b vdd vdd sg13_hv_pmos w=1u l=0.5u          ; holds the stack node in track
 XKEEP2_AN start2_p start2_n vss vss sg13_hv_nmos w=0.4u l=0.6u      ; weak, only aligns the pair
