@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/daetrackhold.toml
 BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 CORNER ?= tt
-LAYOUT_CELLS := bias
+LAYOUT_CELLS := bias bootstrap_switch sampling_switches
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

@@ -29,8 +29,4 @@ XMPU passgate phi vdd cbtop sg13_hv_pmos w=4u l=0.5u   ; turns XMPASS off before
 XMPROT boost vdd stack vss sg13_hv_nmos w=120u l=0.6u ng=24   ; wide, so that its Vds peaks at 3.27 V at ff_cold while XMDIS pulls the stack node down
 XMDIS stack phib vss vss sg13_hv_nmos w=20u l=0.6u ng=4   ; Ms off within 0.5 ns of the phi fall
 
-* Estimated wire loads
-Cwire_boost boost vss 20f
-Cwire_cbtop cbtop vss 10f
-
 .ends bootstrap_switch

@@ -177,6 +177,12 @@ class Block:
         return Mos(Terminal(a_bar, "Metal1"), Terminal(b_bar, "Metal2"),
                    Terminal(gate_bar, "Metal1"), bbox, strips)
 
+    def top_via(self, x, y):
+        """TopVia1 from a Metal5 pad up to a TopMetal1 pad at (x, y)."""
+        self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.box("Metal5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        self.box("TopMetal1", x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+
     def tap(self, kind, x, y, width, length):
         """Substrate (ptap1) or well (ntap1) tie, its Metal1 returned."""
         cell, trans = self.place(kind, {"w": width, "l": length}, x, y)
