@@ -90,6 +90,53 @@ Bootstrapped switch and sampling switches
        plate.
      - Ms reduced to 96 um, still 43 ohm at ss_hot.
 
+Drawn switches
+--------------
+
+The bootstrapped switch and the sampling switches passed DRC, LVS and their
+own rows at the first drawing, so neither layout needed a circuit change.
+The figures below come from ``signoff sim signoff/daetrackhold.toml`` with
+both drawn blocks in place (extracted layout) and the other blocks as
+schematics.
+
+The dummy ring around Cs was drawn with both plates of every dummy on vss and,
+once, on top. Top would shield x, but the dummies' bottom plates then load the
+op-amp output through the feedback switch in hold. The ring stays on vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dummy plates on
+     - x wiring, top excluded
+     - top to vss
+     - settle_ns at ss_hot
+     - sfdr_db at ss_cold
+   * - vss (kept)
+     - 22.4 fF
+     - 26 fF
+     - 34.92
+     - 71.63
+   * - top
+     - 13.7 fF
+     - 90 fF
+     - 35.54
+     - 71.52
+
+Note that the pedestal of the bottom-plate switch is larger on the extracted
+layout. The mean held error of the function bench at ff_cold rises from
++8.7 mV (schematic) to +15.9 mV (max_error_mv 17.16), and the mean offset of
+the offset bench at tt, three mismatch samples, from +1.8 mV to +8.1 mV.
+Magic's netlist sets ``pre_layout=0`` on every transistor. The kit's hv models
+then shorten the overlap length by 24 nm on the PMOS and by 10 nm on the NMOS,
+drop the NMOS fringe term and move the PMOS charge length, so XMBP no longer
+cancels the charge of XMBN. The
+ff_cold function deck, rerun with ngspice on the schematic switches with only
+``pre_layout=0`` added, gave +16.3 to +16.9 mV, so the wiring is not the
+cause. The wiring adds 4.5 fF from x to out inside the switches (a gain error
+of -0.18 %) and a net -0.4 mV of clock coupling. Scaling the four extracted
+fingers of XMBP from 56 to 80 um in total, in the same decks, moved the held
+error by -4.4 mV at ff_cold and -4.1 mV at ss_hot.
+
 Clock generator
 ---------------
 

@@ -33,28 +33,28 @@ def centers(strips):
     return [strip.center().x for strip in strips]
 
 
-# Transistors from left to right: (name, kind, w, l, ng, outer net, inner net, gate net)
-# Outer strips drop to the trunks below, the boosted gate and inner boost strips rise to BOOST.
+# Row from left to right: (name, kind, w, l, ng, outer net, inner net, gate net)
+# Outer strips can only drop to the trunks below, since the inner strips' Metal2 bar crosses them.
 PLAN = [
-    ("tie",),
+    ("substrate tie",),
     ("XMDIS", "nmosHV", "20u", "0.6u", 4, "vss", "stack", "phib"),
     ("XMPRE", "nmosHV", "20u", "0.6u", 2, "vdd", "stack", "phi"),
-    ("tie",),
+    ("substrate tie",),
     ("XMPROT", "nmosHV", "120u", "0.6u", 24, "stack", "boost", "vdd"),
-    ("tie",),
+    ("substrate tie",),
     ("XMS", "nmosHV", "96u", "0.6u", 12, "vin", "top", "boost"),
     ("XMIN", "nmosHV", "10u", "0.6u", 2, "vin", "cbbot", "boost"),
-    ("well",),
+    ("well edge",),
     ("XMPASS", "pmosHV", "12u", "0.5u", 2, "cbtop", "boost", "passgate"),
     ("XMCHG", "pmosHV", "8u", "0.5u", 2, "cbtop", "vdd", "boost"),
     ("well tie",),
     ("XMOFF", "pmosHV", "2u", "0.5u", 1, "cbtop", "passgate", "boost"),
     ("XMPU", "pmosHV", "4u", "0.5u", 1, "vdd", "passgate", "phi"),
-    ("well",),
+    ("well edge",),
     ("XMON", "nmosHV", "4u", "0.6u", 1, "passgate", "cbbot", "phi"),
     ("XMLIFT", "nmosHV", "2u", "0.6u", 1, "vin", "cbbot", "phi"),
     ("XMBOT", "nmosHV", "6u", "0.6u", 2, "vss", "cbbot", "phib"),
-    ("tie",),
+    ("substrate tie",),
 ]
 
 # Place the row
@@ -62,12 +62,12 @@ print("bootstrap_switch: placing the transistor row")
 x = 0.0
 pmos = []
 for item in PLAN:
-    if item[0] == "tie":
+    if item[0] == "substrate tie":
         tie = block.tap("ptap1", x, ROW - 4.0, "0.78u", "0.78u")
         connect(tie, "vss", tie.box.center().x)
         x += 0.78 + 2.0
         continue
-    if item[0] == "well":
+    if item[0] == "well edge":
         x += 1.0
         continue
     if item[0] == "well tie":
