@@ -22,7 +22,7 @@ Vin in_source 0 PWL(0 0.85 175n 0.85 175.2n 1.25 275n 1.25 275.2n 1.65
 + 375n 1.65 375.2n 2.05 475n 2.05 475.2n 2.45)
 Rin in_source vin 50
 
-* Test current into top, +itest then -itest inside each settled track phase
+* Test current into top, +200 uA then -200 uA inside each settled track phase
 Itest 0 top PULSE(0 200u 22n 1n 1n 11n {period})
 Itest_back top 0 PULSE(0 200u 34n 1n 1n 11n {period})
 
