@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/daetrackhold.toml
 BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 CORNER ?= tt
-LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches
+LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches daetrackhold_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -35,6 +35,9 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/common.py
 	$(KLAYOUT) -r $<
+
+# Assemble the drawn blocks
+build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds,$(GDS))
 
 # Run every bench at one corner
 typical: setup layout

@@ -20,13 +20,13 @@ Rin in_source vin 50
 Lfix xdut.xcore.x vout 1e6
 
 * Hold the boosted gate at its track level, discharged at first
-Lgate xdut.xcore.xinput.boost gate_fix 1e6
+Lgate xdut.xcore.xinput_boost gate_fix 1e6
 Vgate gate_fix 0 0
 
 .control
 * Find the boosted gate level in track
 tran 0.1n 380n
-meas tran boost_level find v(xdut.xcore.xinput.boost) at=375n
+meas tran boost_level find v(xdut.xcore.xinput_boost) at=375n
 let supply = @vdd[dc]
 set boost = "$&boost_level"
 set supply = "$&supply"
@@ -48,7 +48,7 @@ alter @vclk[pulse] = [ $supply $supply 0 200p 200p 49.8n 100n ]
 op
 let vout_op = v(vout)
 let target = v(vcm)
-let ms_vgs = v(xdut.xcore.xinput.boost) - v(vin)
+let ms_vgs = v(xdut.xcore.xinput_boost) - v(vin)
 echo "operating point track: vout $&vout_op target $&target ms_vgs $&ms_vgs"
 noise v(xdut.xcore.top, xdut.xcore.x) vin dec 20 1 100G 1
 setplot noise3

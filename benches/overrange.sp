@@ -27,7 +27,7 @@ Rin in_source vin 50
 .ic v(xdut.xcore.x)=1.65
 
 .control
-save v(vout) v(vin) v(vdd) v(xdut.xcore.top) v(xdut.xcore.x) v(xdut.xcore.xinput.cbbot) v(xdut.xcore.xinput.boost)
+save v(vout) v(vin) v(vdd) v(xdut.xcore.top) v(xdut.xcore.x) v(xdut.xcore.xinput_cbbot) v(xdut.xcore.xinput_boost)
 tran 0.1n 1.66u
 write overrange.raw
 .endc

@@ -25,13 +25,13 @@ Iinject 0 vout DC 0 AC 0
 
 * Hold the boosted gate at its track level
 * The source starts at 0 V, the discharged level of the hold phase, so the transient below runs undisturbed.
-Lgate xdut.xinput.boost gate_fix 1e6
+Lgate xdut.xinput_boost gate_fix 1e6
 Vgate gate_fix 0 0
 
 .control
 * Find the boosted gate level in track
 tran 0.1n 380n
-meas tran boost_level find v(xdut.xinput.boost) at=375n
+meas tran boost_level find v(xdut.xinput_boost) at=375n
 
 * Hold the clock in track
 let supply = @vdd[dc]
@@ -42,7 +42,7 @@ alter @vclk[pulse] = [ $&supply $&supply 0 200p 200p 49.8n 100n ]
 op
 let vout_op = v(vout)
 let target = v(vcm)
-let ms_vgs = v(xdut.xinput.boost) - v(vin)
+let ms_vgs = v(xdut.xinput_boost) - v(vin)
 echo "operating point 0: vout $&vout_op target $&target ms_vgs $&ms_vgs"
 
 * Voltage injection

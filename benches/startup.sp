@@ -18,9 +18,11 @@ Rin in_source vin 50
 
 * Start every run from the zero-current state
 * The initial conditions hold the bias lines in that state for the operating point only, so with
-* the ramp at zero length the run starts at full supply with both PMOS gate lines at vdd.
-.ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp.vbpf)={ramp_start} v(xdut.xcore.xbias.vbn)=0
-+ v(xdut.xcore.x)={ramp_start / 2}
+* the ramp at zero length the run starts at full supply with both PMOS gate lines at vdd. The
+* extracted netlist also needs the output and the start-up sense node set, or the operating point
+* fails and falls back to the running state.
+.ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp_vbpf)={ramp_start} v(xdut.xcore.xbias_vbn)=0
++ v(xdut.xcore.x)={ramp_start / 2} v(vout)={ramp_start / 2} v(xdut.xcore.xbias_sense)=0
 
 * Copies of the reference and start-up devices, read through their drains
 * Their gates and drains follow the block's nodes, so they carry the same currents as XMREF and
@@ -28,8 +30,8 @@ Rin in_source vin 50
 Eref_gate ref_gate 0 xdut.xcore.vbp 0 1
 Vref_sense ref_gate ref_drain 0
 XREF ref_drain ref_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-Einj_gate inj_gate 0 xdut.xcore.xbias.sense 0 1
-Einj_drain inj_node 0 xdut.xcore.xbias.vbn 0 1
+Einj_gate inj_gate 0 xdut.xcore.xbias_sense 0 1
+Einj_drain inj_node 0 xdut.xcore.xbias_vbn 0 1
 Vinj_sense inj_node inj_drain 0
 XINJ inj_drain inj_gate vdd vdd sg13_hv_pmos w=2u l=1u
 

@@ -39,10 +39,11 @@ MIN_MS_VGS = 2.0
 SAMPLING_CAPACITANCE = 2.5e-12
 NOISE_LOW_HZ = 1e6
 STARTUP_TOLERANCE = 0.02
+ZERO_STATE = 0.05
 RATED_VOLTS = 3.3
 SPAN = (0.85, 2.45)
 SAMPLING_NODES = {"top": "v(xdut.xcore.top)", "x": "v(xdut.xcore.x)"}
-OVERRANGE_NODES = dict(SAMPLING_NODES, cbbot="v(xdut.xcore.xinput.cbbot)", boost="v(xdut.xcore.xinput.boost)")
+OVERRANGE_NODES = dict(SAMPLING_NODES, cbbot="v(xdut.xcore.xinput_cbbot)", boost="v(xdut.xcore.xinput_boost)")
 
 
 def read_waveforms(folder, name):
@@ -297,6 +298,8 @@ def startup(folder):
     final = reference[-1]
     if final <= 0:
         raise MeasureError("no reference current at the end of the run")
+    if reference[0] > ZERO_STATE * final:
+        raise MeasureError(f"the run starts with {reference[0] * 1e6:.2f} uA of reference, not from the zero-current state")
     settled = settle_time(time, reference, max(ramp, time[0]), final, STARTUP_TOLERANCE * final)
     print(f"ramp {ramp * 1e6:g} us: reference {final * 1e6:.2f} uA, start-up device {injection[-1] * 1e9:.2f} nA")
     print(f"settle_us = {settled * 1e6:.4f}")

@@ -113,8 +113,8 @@ def overrange_record(levels, errors):
     nodes = {
         "v(xdut.xcore.top)": vin.copy(),
         "v(xdut.xcore.x)": np.full(time.shape, 1.65),
-        "v(xdut.xcore.xinput.cbbot)": vin - 0.1,
-        "v(xdut.xcore.xinput.boost)": vin + 2.7,
+        "v(xdut.xcore.xinput_cbbot)": vin - 0.1,
+        "v(xdut.xcore.xinput_boost)": vin + 2.7,
     }
     nodes["v(xdut.xcore.top)"][10] = -0.3
     return dict({"time": time, "v(vdd)": np.full(time.shape, SUPPLY), "v(vout)": vout, "v(vin)": vin}, **nodes)
@@ -139,7 +139,7 @@ def test_overrange_refuses_a_record_without_overrange_or_nodes(tmp_path):
     write_raw(tmp_path / "overrange.raw", record)
     with pytest.raises(MeasureError, match="no in-span hold"):
         overrange(tmp_path)
-    del record["v(xdut.xcore.xinput.boost)"]
+    del record["v(xdut.xcore.xinput_boost)"]
     write_raw(tmp_path / "overrange.raw", record)
     with pytest.raises(MeasureError, match="lacks"):
         overrange(tmp_path)

@@ -116,6 +116,15 @@ def test_startup_settles_after_the_ramp(tmp_path, monkeypatch, capsys):
     assert float(printed["startup_pct"]) < 1e-6
 
 
+def test_startup_refuses_a_running_start(tmp_path, monkeypatch):
+    time = np.linspace(0, 11e-6, 11001)
+    reference = np.full_like(time, 20e-6)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, reference, time, 0 * time]))
+    monkeypatch.setenv("SIGNOFF_TRAMP", "0")
+    with pytest.raises(MeasureError, match="zero-current"):
+        startup(tmp_path)
+
+
 def test_main_fails_without_its_folder(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(["post", "sfdr"]) == 2
