@@ -18,7 +18,7 @@ SWEEP_JOBS ?= 3
 CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress
+.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking
 
 all: typical
 
@@ -90,6 +90,11 @@ vbp_filter: setup
 		vbp_filter:ss_cold vbp_filter:tt
 	sweeps/run.sh sweeps/vbp_filter.toml $(SWEEPS)/vbp_filter/without $(SWEEP_JOBS) \
 		"--schematic -D ip=$(SWEEPS)/vbp_filter/ip" vbp_filter:ss_cold vbp_filter:tt
+
+# Read Rz*gm6 and the zero at the four corners, on the schematic
+zero_tracking: setup
+	sweeps/run.sh sweeps/zero_tracking.toml $(SWEEPS)/zero_tracking $(SWEEP_JOBS) "--schematic" \
+		$(foreach corner,$(CORNERS),zero_tracking:$(corner))
 
 # List the device stress of the function bench at every corner
 stress: setup

@@ -19,10 +19,12 @@ Rin in_source vin 50
 * Start every run from the zero-current state
 * The initial conditions hold the bias lines in that state for the operating point only, so with
 * the ramp at zero length the run starts at full supply with both PMOS gate lines at vdd. The
-* extracted netlist also needs the output and the start-up sense node set, or the operating point
-* fails and falls back to the running state.
+* extracted netlist also needs the output, the start-up sense node and the op-amp's inner nodes
+* set to that state, or the operating point fails or falls back to the running state.
 .ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp_vbpf)={ramp_start} v(xdut.xcore.xbias_vbn)=0
 + v(xdut.xcore.x)={ramp_start / 2} v(vout)={ramp_start / 2} v(xdut.xcore.xbias_sense)=0
++ v(xdut.xcore.xamp_tail)={ramp_start} v(xdut.xcore.xamp_mirror)=0 v(xdut.xcore.xamp_n1)=0
++ v(xdut.xcore.xamp_gatez)=0 v(xdut.xcore.xamp_replica)=0
 
 * Copies of the reference and start-up devices, read through their drains
 * Their gates and drains follow the block's nodes, so they carry the same currents as XMREF and

@@ -97,7 +97,9 @@ Findings
        1.38 instead of 1.7.
      - low
      - Size with the slope factors and with C1 in the target, about 1.9.
-     - ``pm_hold`` prints Rz*gm6 and the zero frequency at every corner.
+     - ``make zero_tracking`` reads Rz*gm6 and the zero from device probes
+       on the schematic at the four corners (1.854 to 1.860). The extracted
+       netlist renumbers its devices, so ``pm_hold`` no longer prints them.
    * - C1
      - Only the five leaves are listed for layout, so an assembly that swaps
        phi2 and phi2b, or couples 5 fF from phi2 onto x (6.6 mV of pedestal),
@@ -105,7 +107,11 @@ Findings
      - high
      - The track-and-hold gets its own drawn configuration with DRC and LVS,
        and the extracted rows run on the assembly's extraction.
-     - *open*: no layout exists yet.
+     - ``signoff/daetrackhold_core.toml``: DRC and LVS of the drawn
+       track-and-hold and its held error at common mode at every corner.
+       The planted fault ``phases_crossed`` swaps phi2 and phi2b between the
+       clock generator and the sampling switches and fails LVS. Every bench
+       of the models configuration runs on the assembly's extraction.
    * - C2
      - No output-valid window was stated. A SAR that samples on the rising
        clk edge sees vout slewing towards vcm once phi1e closes.
