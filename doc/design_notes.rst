@@ -285,6 +285,14 @@ Clock generator
        8 um, the NOR release NMOS to 3.2 um, the NAND series NMOS to 2.4 um
        and the NOR series PMOS to 6 um. On the extracted clock generator the
        delay is 1.92 ns at ss_hot and the smallest gap 0.356 ns at ff_cold.
+   * - On the extracted track-and-hold the delay was 1.984 ns at ss_hot,
+       0.016 ns inside its 2 ns.
+     - The phase routes of the assembly add load, and the clk input stage
+       and the phi1 drivers were still sized for the estimated wire loads.
+     - The clk input inverter and pass gate doubled to 6 and 15 um and the
+       phi1 drivers widened to 5 and 12 um. On the extracted track-and-hold
+       the delay is 1.851 ns at ss_hot and the smallest gap 0.353 ns at
+       ff_cold (function bench).
 
 Testbenches
 -----------
