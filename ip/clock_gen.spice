@@ -5,10 +5,10 @@
 * kit's VGS rating. This rating exception is imposed by the supply range.
 
 * early phase split
-XINVE_N early_a clk vss vss sg13_hv_nmos w=6u l=0.6u              ; fanout 3 into the early driver
-XINVE_P early_a clk vdd vdd sg13_hv_pmos w=15u l=0.5u            ; P/N 2.5 balances the edges
-XPASSE_N early_b vdd clk vss sg13_hv_nmos w=6u l=0.6u             ; on TG matches the XINVE delay
-XPASSE_P early_b vss clk vdd sg13_hv_pmos w=15u l=0.5u           ; on TG matches the XINVE delay
+XINVE_N early_a clk vss vss sg13_hv_nmos w=6u l=0.6u ng=2              ; drives the early split and the phi1e driver fast
+XINVE_P early_a clk vdd vdd sg13_hv_pmos w=15u l=0.5u ng=2            ; P/N 2.5 balances the edges
+XPASSE_N early_b vdd clk vss sg13_hv_nmos w=6u l=0.6u ng=2             ; on TG matches the XINVE delay
+XPASSE_P early_b vss clk vdd sg13_hv_pmos w=15u l=0.5u ng=2           ; on TG matches the XINVE delay
 XKEEPE_AN early_b early_a vss vss sg13_hv_nmos w=0.4u l=0.6u      ; weak, only aligns the pair
 XKEEPE_AP early_b early_a vdd vdd sg13_hv_pmos w=1u l=0.5u        ; weak, only aligns the pair
 XKEEPE_BN early_a early_b vss vss sg13_hv_nmos w=0.4u l=0.6u      ; weak, only aligns the pair
@@ -49,10 +49,10 @@ XKEEP1_BN start1_n start1_p vss vss sg13_hv_nmos w=0.4u l=0.6u      ; weak, only
 XKEEP1_BP start1_n start1_p vdd vdd sg13_hv_pmos w=1u l=0.5u        ; weak, only aligns the pair
 
 * phi1 drivers
-XINVP1_N phi1 start1_n vss vss sg13_hv_nmos w=5u l=0.6u       ; 0.17 pF bootstrap switch load
-XINVP1_P phi1 start1_n vdd vdd sg13_hv_pmos w=12u l=0.5u          ; 0.17 pF bootstrap switch load
-XINVP1B_N phi1b start1_p vss vss sg13_hv_nmos w=5u l=0.6u     ; 0.17 pF bootstrap switch load
-XINVP1B_P phi1b start1_p vdd vdd sg13_hv_pmos w=12u l=0.5u        ; 0.17 pF bootstrap switch load
+XINVP1_N phi1 start1_n vss vss sg13_hv_nmos w=5u l=0.6u ng=2       ; bootstrap switch and its route
+XINVP1_P phi1 start1_n vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2          ; bootstrap switch and its route
+XINVP1B_N phi1b start1_p vss vss sg13_hv_nmos w=5u l=0.6u ng=2     ; bootstrap switch and its route
+XINVP1B_P phi1b start1_p vdd vdd sg13_hv_pmos w=12u l=0.5u ng=2        ; bootstrap switch and its route
 
 * phi2 gates
 XNAND2_NA start2_n phi1b stack2_n vss sg13_hv_nmos w=2.4u l=0.6u  ; series pair, sets the phi1 to phi2 gap

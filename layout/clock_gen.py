@@ -7,8 +7,8 @@ from common import Block, output_path  # noqa: E402
 
 # Columns of an NMOS and a PMOS: (name, w, ng, outer net, inner net, gate net)
 COLUMNS = [
-    (("XINVE_N", "6u", 1, "vss", "early_a", "clk"), ("XINVE_P", "15u", 1, "vdd", "early_a", "clk")),
-    (("XPASSE_N", "6u", 1, "clk", "early_b", "vdd"), ("XPASSE_P", "15u", 1, "clk", "early_b", "vss")),
+    (("XINVE_N", "6u", 2, "vss", "early_a", "clk"), ("XINVE_P", "15u", 2, "vdd", "early_a", "clk")),
+    (("XPASSE_N", "6u", 2, "clk", "early_b", "vdd"), ("XPASSE_P", "15u", 2, "clk", "early_b", "vss")),
     (("XKEEPE_AN", "0.4u", 1, "vss", "early_b", "early_a"), ("XKEEPE_AP", "1u", 1, "vdd", "early_b", "early_a")),
     (("XKEEPE_BN", "0.4u", 1, "vss", "early_a", "early_b"), ("XKEEPE_BP", "1u", 1, "vdd", "early_a", "early_b")),
     (("XINVP1E_N", "6u", 2, "vss", "phi1e", "early_a"), ("XINVP1E_P", "15u", 2, "vdd", "phi1e", "early_a")),
@@ -22,8 +22,8 @@ COLUMNS = [
     (("XSTACK1_N", "0.4u", 1, "vss", "stack1_n", "phi2"), ("XSTACK1_P", "1u", 1, "vdd", "stack1_p", "phi2b")),
     (("XKEEP1_AN", "0.4u", 1, "vss", "start1_p", "start1_n"), ("XKEEP1_AP", "1u", 1, "vdd", "start1_p", "start1_n")),
     (("XKEEP1_BN", "0.4u", 1, "vss", "start1_n", "start1_p"), ("XKEEP1_BP", "1u", 1, "vdd", "start1_n", "start1_p")),
-    (("XINVP1_N", "5u", 1, "vss", "phi1", "start1_n"), ("XINVP1_P", "12u", 1, "vdd", "phi1", "start1_n")),
-    (("XINVP1B_N", "5u", 1, "vss", "phi1b", "start1_p"), ("XINVP1B_P", "12u", 1, "vdd", "phi1b", "start1_p")),
+    (("XINVP1_N", "5u", 2, "vss", "phi1", "start1_n"), ("XINVP1_P", "12u", 2, "vdd", "phi1", "start1_n")),
+    (("XINVP1B_N", "5u", 2, "vss", "phi1b", "start1_p"), ("XINVP1B_P", "12u", 2, "vdd", "phi1b", "start1_p")),
     (("XNAND2_NA", "2.4u", 1, "stack2_n", "start2_n", "phi1b"), ("XNAND2_PA", "8u", 1, "vdd", "start2_n", "late_b")),
     (("XNAND2_NB", "2.4u", 1, "vss", "stack2_n", "late_b"), ("XNAND2_PB", "1.5u", 1, "vdd", "start2_n", "phi1b")),
     (("XNOR2_NA", "3.2u", 1, "vss", "start2_p", "late"), ("XNOR2_PA", "6u", 1, "vdd", "stack2_p", "late")),
