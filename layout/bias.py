@@ -71,9 +71,7 @@ heights = {"vbp": VBP_HIGH, "vbn": VBN_HIGH, "sense": SENSE_HIGH}
 x = 9.0
 for name, width, fingers, drain, gate in plan:
     device = block.mos("pmosHV", width, "1u", fingers, x, pmos_row)
-    for strip in device.strips[0::2]:
-        block.drop(device.a, strip.center().x, VDD)
-        break
+    block.drop(device.a, device.strips[0].center().x, VDD)
     block.drop(device.b, device.strips[1].center().x, heights[drain])
     block.drop(device.gate, device.gate.box.left + 0.2, heights[gate])
     x = device.bbox.right + 1.5

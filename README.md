@@ -89,9 +89,10 @@ all the set-up on a fresh machine and run the work:
 | `make typical` | sets up the Python environment and runs every bench at the typical corner |
 | `make test` | the test command: the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`).
+`make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`), and
+`make layout` draws every block and the assembly into `build/gds/`.
 
-Four targets run outside CI and leave their runs under `build/sweeps/`. Each
+Five targets run outside CI and leave their runs under `build/sweeps/`. Each
 runs one bench at one corner on one core, at most `SWEEP_JOBS` at once (3 by
 default).
 
@@ -101,6 +102,8 @@ default).
 | `make overrange` | the input stepped to 0.2 V and vdd - 0.3 V at ss_cold and ff_cold |
 | `make vbp_filter` | settling with and without the op-amp's vbp filter at ss_cold and tt |
 | `make stress` | function at the four corners, listing every device above 3.3 V |
+| `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
+
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
 
@@ -146,10 +149,11 @@ bottom-plate switch at once and vout then slews back towards vcm.
 
 | folder | content |
 | --- | --- |
-| ip/ | one block a file, and the top level `daetrackhold.spice` |
+| ip/ | one block a file, the core `daetrackhold_core.spice` and the top level `daetrackhold.spice` |
+| layout/ | one KLayout script a block, the assembly, and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | sweeps/ | configurations and the runner of the make targets outside CI |
 | tests/ | tests of the measurements, and the planted faults in `tests/faults/` |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, corner runs and layout plots |
