@@ -32,8 +32,10 @@ row that its configuration holds is missed.
        3.3 V
 
 The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
-runs them. Every figure below is from the schematic with estimated wire loads,
-from the runs of the design as committed with this page.
+runs them. Unless a table says otherwise, every figure below is from the
+extracted layout of the drawn track-and-hold, from the runs of the design as
+committed with this page. ``make vbp_filter`` runs on the schematic, because
+it reads XM7's current through a device probe.
 
 Crossings
 ---------
@@ -88,7 +90,9 @@ capacitors are largest. pm_track and sfdr run at ss_bcs, where the smaller
 Cc raises the track loop's crossover and the smaller bootstrap capacitor
 lowers the switch drive at the slow hot corner.
 
-Every row was met at every crossing.
+Every row was met at every crossing, on the extracted layout of the drawn
+track-and-hold as committed with this page (``make crossings``, run once after
+the layout was drawn).
 
 .. list-table::
    :header-rows: 1
@@ -99,81 +103,83 @@ Every row was met at every crossing.
      - ff_wcs
      - ss_bcs
    * - function, max_error_mv (at most 20)
-     - 7.77
-     - 7.44
-     - 7.40
-     - 5.49
+     - 13.96
+     - 2.61
+     - 14.58
+     - 3.14
    * - output_valid_window, window_mv (at most 0.78)
-     - 0.133
-     - 0.012
-     - 0.166
-     - 0.009
+     - 0.079
+     - 0.006
+     - 0.091
+     - 0.004
    * - sampling_junctions, rail_excursion_v (at most 0.3)
      - 0
      - 0
-     - 0.020
+     - 0
      - 0
    * - clock_phase_order, clock_gap_ns (at least 0.3)
-     - 0.406
-     - 0.525
-     - 0.329
-     - 0.632
+     - 0.465
+     - 0.575
+     - 0.355
+     - 0.724
    * - clock_delay, clock_delay_ns (at most 2)
-     - 1.162
-     - 1.457
-     - 0.950
-     - 1.741
+     - 1.227
+     - 1.502
+     - 0.968
+     - 1.852
    * - clock_complement_skew, clock_skew_ns (at most 0.2)
-     - 0.064
-     - 0.075
+     - 0.052
+     - 0.061
      - 0.044
-     - 0.091
+     - 0.049
    * - startup_time, settle_us, worst ramp (at most 5)
-     - 3.10
-     - 2.75
-     - 2.82
-     - 2.90
+     - 3.06
+     - 2.57
+     - 2.87
+     - 2.77
    * - startup_current, iref_ua (at least 5)
      - 16.6
-     - 28.4
-     - 15.9
+     - 28.3
+     - 15.8
      - 30.1
    * - startup_release, startup_pct (at most 1)
-     - 1.1e-8
-     - 9.9e-5
-     - 2.1e-7
-     - 1.6e-5
+     - 0.164
+     - 0.033
+     - 0.183
+     - 0.0052
    * - phase_margin_hold, phase_margin_deg (at least 60)
-     - 71.6
-     - 68.1
-     - 71.7
-     - 67.5
+     - 71.1
+     - 67.3
+     - 71.2
+     - 66.7
    * - phase_margin_track, phase_margin_deg (at least 45)
      -
      -
      -
-     - 49.9
+     - 49.5
    * - settling, settle_ns (at most 40)
      -
      -
-     - 33.4
+     - 32.1
      -
    * - sfdr, sfdr_db (at least 64)
      -
      -
      -
-     - 76.2
+     - 75.5
    * - stress_v, no row (see below)
-     - 3.734
-     - 3.194
-     - 3.730
-     - 3.303
+     - 3.733
+     - 3.108
+     - 3.718
+     - 3.165
 
-The track-loop margin at ss_bcs (49.9 degrees) is the lowest found so far, 3.8
-degrees under the 53.7 degrees of ss_hot. The settling at ff_wcs (33.4 ns) is
-shorter than at ss_cold (33.8 ns) and ss_hot (34.4 ns).
+The track-loop margin at ss_bcs (49.5 degrees) is the lowest found so far, 3.8
+degrees under the 53.3 degrees of ss_hot. The held error at ss_cold_high and
+ff_wcs (14.0 and 14.6 mV) is the bottom-plate switch's pedestal at the high
+supply, as at ff_cold.
 
-A first pass of the function, startup and pm_hold runs, on the first cut's
+Two earlier passes ran on the schematic with estimated wire loads. The
+first, on the first cut's
 clock generator, met the same rows and showed 4.01 V of device stress at
 ss_cold_high. A later pass, after the
 clock generator's NAND inputs were reordered, showed 3.91 V there on the first
@@ -198,35 +204,42 @@ the function row's 20 mV.
      - ss_cold (3.0 V)
      - ff_cold (3.6 V)
    * - top, lowest and highest
-     - -0.353 V, 3.358 V
-     - -0.287 V, 4.143 V
+     - -0.313 V, 3.299 V
+     - -0.288 V, 4.095 V
    * - x, lowest and highest
-     - 0.286 V, 2.880 V
-     - 0.206 V, 3.222 V
+     - 0.280 V, 2.909 V
+     - 0.169 V, 3.234 V
    * - cbbot, lowest and highest
-     - -0.286 V, 2.709 V
-     - -0.299 V, 3.309 V
+     - -0.265 V, 2.708 V
+     - -0.281 V, 3.309 V
    * - boost, lowest and highest
-     - -0.036 V, 5.421 V
-     - -0.038 V, 6.444 V
+     - -0.037 V, 5.427 V
+     - -0.039 V, 6.464 V
    * - largest excursion of top or x beyond a rail
-     - 0.358 V
-     - 0.543 V
+     - 0.313 V
+     - 0.495 V
    * - recovery_error_mv (at most 20)
-     - 50.06, missed
-     - 9.03, met
+     - 31.97, missed
+     - 17.77, met
+
+The figures above come from ``make overrange`` on the extracted layout of the
+drawn track-and-hold. The first pass, on the schematic with estimated wire
+loads, gave 50.06 mV at ss_cold and 9.03 mV at ff_cold. The ff_cold figure
+rose with the pedestal of the bottom-plate switch on the extracted layout (see
+the design notes, drawn switches).
 
 The top plate goes below ground at the start of a hold on a 0.2 V sample, and above vdd
 at the start of track after an overrange hold. In the second case x, which
 sits at vcm, joins vout at the held level while the feedback switch is still
 closed, and the step couples through Cs into the top plate faster than the
-feedback switch can hold it. At ff_cold the top plate reaches 4.14 V, which
-forward biases the drain junction of XMFP by 0.54 V for about 1.5 ns.
+feedback switch can hold it. At ff_cold the top plate reaches 4.10 V, which
+forward biases the drain junction of XMFP by 0.50 V for about 1.5 ns.
 
-At ff_cold every first in-span hold lies within 9.1 mV of its level, as in the
-function bench. At ss_cold five of the six do (worst 9.8 mV), but the hold at
-0.85 V after a hold at 0.2 V is 50.1 mV low. After that hold vout sits at
-0.2 V. At the start of track x joins vout and both fall to about 0.62 V. XM6 is
+The rest of this paragraph describes the schematic pass. At ff_cold every
+first in-span hold lay within 9.1 mV of its level, as in the function bench.
+At ss_cold five of the six did (worst 9.8 mV), but the hold at 0.85 V after a
+hold at 0.2 V was 50.1 mV low. After that hold vout sits at
+0.2 V. At the start of track x joins vout and both settle at about 0.62 V. XM6 is
 then cut off, so vout rises only at the rate that the class-A XM7 current
 allows into the track-phase load (about 36 V/us at ss_cold), and it reaches vcm
 37 ns into the 50 ns track phase. While it slews, the first stage pulls XM6's
@@ -294,33 +307,43 @@ drain-source voltage exceeds the kit's 3.3 V rating, and prints the largest as
    :header-rows: 1
 
    * - corner
-     - first cut
-     - now
-     - largest now
+     - first cut, schematic
+     - stack fix, schematic
+     - drawn, extracted
+     - largest on the drawn layout
    * - tt (3.3 V)
      - 3.681
      - 3.423
-     - XKEEP1, gate to drain
+     - 3.422
+     - keeper XKEEP1_AP, gate to drain
    * - ss_hot (3.0 V)
      - 3.357
      - 3.363
-     - XMPROT, drain to source
+     - 3.248
+     - below the 3.3 V rating
    * - ss_cold (3.0 V)
      - 3.390
      - 3.396
-     - XMPROT, drain to source
+     - 3.297
+     - below the 3.3 V rating
    * - ff_cold (3.6 V)
      - 3.980
      - 3.729
-     - XKEEP1, gate to drain
+     - 3.718
+     - keeper XKEEP1_AP, gate to drain
    * - ss_cold_high (3.6 V)
      - 4.014
      - 3.734
-     - XKEEP1, gate to drain
+     - 3.733
+     - clock generator
    * - ff_wcs (3.6 V)
      - 3.980
      - 3.730
-     - XKEEP1, gate to drain
+     - 3.718
+     - clock generator
+
+The drawn column comes from ``make stress`` and ``make crossings`` on the
+extracted layout, after the clock generator was resized for its wiring.
 
 The stack nodes of the NAND and NOR gates no longer leave the rails, and every
 remaining overshoot is the usual one of a fast CMOS edge, 0.06 to 0.12 V beyond

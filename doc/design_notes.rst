@@ -217,6 +217,85 @@ of -0.18 %) and a net -0.4 mV of clock coupling. Scaling the four extracted
 fingers of XMBP from 56 to 80 um in total, in the same decks, moved the held
 error by -4.4 mV at ff_cold and -4.1 mV at ss_hot.
 
+Bias layout and assembly
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first bias layout passed the kit's DRC, but the tie distance
+       measured by ``measure/kitrules.py`` was 23.95 um against 20 um.
+     - The far end of the 100 um start-up pull-down XMS2 had no substrate tie
+       within 20 um. The kit's deck only flags an N+ area that has no tie
+       within 20 um at all, and the near end of the same area had one.
+     - A fourth tie at the far end. The distance is now 12.9 um in the bias
+       block and 18.6 um at worst over every drawn GDS. The planted fault
+       ``bias_tie_missing`` takes that tie out again.
+   * - The first assembly had four Metal4 area errors and one Metal4 space
+       error.
+     - The via stacks from Metal3 to Metal5 had 0.29 um pads on Metal4, and
+       the stack on the op-amp output sat 0.2 um from the op-amp's own
+       output rail.
+     - Pads of 0.4 um on every metal of a stack, and the output stack placed
+       on the rail itself.
+   * - On the extracted track-and-hold the start-up run from the
+       zero-current state (tramp 0) read 0 us at tt and stopped at ss_cold
+       with a time step too small.
+     - The operating point with the bias lines held at vdd did not converge
+       on the extracted netlist. At tt it fell back to the running state
+       unnoticed, and at ss_cold the fallback failed.
+     - The initial conditions also hold the output, the start-up sense node
+       and the op-amp's inner nodes in the zero-current state. The start-up
+       post now refuses a run whose reference current starts above 5 % of its
+       final value.
+   * - After the assembly, the planted start-up faults no longer ran: every
+       run of the faulted copy stopped on its initial conditions.
+     - The faults changed only the schematic of the bias block. The drawn
+       block then failed LVS in the faulted copy, so its extraction kept
+       Magic's net names and the benches' node names were gone.
+     - Each start-up fault now opens the same connection in the schematic
+       and in ``layout/bias.py``, and rebuilds the layout.
+
+The extracted figures of the whole track-and-hold against the schematic with
+estimated wire loads, each from ``signoff run`` of the models configuration
+at the worst corner (the schematic column is the last CI run before the
+layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted layout
+   * - held error, function, ff_cold
+     - 9.00 mV
+     - 17.65 mV
+   * - SFDR, worst corner
+     - 71.7 dB (ss_cold)
+     - 71.3 dB (ss_hot)
+   * - settling, ss_hot
+     - 34.4 ns
+     - 34.0 ns
+   * - hold-loop margin, ff_cold
+     - 68.9 deg
+     - 68.3 deg
+   * - track-loop margin, ss_hot
+     - 53.7 deg
+     - 53.3 deg
+   * - output noise, tt, 110 C
+     - 136.0 uV
+     - 128.0 uV
+   * - supply power, tt
+     - 3.34 mW
+     - 3.40 mW
+   * - hold offset, mean plus 3 sigma, tt
+     - 2.16 mV
+     - 8.45 mV
+
 Clock generator
 ---------------
 

@@ -76,7 +76,7 @@ Findings
        rating exception.
      - ``function`` prints ``stress_v`` and every device above 3.3 V at every
        corner. The clock generator's stack nodes were fixed, and the figure
-       at ff_cold (3.73 V) is still above 3.6 V, so a stress row is *open*
+       at ff_cold (3.72 V on the extracted layout) is still above 3.6 V, so a stress row is *open*
        (corner runs, device stress).
    * - R7
      - Slewing and headroom were budgeted at the wrong corners.

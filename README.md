@@ -23,60 +23,77 @@ right-half-plane zero stays in the left half plane at every corner.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/daetrackhold.toml` in one
-run of `bash .ci/run` on a clean clone, which took 354 s of wall time on
-8 cores. All figures are from the schematic with estimated wire loads, since
-no block is drawn yet. Each is the worst over the corners that its row names
-(tt, ss_hot, ss_cold, ff_cold).
+Every figure below comes from `signoff run signoff/daetrackhold.toml` on the
+commit that carries this table (run by hand on the working tree, before the
+clean-clone CI run that is named under the table). Every bench of that
+configuration simulates the extraction of the drawn track-and-hold
+(`layout/daetrackhold_core.py`, capacitance only), so each figure is from the
+extracted layout. Each is the worst over the corners that its row names (tt,
+ss_hot, ss_cold, ff_cold).
 
 | figure | limit | worst | where |
 | --- | --- | --- | --- |
-| held error, eight levels (function, tt) | at most 20 mV | 2.12 mV | tt |
-| held error, eight levels (function) | at most 20 mV | 9.00 mV | ff_cold |
-| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.7 dB | ss_cold |
-| SFDR at typical (stretch) | at least 70 dB | 78.2 dB | tt |
-| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.4 ns | ss_hot |
-| hold-loop phase margin | at least 60 deg | 68.9 deg | ff_cold |
-| hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.7 deg | ff_cold |
-| track-loop phase margin | at least 45 deg | 53.7 deg | ss_hot |
-| bias start-up time, three ramps | at most 5 us | 3.96 us | ss_hot |
+| held error, eight levels (function, tt) | at most 20 mV | 9.69 mV | tt |
+| held error, eight levels (function) | at most 20 mV | 17.65 mV | ff_cold |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.3 dB | ss_hot |
+| SFDR at typical (stretch) | at least 70 dB | 78.7 dB | tt |
+| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.0 ns | ss_hot |
+| hold-loop phase margin | at least 60 deg | 68.3 deg | ff_cold |
+| hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.3 deg | ff_cold |
+| track-loop phase margin | at least 45 deg | 53.3 deg | ss_hot |
+| bias start-up time, three ramps | at most 5 us | 3.84 us | ss_hot |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
-| start-up device current after start-up | at most 1 % | 2.4e-5 % | ss_hot |
-| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 2.16 mV | tt |
-| output noise, .noise estimate plus kT/C | at most 150 uV | 136 uV | tt, 110 C |
-| supply power | at most 3.6 mW | 3.34 mW | tt |
+| start-up device current after start-up | at most 1 % | 0.149 % | ss_cold |
+| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.45 mV | tt |
+| output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C |
+| supply power | at most 3.6 mW | 3.40 mW | tt |
 | model SFDR against transistors | within 3 dB | not built | |
-| change of vout inside the valid window | at most 0.78 mV | 0.18 mV | ss_cold |
-| clock phase gap | at least 0.3 ns | 0.345 ns | ff_cold |
-| clk to last phase | at most 2 ns | 1.76 ns | ss_hot |
-| complement skew of the switch phases | at most 0.2 ns | 0.093 ns | ss_cold |
+| change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold |
+| top and x beyond the rails | at most 0.3 V | 0 V | every corner |
+| clock phase gap | at least 0.3 ns | 0.355 ns | ff_cold |
+| clk to last phase | at most 2 ns | 1.85 ns | ss_hot |
+| complement skew of the switch phases | at most 0.2 ns | 0.058 ns | ss_cold |
+| N+ to substrate tie, every drawn GDS | at most 20 um | 18.6 um | |
+| Metal1 space beside lines over 0.3 um | at least 0.22 um | 0.72 um | |
+| Metal2 to Metal5 space beside lines over 0.39 um | at least 0.24 um | 0.30 um | |
+| Metal1 to Metal5 space beside lines over 10 um | at least 0.6 um | 1.35 um | |
+| TopMetal2 space beside lines over 5 um | at least 5 um | none within 10 um | |
 
-The last four rows are the project's own, beside the specification's.
-The output noise is an estimate from `.noise` of the track and hold phases plus
-kT/C, since ngspice has no periodic noise analysis. Every open item is listed in
+The rows from the change of vout down are the project's own, beside the
+specification's. The last five are measured on the drawn GDS files by
+`measure/kitrules.py`, while the kit's DRC deck stays the check. The output
+noise is an estimate from `.noise` of the track and hold phases plus kT/C,
+since ngspice has no periodic noise analysis. Every open item is listed in
 `signoff/pending`.
 
-The clock generator was changed after that run to keep its stack nodes on the
-rails, and the own row `sampling_junctions` (top and x at most 0.3 V beyond
-the rails over the span) was added. These figures come from `make stress`
-(function at the four corners), `signoff sim` of sfdr at ss_cold and of
-settling at ss_hot on the schematic, and not yet from a CI run:
+The held error is almost all pedestal of the bottom-plate switch, and it moves
+with the corner, from +2.8 mV at ss_hot to +17.6 mV at ff_cold. The
+extraction sets the kit's transistor models to post-layout mode, which
+shortens the PMOS overlap more than the NMOS one, so the switch's two devices
+no longer cancel each other's charge as they did on the schematic (+9.0 mV at
+ff_cold). The design notes keep the comparison.
 
-| figure | limit | worst | where |
-| --- | --- | --- | --- |
-| held error, eight levels (function) | at most 20 mV | 9.00 mV | ff_cold |
-| change of vout inside the valid window | at most 0.78 mV | 0.18 mV | ss_cold |
-| top and x beyond the rails | at most 0.3 V | 0 V | every corner |
-| clock phase gap | at least 0.3 ns | 0.329 ns | ff_cold |
-| clk to last phase | at most 2 ns | 1.74 ns | ss_hot |
-| complement skew of the switch phases | at most 0.2 ns | 0.090 ns | ss_hot |
-| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.7 dB | ss_cold |
-| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.4 ns | ss_hot |
+### Drawn blocks
 
-The largest device voltage is now 3.73 V at ff_cold (it was 3.98 V), still
-above the 3.6 V of the clock generator's rating exception, so no stress row is
-written yet. The runs beyond the four corners (crossings, overrange input, the
-vbp filter and the device stress) are described in `doc/corner_runs.rst`.
+Each block has its own configuration of kind analog, which requires zero DRC
+errors, an LVS match and one row on that block alone, simulated on its
+extraction at the four corners.
+
+| block | configuration | own row | limit | worst | where |
+| --- | --- | --- | --- | --- | --- |
+| bias | `signoff/bias.toml` | reference current into the op-amp's bias line | 15 to 27 uA | 16.2 uA | ss_cold |
+| clock_gen | `signoff/clock_gen.toml` | phase gap into the switch loads | at least 0.3 ns | 0.380 ns | ff_cold |
+| opamp | `signoff/opamp.toml` | open-loop DC gain over 0.85 to 2.45 V | at least 66 dB | 73.3 dB | ss_hot |
+| bootstrap_switch | `signoff/bootstrap_switch.toml` | on-resistance of Ms | at most 50 ohm | 42.8 ohm | ss_hot |
+| sampling_switches | `signoff/sampling_switches.toml` | bottom-plate switch resistance at 1.65 V | at most 300 ohm | 273 ohm | ss_hot |
+| daetrackhold_core | `signoff/daetrackhold_core.toml` | held error at common mode | within 20 mV | 15.9 mV | ff_cold |
+
+The assembly `daetrackhold_core` keeps the op-amp output (`amp`) on its own
+pin beside `vout`, and the top level `daetrackhold` joins the two. The
+loop-gain benches instantiate the core and break the loop between the two pins,
+so the extracted netlist needs no change for them. The two pins are placed
+next to each other at the bottom edge. The layout plots are in `doc/`
+(`layout_*.png`).
 
 ## Getting started
 
