@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from raw_records import write_raw
 
 from measure import MeasureError
 from measure.excursion import extremes, rail_excursion, recovery_holds, worst_excursion
@@ -13,21 +14,6 @@ SUPPLY = 3.0
 
 def figures(text):
     return {key: float(value) for key, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
-
-
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    header = [
-        "Title: test",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names]).tobytes()
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
 def test_rail_excursion_reads_below_ground_and_above_supply():

@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from raw_records import write_raw
 
 from measure import MeasureError
 from measure.netlist import mos_devices, read_subcircuits, flatten_mos
@@ -27,20 +28,6 @@ Xdut a y vdd 0 outer
 Xnot a b c outer
 .endc
 """
-
-
-def write_raw(path, vectors, points):
-    names = list(vectors)
-    header = [
-        "Title: test",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {points}",
-        "Variables:",
-    ] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names]).tobytes()
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
 def test_flatten_names_nodes_as_ngspice_does(tmp_path):
