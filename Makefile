@@ -33,8 +33,10 @@ $(VENV)/done: requirements.txt
 # Draw the blocks
 layout: $(GDS)
 
+# Give each KLayout run its own temporary folder, because the kit's PCell library writes and
+# deletes files of fixed names there, and parallel runs would collide.
 build/gds/%.gds: layout/%.py layout/common.py
-	$(KLAYOUT) -r $<
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $<; status=$$?; rm -rf $$tmp; exit $$status
 
 # Assemble the drawn blocks
 build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds,$(GDS))

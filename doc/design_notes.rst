@@ -259,6 +259,12 @@ Bias layout and assembly
        Magic's net names and the benches' node names were gone.
      - Each start-up fault now opens the same connection in the schematic
        and in ``layout/bias.py``, and rebuilds the layout.
+   * - In a sign-off run the rebuild of one faulted copy stopped with the
+       kit's PCells missing, while the other faulted copies built.
+     - The kit's PCell library writes each preprocessed PCell module to a
+       file of a fixed name in the temporary folder and deletes it after
+       loading, so KLayout runs that start together remove each other's files.
+     - Every KLayout run of the Makefile gets a temporary folder of its own.
 
 The extracted figures of the whole track-and-hold against the schematic with
 estimated wire loads, each from ``signoff run`` of the models configuration
