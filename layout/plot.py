@@ -5,7 +5,7 @@ import sys
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
-WIDTH = 900
+WIDTH = 640
 
 
 def plot(gds, png):
