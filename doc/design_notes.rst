@@ -265,6 +265,14 @@ Bias layout and assembly
        file of a fixed name in the temporary folder and deletes it after
        loading, so KLayout runs that start together remove each other's files.
      - Every KLayout run of the Makefile gets a temporary folder of its own.
+   * - From the switch to the drawn track-and-hold until this entry, every
+       run of the models configuration used the simulator's defaults (trap,
+       reltol 1e-3, no rshunt) instead of gear and reltol 1e-4.
+     - The edit that replaced the block list with the assembly also removed
+       the configuration's spice section.
+     - The spice section is back. The figures in the README come from the
+       clean-clone CI run after it, and the corner runs name the runs that
+       were made without it.
 
 The extracted figures of the whole track-and-hold against the schematic with
 estimated wire loads, each from ``signoff run`` of the models configuration
