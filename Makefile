@@ -9,6 +9,8 @@ BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 CORNER ?= tt
 LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches daetrackhold_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+MODEL_SOURCES := model/daetrackhold_model.sv model/daetrackhold_model_tb.sv
+MODEL := build/model/daetrackhold_model
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -18,7 +20,7 @@ SWEEP_JOBS ?= 3
 CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking
+.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking
 
 all: typical
 
@@ -39,6 +41,15 @@ build/gds/%.gds: layout/%.py layout/common.py
 # Assemble the drawn blocks
 build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds,$(GDS))
 
+# Build the real-number model and its testbench
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	mkdir -p build/model/obj
+	verilator --binary -Wall --build-jobs 1 --Mdir build/model/obj --top-module daetrackhold_model_tb \
+		-o daetrackhold_model $(MODEL_SOURCES)
+	cp build/model/obj/daetrackhold_model $@
+
 # Run every bench at one corner
 typical: setup layout
 	@for bench in $(BENCHES); do \
@@ -53,10 +64,10 @@ $(BENCHES): setup layout
 # Run the measurement tests, then sign-off on every configuration
 test: pytest signoff
 
-pytest: setup
+pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \

@@ -158,10 +158,15 @@ def clock_gen(folder):
     clock(read_raw(Path(folder) / "clock_gen.raw"), "", "clock_gen.raw")
 
 
-def sfdr(folder):
-    time, vout, _ = read_waveforms(folder, "sfdr.txt")
+def sfdr_samples(folder, name="sfdr.txt"):
+    """The 64 held samples of the sfdr record, one in each hold after the first."""
+    time, vout, _ = read_waveforms(folder, name)
     reads = FIRST_READ + PERIOD * np.arange(1, 65)
-    samples = sample_at(time, vout, reads)
+    return sample_at(time, vout, reads)
+
+
+def sfdr(folder):
+    samples = sfdr_samples(folder)
     print(f"samples {samples.size}, from {samples.min():.4f} to {samples.max():.4f} V")
     print(f"sfdr_db = {sfdr_db(samples, 31):.3f}")
     print(f"sndr_db = {sndr_db(samples, 31):.3f}")
@@ -266,8 +271,9 @@ def loop(folder):
     print(f"phase_margin_deg = {worst(margins, larger_is_worse=False):.3f}")
 
 
-def noise(folder):
-    points = read_operating_points(Path(folder) / "run.log")
+def noise_totals(folder, log="run.log"):
+    """Integrated output noise of the track and hold phases in uV, printed with the largest devices."""
+    points = read_operating_points(Path(folder) / log)
     for name in ("hold", "track"):
         if name not in points:
             raise MeasureError(f"no {name} operating point printed")
@@ -286,6 +292,11 @@ def noise(folder):
     print(f"kT/Cs at {temp:g} C: {reference:.2f} uV")
     if totals["track"] < reference:
         raise MeasureError("track-phase noise lies below kT/Cs, so a switch's thermal noise is missing")
+    return totals
+
+
+def noise(folder):
+    totals = noise_totals(folder)
     print(f"track_uv = {totals['track']:.3f}")
     print(f"hold_uv = {totals['hold']:.3f}")
     print(f"noise_uv = {rss(totals['track'], totals['hold']):.3f}")
