@@ -20,6 +20,9 @@ Vin in_source 0 PWL(0 1.65 220n 1.65 220.2n 0.85 320n 0.85 320.2n 2.45
 + 1020n 1.45 1020.2n 1.85)
 Rin in_source vin 50
 
+* Tighter tolerances than ngspice's defaults, which scatter the held levels by 70 uV
+.options method=gear reltol=1e-4
+
 * Start x at common mode
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65

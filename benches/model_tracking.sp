@@ -18,6 +18,9 @@ Rclk clk_source clk 50
 Vin in_source 0 SIN(1.65 0.8 {fin} 0 0 17)
 Rin in_source vin 50
 
+* Tighter tolerances than ngspice's defaults, as in the held-level run
+.options method=gear reltol=1e-4
+
 * Start x at common mode
 .ic v(xdut.xcore.x)=1.65
 

@@ -525,3 +525,118 @@ net would cost the 0.3 ns phase gap, which is 0.329 ns at ff_cold. The stress
 row is therefore not written, and ``stress_overshoot`` stays on the pending
 list. The 3.0 V corners are at 3.363 V (ss_hot) and 3.396 V (ss_cold), where
 the largest device is XMPROT of the bootstrap switch.
+
+Model
+-----
+
+The real-number model ``model/daetrackhold_model.sv`` samples vin when clk
+falls and holds it through a single pole with slewing, starting each hold step
+from vcm. The sample is
+
+    vin + slope_delay s + slope_square (vin - vcm) s
+
+with s the input slope, and the held target is
+
+    vcm + pedestal + (1 + gain_error) u + square u^2 + cube u^3 + noise,
+
+with u the sample minus vcm. The model bench (``python3 -m model.bench``)
+fits every coefficient on the extracted track-and-hold at the corner it is
+given and runs the model in Verilator. It runs five decks through signoff's
+header and netlist, at most three at a time: the sfdr bench's own record,
+nine held levels (``benches/model_levels.sp``), the settling bench, a
+continuous track at 4.84375 MHz (``benches/model_tracking.sp``) and the noise
+bench. The fit never reads the sfdr record. The 64-sample model record leaves
+the noise out, since the transistor transient has none. SNDR comes from a
+4096-sample record of 1985 cycles with the noise in.
+
+signoff's netlist holds the listed cell alone. With ``cell =
+"daetrackhold_core"`` it is the flat extraction of the core, and with ``cell =
+"bootstrap_switch"`` it is that block's schematic, because the core's layout
+hides the layouts of its children. A bootstrap-switch deck would therefore
+run on the schematic switch. The tracking terms are read instead across Cs
+(top minus x) of the extracted core with clk held high after one hold, against
+the source voltage, over the last two whole input periods.
+
+The fitted coefficients at tt, from ``signoff sim signoff/daetrackhold.toml
+model --corner tt`` on the extracted layout (run ``model_tt_2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficient
+     - fitted from
+     - tt
+   * - pedestal
+     - held error at 1.65 V
+     - +8.22 mV
+   * - gain_error, square, cube
+     - the other eight held levels, least squares
+     - -0.170 %, 8.0e-5 /V, -1.43e-4 /V^2
+   * - slope_delay, slope_square
+     - error across Cs against s and (vin - vcm) s
+     - -0.221 ns, -9.92 ps/V
+   * - latency, time_constant
+     - the two steps of the settling bench, the worse of each
+     - 2.46 ns, 1.76 ns
+   * - slew_rise, slew_fall
+     - 10 % to 40 % of the rising and the falling step
+     - 52.8 V/us, 80.2 V/us
+   * - noise_rms
+     - noise bench, track and hold phases, root sum of squares
+     - 112.3 uV
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt, run model_tt_2
+     - extracted transistors
+     - model
+   * - SFDR, 64-sample sfdr record
+     - 78.66 dB (bin 2, second harmonic)
+     - 78.04 dB (bin 2)
+   * - model minus transistors (model_sfdr_agreement, within 3 dB)
+     -
+     - -0.62 dB
+   * - SNDR, 4096 samples, noise included (stretch, at least 61 dB)
+     -
+     - 72.43 dB
+
+The agreement row was met on the first attempt. The model's second harmonic
+is almost all tracking error (-78.3 dBc from slope_square, -89.8 dBc from
+square, in quadrature). Its third harmonic from cube is -92.8 dBc. The next
+transistor bins are -89.4 dBc (bin 25) and -89.6 dBc (bin 14).
+
+The model bench took 323 s of wall time and 9.0 CPU minutes at tt, with the
+other worker's runs on the machine. The sfdr record alone took 319 s, so the
+other four decks run in its shadow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A 64-sample model record with only a cubic term was 1.4 mV off its
+       expected samples, and then 22 mV off once the model read vin on its
+       own grid.
+     - Verilator 5.046 rounds ``$realtime`` to whole nanoseconds inside an
+       expression, so the input sine moved once every nanosecond and the
+       slope read zero between moves.
+     - Every use of time copies ``$realtime`` to a variable first. The record
+       is now within 2.8 uV of the expected samples, with a fixed lag of
+       half the model's 0.1 ns step.
+   * - The tracking fit left 1.42 mV rms of error.
+     - The input network is of second order, which at 4.84 MHz adds an error
+       in phase with the input (+0.25 % of vin - vcm).
+     - The fit takes that term as ``track_gain`` and the model leaves it out,
+       since it is linear and only scales the tone. The residual is 4.7 uV
+       rms, and slope_square did not move.
+   * - The first model run (``model_tt_1``) stopped in the settling fit.
+     - The settling window began exactly at the clock edge, where the
+       record has no point.
+     - The window begins 10 ns before the edge.
+
+Note that the models configuration sets no ``[spice]`` options, so its decks,
+the sfdr record and these fits included, run at ngspice's default tolerances.
+The nine held errors scatter by up to 72 uV about the fitted cubic.

@@ -47,9 +47,11 @@ ss_hot, ss_cold, ff_cold).
 | hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.45 mV | tt |
 | output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C |
 | supply power | at most 3.6 mW | 3.40 mW | tt |
-| model SFDR against transistors | within 3 dB | not built | |
+| model SFDR minus transistor SFDR, 64 samples | within 3 dB | -0.62 dB | tt |
+| model SNDR, 4096 samples (stretch) | at least 61 dB | 72.4 dB | tt |
 | change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold |
 | top and x beyond the rails | at most 0.3 V | 0 V | every corner |
+| model SFDR, 64 samples | at least 64 dB | 78.0 dB | tt |
 | clock phase gap | at least 0.3 ns | 0.355 ns | ff_cold |
 | clk to last phase | at most 2 ns | 1.85 ns | ss_hot |
 | complement skew of the switch phases | at most 0.2 ns | 0.058 ns | ss_cold |
@@ -60,7 +62,10 @@ ss_hot, ss_cold, ff_cold).
 | TopMetal2 space beside lines over 5 um | at least 5 um | none within 10 um | |
 
 The rows from the change of vout down are the project's own, beside the
-specification's. The last five are measured on the drawn GDS files by
+specification's. The three model rows come from `signoff sim
+signoff/daetrackhold.toml model --corner tt` alone, not from the whole run
+above. They are figures of the real-number model, fitted on the extracted
+layout, against the extracted transistors' own record (78.66 dB). The last five are measured on the drawn GDS files by
 `measure/kitrules.py`, while the kit's DRC deck stays the check. The output
 noise is an estimate from `.noise` of the track and hold phases plus kT/C,
 since ngspice has no periodic noise analysis. Every open item is listed in
@@ -97,8 +102,9 @@ next to each other at the bottom edge. The layout plots are in `doc/`
 
 ## Getting started
 
-You need the machine's ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3
-with `venv`, and `signoff`, the project's sign-off command. Two commands do
+You need the machine's ngspice and Verilator, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with `venv`, and `signoff`, the project's sign-off
+command. Two commands do
 all the set-up on a fresh machine and run the work:
 
 | command | what it does |
@@ -106,8 +112,9 @@ all the set-up on a fresh machine and run the work:
 | `make typical` | sets up the Python environment and runs every bench at the typical corner |
 | `make test` | the test command: the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
-`make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`), and
-`make layout` draws every block and the assembly into `build/gds/`.
+`make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`),
+`make layout` draws every block and the assembly into `build/gds/`, and
+`make model` builds the real-number model into `build/model/`.
 
 Five targets run outside CI and leave their runs under `build/sweeps/`. Each
 runs one bench at one corner on one core, at most `SWEEP_JOBS` at once (3 by
@@ -162,6 +169,52 @@ vout is valid from 40 ns after clk falls until clk rises. The SAR's sampling
 switch must be fully open before clk rises, because the rising edge closes the
 bottom-plate switch at once and vout then slews back towards vcm.
 
+## Real-number model
+
+`model/daetrackhold_model.sv` is a real-number SystemVerilog model of the
+track-and-hold for long records. It samples vin when clk falls and settles
+towards the held value from vcm through a single pole with slewing, so vout
+read 48 ns into the hold (2 ns before clk rises) is the held sample.
+
+| port | type | description |
+| --- | --- | --- |
+| clk | logic | high for track, low for hold |
+| vin | real | input, V |
+| vcm | real | common mode, V |
+| vout | real | output, V, redrawn every 0.1 ns |
+
+The coefficients are read as plusargs (`+cube=-1.43e-4`), in V and ns, and
+default to an ideal track-and-hold.
+
+| coefficient | unit | meaning |
+| --- | --- | --- |
+| gain_error | | held slope minus one |
+| square, cube | 1/V, 1/V^2 | hold nonlinearity in (sample - vcm) |
+| pedestal | V | held error at the common mode |
+| slope_delay | ns | tracking error per unit of input slope |
+| slope_square | ns/V | tracking error per unit of input slope and of (vin - vcm), which gives the second harmonic |
+| latency | ns | clk fall to the start of the hold step |
+| time_constant | ns | single pole of the hold loop |
+| slew_rise, slew_fall | V/ns | slew rate of rising and falling hold steps |
+| noise_rms | V | Gaussian noise added to each held sample |
+| seed | | seed of the noise, nonzero |
+
+The testbench `model/daetrackhold_model_tb.sv` clocks the model at 10 MS/s
+with the sfdr bench's sine and writes one sample per hold, skipping the first.
+It takes `+samples`, `+cycles`, `+amplitude`, `+level`, `+phase` (degrees),
+`+read` (ns into the hold) and `+record` (file name).
+
+```
+make model
+build/model/daetrackhold_model +samples=4096 +cycles=1985 +noise_rms=112e-6 +record=record.txt
+```
+
+The model bench, `signoff sim signoff/daetrackhold.toml model --corner tt`,
+fits every coefficient at the corner it is given from runs of the extracted
+track-and-hold, then compares the model's SFDR on the 64-sample record with the
+transistors' own record at that corner and gives the model's SNDR over 4096
+samples. The design notes describe the fit and its results.
+
 ## Layout of the repository
 
 | folder | content |
@@ -170,7 +223,8 @@ bottom-plate switch at once and vout then slews back towards vcm.
 | layout/ | one KLayout script a block, the assembly, and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
+| model/ | real-number model, its Verilator testbench, and the fit of the model bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | sweeps/ | configurations and the runner of the make targets outside CI |
-| tests/ | tests of the measurements, and the planted faults in `tests/faults/` |
+| tests/ | tests of the measurements and the model, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | design review, design notes, corner runs and layout plots |
