@@ -558,7 +558,7 @@ run on the schematic switch. The tracking terms are read instead across Cs
 the source voltage, over the last two whole input periods.
 
 The fitted coefficients at tt, from ``signoff sim signoff/daetrackhold.toml
-model --corner tt`` on the extracted layout (run ``model_tt_2``):
+model --corner tt`` on the extracted layout (run ``model_tt_3``):
 
 .. list-table::
    :header-rows: 1
@@ -568,10 +568,10 @@ model --corner tt`` on the extracted layout (run ``model_tt_2``):
      - tt
    * - pedestal
      - held error at 1.65 V
-     - +8.22 mV
+     - +8.18 mV
    * - gain_error, square, cube
      - the other eight held levels, least squares
-     - -0.170 %, 8.0e-5 /V, -1.43e-4 /V^2
+     - -0.175 %, 2.7e-5 /V, 5.1e-5 /V^2
    * - slope_delay, slope_square
      - error across Cs against s and (vin - vcm) s
      - -0.221 ns, -9.92 ps/V
@@ -588,27 +588,61 @@ model --corner tt`` on the extracted layout (run ``model_tt_2``):
 .. list-table::
    :header-rows: 1
 
-   * - figure, tt, run model_tt_2
+   * - figure, tt, run model_tt_3
      - extracted transistors
      - model
    * - SFDR, 64-sample sfdr record
      - 78.66 dB (bin 2, second harmonic)
-     - 78.04 dB (bin 2)
+     - 78.32 dB (bin 2)
    * - model minus transistors (model_sfdr_agreement, within 3 dB)
      -
-     - -0.62 dB
+     - -0.34 dB
    * - SNDR, 4096 samples, noise included (stretch, at least 61 dB)
      -
-     - 72.43 dB
+     - 72.59 dB
 
-The agreement row was met on the first attempt. The model's second harmonic
-is almost all tracking error (-78.3 dBc from slope_square, -89.8 dBc from
-square, in quadrature). Its third harmonic from cube is -92.8 dBc. The next
-transistor bins are -89.4 dBc (bin 25) and -89.6 dBc (bin 14).
+The model's second harmonic is almost all tracking error (-78.3 dBc from
+slope_square, -99 dBc from square). Its third harmonic from cube is
+-101.7 dBc. The next transistor bins are -89.4 dBc (bin 25) and -89.6 dBc
+(bin 14).
 
-The model bench took 323 s of wall time and 9.0 CPU minutes at tt, with the
-other worker's runs on the machine. The sfdr record alone took 319 s, so the
-other four decks run in its shadow.
+The model bench took 303 s of wall time and 8.8 CPU minutes at tt, with
+other runs on the machine. The sfdr record alone took 298 s, so the other
+four decks run in its shadow.
+
+Agreement attempts
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - run
+     - fit
+     - model, transistors
+     - sfdr_delta_db
+   * - model_tt_2
+     - Every deck at ngspice's default tolerances.
+     - 78.04, 78.66 dB
+     - -0.62
+   * - model_tt_3
+     - Held levels and tracking run at method=gear, reltol=1e-4 (kept).
+     - 78.32, 78.66 dB
+     - -0.34
+
+The models configuration sets no ``[spice]`` options, so its decks, the sfdr
+record included, run at ngspice's default tolerances. At those tolerances the
+nine held errors scattered by up to 72 uV about the fitted cubic, and square
+and cube read 8.0e-5 /V and -1.43e-4 /V^2. The two own decks of the fit now
+set method=gear and reltol=1e-4, which brings the scatter to 7.7 uV and
+leaves slope_square within 0.1 %. The sfdr record's deck from run
+``model_tt_2`` was also rerun by hand in ngspice with the same two options
+added: 77.82 dB, with the next bins at -100.9 dBc (bin 29) and -107.4 dBc
+(bin 4). The transistor figure at the defaults therefore carries about 0.8 dB
+of numerical error, and the model lies within 0.5 dB of both readings.
+
+Failures
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -631,12 +665,41 @@ other four decks run in its shadow.
        in phase with the input (+0.25 % of vin - vcm).
      - The fit takes that term as ``track_gain`` and the model leaves it out,
        since it is linear and only scales the tone. The residual is 4.7 uV
-       rms, and slope_square did not move.
+       rms, and slope_square moved by 0.1 %.
    * - The first model run (``model_tt_1``) stopped in the settling fit.
      - The settling window began exactly at the clock edge, where the
        record has no point.
      - The window begins 10 ns before the edge.
 
-Note that the models configuration sets no ``[spice]`` options, so its decks,
-the sfdr record and these fits included, run at ngspice's default tolerances.
-The nine held errors scatter by up to 72 uV about the fitted cubic.
+Planted fault
+~~~~~~~~~~~~~
+
+The fault ``input_switch_narrow`` draws and netlists Ms 9.6 um wide instead
+of 96 um and rebuilds the layout. It was checked by hand on a copy of the
+project: LVS of the core and of the switch still match, and ``signoff sim
+signoff/daetrackhold.toml model --corner tt`` on the copy (run ``fault_tt``,
+with the fit of run model_tt_3) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt
+     - as designed (model_tt_3)
+     - Ms at 9.6 um (fault_tt)
+   * - slope_square
+     - -9.92 ps/V
+     - -55.2 ps/V
+   * - transistor SFDR
+     - 78.66 dB
+     - 63.23 dB
+   * - model SFDR (model_sfdr, at least 64 dB)
+     - 78.32 dB
+     - 63.45 dB, missed
+   * - model minus transistors
+     - -0.34 dB
+     - +0.22 dB
+
+The model follows the transistors into the fault as well. A first candidate,
+XMIN's gate on phi instead of the boosted gate, was tried the same way and
+left the model SFDR at 78.61 dB, because XMLIFT and the bootstrap loop still
+hold cbbot on vin. It was dropped.

@@ -130,7 +130,7 @@ Findings
        alone only as its schematic, so the term is read across Cs (top
        minus x) of the extracted track-and-hold held in track.
      - The model bench fits ``slope_square`` at every run and compares the
-       model's SFDR with the transistors' (``model_sfdr_agreement``, -0.62 dB
+       model's SFDR with the transistors' (``model_sfdr_agreement``, -0.34 dB
        at tt). ``tests/test_model.py`` checks that the term gives its second
        harmonic to 0.1 dB. The planted fault ``input_switch_narrow`` narrows
        Ms tenfold and fails ``model_sfdr``.

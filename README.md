@@ -47,11 +47,11 @@ ss_hot, ss_cold, ff_cold).
 | hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.45 mV | tt |
 | output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C |
 | supply power | at most 3.6 mW | 3.40 mW | tt |
-| model SFDR minus transistor SFDR, 64 samples | within 3 dB | -0.62 dB | tt |
-| model SNDR, 4096 samples (stretch) | at least 61 dB | 72.4 dB | tt |
+| model SFDR minus transistor SFDR, 64 samples | within 3 dB | -0.34 dB | tt |
+| model SNDR, 4096 samples (stretch) | at least 61 dB | 72.6 dB | tt |
 | change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold |
 | top and x beyond the rails | at most 0.3 V | 0 V | every corner |
-| model SFDR, 64 samples | at least 64 dB | 78.0 dB | tt |
+| model SFDR, 64 samples | at least 64 dB | 78.3 dB | tt |
 | clock phase gap | at least 0.3 ns | 0.355 ns | ff_cold |
 | clk to last phase | at most 2 ns | 1.85 ns | ss_hot |
 | complement skew of the switch phases | at most 0.2 ns | 0.058 ns | ss_cold |
@@ -62,10 +62,11 @@ ss_hot, ss_cold, ff_cold).
 | TopMetal2 space beside lines over 5 um | at least 5 um | none within 10 um | |
 
 The rows from the change of vout down are the project's own, beside the
-specification's. The three model rows come from `signoff sim
-signoff/daetrackhold.toml model --corner tt` alone, not from the whole run
-above. They are figures of the real-number model, fitted on the extracted
-layout, against the extracted transistors' own record (78.66 dB). The last five are measured on the drawn GDS files by
+specification's. The three model rows come from one run of `signoff sim
+signoff/daetrackhold.toml model --corner tt` on the working tree (run
+model_tt_3 of the design notes), not from the whole run above. They are
+figures of the real-number model, fitted on the extracted layout, against the
+extracted transistors' own record in that run (78.66 dB). The last five are measured on the drawn GDS files by
 `measure/kitrules.py`, while the kit's DRC deck stays the check. The output
 noise is an estimate from `.noise` of the track and hold phases plus kT/C,
 since ngspice has no periodic noise analysis. Every open item is listed in
