@@ -701,5 +701,5 @@ with the fit of run model_tt_3) gave the figures below.
 
 The model follows the transistors into the fault as well. A first candidate,
 XMIN's gate on phi instead of the boosted gate, was tried the same way and
-left the model SFDR at 78.61 dB, because XMLIFT and the bootstrap loop still
-hold cbbot on vin. It was dropped.
+left the model SFDR at 78.61 dB (run ``fault_xmin_tt``), so it was dropped.
+Its cause was not looked into.
