@@ -539,3 +539,181 @@ net would cost the 0.3 ns phase gap, which is 0.329 ns at ff_cold. The stress
 row is therefore not written, and ``stress_overshoot`` stays on the pending
 list. The 3.0 V corners are at 3.363 V (ss_hot) and 3.396 V (ss_cold), where
 the largest device is XMPROT of the bootstrap switch.
+
+Model
+-----
+
+The real-number model ``model/daetrackhold_model.sv`` samples vin when clk
+falls and holds it through a single pole with slewing, starting each hold step
+from vcm. The sample is
+
+    vin + slope_delay s + slope_square (vin - vcm) s
+
+with s the input slope, and the held target is
+
+    vcm + pedestal + (1 + gain_error) u + square u^2 + cube u^3 + noise,
+
+with u the sample minus vcm. The model bench (``python3 -m model.bench``)
+fits every coefficient on the extracted track-and-hold at the corner it is
+given and runs the model in Verilator. It runs five decks through signoff's
+header and netlist, at most three at a time: the sfdr bench's own record,
+nine held levels (``benches/model_levels.sp``), the settling bench, a
+continuous track at 4.84375 MHz (``benches/model_tracking.sp``) and the noise
+bench. The fit never reads the sfdr record. The 64-sample model record leaves
+the noise out, since the transistor transient has none. SNDR comes from a
+4096-sample record of 1985 cycles with the noise in.
+
+signoff's netlist holds the listed cell alone. With ``cell =
+"daetrackhold_core"`` it is the flat extraction of the core, and with ``cell =
+"bootstrap_switch"`` it is that block's schematic, because the core's layout
+hides the layouts of its children. A bootstrap-switch deck would therefore
+run on the schematic switch. The tracking terms are read instead across Cs
+(top minus x) of the extracted core with clk held high after one hold, against
+the source voltage, over the last two whole input periods.
+
+The fitted coefficients at tt, from ``signoff sim signoff/daetrackhold.toml
+model --corner tt`` on the extracted layout (run ``model_tt_3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficient
+     - fitted from
+     - tt
+   * - pedestal
+     - held error at 1.65 V
+     - +8.18 mV
+   * - gain_error, square, cube
+     - the other eight held levels, least squares
+     - -0.175 %, 2.7e-5 /V, 5.1e-5 /V^2
+   * - slope_delay, slope_square
+     - error across Cs against s and (vin - vcm) s
+     - -0.221 ns, -9.92 ps/V
+   * - latency, time_constant
+     - the two steps of the settling bench, the worse of each
+     - 2.46 ns, 1.76 ns
+   * - slew_rise, slew_fall
+     - 10 % to 40 % of the rising and the falling step
+     - 52.8 V/us, 80.2 V/us
+   * - noise_rms
+     - noise bench, track and hold phases, root sum of squares
+     - 112.3 uV
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt, run model_tt_3
+     - extracted transistors
+     - model
+   * - SFDR, 64-sample sfdr record
+     - 78.66 dB (bin 2, second harmonic)
+     - 78.32 dB (bin 2)
+   * - model minus transistors (model_sfdr_agreement, within 3 dB)
+     -
+     - -0.34 dB
+   * - SNDR, 4096 samples, noise included (stretch, at least 61 dB)
+     -
+     - 72.59 dB
+
+The model's second harmonic is almost all tracking error (-78.3 dBc from
+slope_square, -99 dBc from square). Its third harmonic from cube is
+-101.7 dBc. The next transistor bins are -89.4 dBc (bin 25) and -89.6 dBc
+(bin 14).
+
+The model bench took 303 s of wall time and 8.8 CPU minutes at tt, with
+other runs on the machine. The sfdr record alone took 298 s, so the other
+four decks run in its shadow.
+
+Agreement attempts
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - run
+     - fit
+     - model, transistors
+     - sfdr_delta_db
+   * - model_tt_2
+     - Every deck at ngspice's default tolerances.
+     - 78.04, 78.66 dB
+     - -0.62
+   * - model_tt_3
+     - Held levels and tracking run at method=gear, reltol=1e-4 (kept).
+     - 78.32, 78.66 dB
+     - -0.34
+
+The models configuration sets no ``[spice]`` options, so its decks, the sfdr
+record included, run at ngspice's default tolerances. At those tolerances the
+nine held errors scattered by up to 72 uV about the fitted cubic, and square
+and cube read 8.0e-5 /V and -1.43e-4 /V^2. The two own decks of the fit now
+set method=gear and reltol=1e-4, which brings the scatter to 7.7 uV and
+leaves slope_square within 0.1 %. The sfdr record's deck from run
+``model_tt_2`` was also rerun by hand in ngspice with the same two options
+added: 77.82 dB, with the next bins at -100.9 dBc (bin 29) and -107.4 dBc
+(bin 4). The transistor figure at the defaults therefore carries about 0.8 dB
+of numerical error, and the model lies within 0.5 dB of both readings.
+
+Failures
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A 64-sample model record with only a cubic term was 1.4 mV off its
+       expected samples, and then 22 mV off once the model read vin on its
+       own grid.
+     - Verilator 5.046 rounds ``$realtime`` to whole nanoseconds inside an
+       expression, so the input sine moved once every nanosecond and the
+       slope read zero between moves.
+     - Every use of time copies ``$realtime`` to a variable first. The record
+       is now within 2.8 uV of the expected samples, with a fixed lag of
+       half the model's 0.1 ns step.
+   * - The tracking fit left 1.42 mV rms of error.
+     - The input network is of second order, which at 4.84 MHz adds an error
+       in phase with the input (+0.25 % of vin - vcm).
+     - The fit takes that term as ``track_gain`` and the model leaves it out,
+       since it is linear and only scales the tone. The residual is 4.7 uV
+       rms, and slope_square moved by 0.1 %.
+   * - The first model run (``model_tt_1``) stopped in the settling fit.
+     - The settling window began exactly at the clock edge, where the
+       record has no point.
+     - The window begins 10 ns before the edge.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault ``input_switch_narrow`` draws and netlists Ms 9.6 um wide instead
+of 96 um and rebuilds the layout. It was checked by hand on a copy of the
+project: LVS of the core and of the switch still match, and ``signoff sim
+signoff/daetrackhold.toml model --corner tt`` on the copy (run ``fault_tt``,
+with the fit of run model_tt_3) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt
+     - as designed (model_tt_3)
+     - Ms at 9.6 um (fault_tt)
+   * - slope_square
+     - -9.92 ps/V
+     - -55.2 ps/V
+   * - transistor SFDR
+     - 78.66 dB
+     - 63.23 dB
+   * - model SFDR (model_sfdr, at least 64 dB)
+     - 78.32 dB
+     - 63.45 dB, missed
+   * - model minus transistors
+     - -0.34 dB
+     - +0.22 dB
+
+The model follows the transistors into the fault as well. A first candidate,
+XMIN's gate on phi instead of the boosted gate, was tried the same way and
+left the model SFDR at 78.61 dB (run ``fault_xmin_tt``), so it was dropped.
+Its cause was not looked into.
