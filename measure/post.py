@@ -237,8 +237,8 @@ def blocks(table, name):
     return parts
 
 
-def loop_margins(folder, count):
-    """Phase margin and crossover of each double-injection pair in turn."""
+def loop_gains(folder, count):
+    """Frequency and loop gain of each double-injection pair in turn."""
     voltages = blocks(read_table(Path(folder) / "pm_voltage.txt", 6), "pm_voltage.txt")
     currents = blocks(read_table(Path(folder) / "pm_current.txt", 3), "pm_current.txt")
     if len(voltages) != count or len(currents) != count:
@@ -250,8 +250,13 @@ def loop_margins(folder, count):
         driver = voltage[:, 1] + 1j * voltage[:, 2]
         load = voltage[:, 4] + 1j * voltage[:, 5]
         source = current[:, 1] + 1j * current[:, 2]
-        result.append(phase_margin(voltage[:, 0], tian_loop_gain(driver, load, source)))
+        result.append((voltage[:, 0], tian_loop_gain(driver, load, source)))
     return result
+
+
+def loop_margins(folder, count):
+    """Phase margin and crossover of each double-injection pair in turn."""
+    return [phase_margin(frequency, gain) for frequency, gain in loop_gains(folder, count)]
 
 
 def loop(folder):

@@ -33,4 +33,9 @@ done >"$out/summary.txt"
 cat "$out/summary.txt"
 
 # Fail when a run failed or a row was missed
-! grep -q "FAILED\|^row .*missed\|Traceback" "$out/summary.txt"
+# With ROWS_MAY_MISS=1 a missed row is a result, and only a run that failed stops the target.
+if [ "${ROWS_MAY_MISS:-0}" = 1 ]; then
+	! grep -q "FAILED\|Traceback" "$out/summary.txt"
+else
+	! grep -q "FAILED\|^row .*missed\|Traceback" "$out/summary.txt"
+fi
