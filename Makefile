@@ -17,8 +17,9 @@ SWEEPS := build/sweeps
 SWEEP_JOBS ?= 3
 CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
+RUN ?= build/signoff/daetrackhold
 
-.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking
+.PHONY: all setup layout typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots
 
 all: typical
 
@@ -95,6 +96,20 @@ vbp_filter: setup
 zero_tracking: setup
 	sweeps/run.sh sweeps/zero_tracking.toml $(SWEEPS)/zero_tracking $(SWEEP_JOBS) "--schematic" \
 		$(foreach corner,$(CORNERS),zero_tracking:$(corner))
+
+# Compare the tracking nulling transistor with a fixed resistor, on the schematic
+# The fixed resistor may miss the margin row, so its sweep is judged by the table, which needs every figure.
+zero_compare: setup
+	sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/tracking $(SWEEP_JOBS) "--schematic --samples 0" \
+		$(foreach corner,$(CORNERS),zero_compare:$(corner) pm_hold:$(corner))
+	ROWS_MAY_MISS=1 sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/fixed $(SWEEP_JOBS) \
+		"--schematic --samples 0 -D opamp=benches/fixtures/opamp_fixed_rz.spice" \
+		$(foreach corner,$(CORNERS),zero_compare:$(corner) pm_hold:$(corner))
+	python3 -m measure.zero_compare $(SWEEPS)/zero_compare $(SWEEPS)/zero_compare/table.csv
+
+# Draw the datasheet plots from a sign-off run and the comparison table
+plots: setup
+	PYTHONPATH=. python3 doc/plots.py --run $(RUN) --zero-table $(SWEEPS)/zero_compare/table.csv
 
 # List the device stress of the function bench at every corner
 stress: setup

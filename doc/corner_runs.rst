@@ -30,12 +30,17 @@ row that its configuration holds is missed.
      - ``signoff/daetrackhold.toml``
      - function at tt, ss_hot, ss_cold and ff_cold, listing every device above
        3.3 V
+   * - ``make zero_compare``
+     - ``sweeps/zero_compare.toml``
+     - zero_compare and pm_hold at tt, ss_hot, ss_cold and ff_cold, with the
+       op-amp as drawn and with a bench fixture that has a fixed nulling
+       resistor
 
 The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
 runs them. Unless a table says otherwise, every figure below is from the
 extracted layout of the drawn track-and-hold, from the runs of the design as
-committed with this page. ``make vbp_filter`` runs on the schematic, because
-it reads XM7's current through a device probe.
+committed with this page. ``make vbp_filter`` and ``make zero_compare`` run on
+the schematic, because they read device values through probes.
 
 Crossings
 ---------
@@ -294,6 +299,103 @@ selected with ``-D ip=...`` and is never part of the product.
 Without the filter, vbp moves by about 30 mV, XM7's current is still 12 to
 15 % off 40 ns after the edge, and the settling takes more than three times the
 40 ns limit. The filter is kept.
+
+Nulling element
+---------------
+
+The op-amp's nulling element XMZ is a triode NMOS whose gate comes from a
+replica of the second stage, so its resistance follows 1/gm6.
+``make zero_compare`` compares it with the same op-amp in which a fixed rppd
+resistor (2 um by 4.21 um, 579.0 ohm at tt) takes the place of XMZ and the
+replica XM10, XM11 and XM12 is left out. The resistor was sized at tt to the
+579.4 ohm that XMZ gives there. That op-amp is the bench fixture
+``benches/fixtures/opamp_fixed_rz.spice``, selected with
+``-D opamp=...``, and is never part of the IP.
+
+``benches/zero_compare.sp`` closes the op-amp in unity gain on its bias block
+at 1.65 V. It reads Rz as the small-signal drop that a 1 kHz test current
+makes across the element (Cc is open there, so the same reading serves the
+transistor and the resistor), gm6 from XM6's device probe, and Cc from one of
+its six units at the corner. The zero is 1/(2 pi Cc (Rz - 1/gm6)), positive in
+the left half plane. The margin is the pm_hold figure, the lowest over the
+three held levels, on the schematic of the whole track-and-hold. The table
+below is ``build/sweeps/zero_compare/table.csv`` from one ``make
+zero_compare`` run (``SWEEP_JOBS=2``) of the design as committed with this
+page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm6
+     - Cc
+     - Rz, XMZ
+     - Rz, fixed
+     - Rz*gm6, XMZ
+     - Rz*gm6, fixed
+     - zero, XMZ
+     - zero, fixed
+     - hold margin, XMZ
+     - hold margin, fixed
+   * - tt
+     - 3.210 mS
+     - 3.765 pF
+     - 579.4 ohm
+     - 579.0 ohm
+     - 1.860
+     - 1.858
+     - 157.8 MHz
+     - 158.0 MHz
+     - 71.0 deg
+     - 72.2 deg
+   * - ss_hot
+     - 2.694 mS
+     - 4.141 pF
+     - 689.3 ohm
+     - 640.8 ohm
+     - 1.857
+     - 1.726
+     - 120.8 MHz
+     - 142.6 MHz
+     - 71.6 deg
+     - 69.3 deg
+   * - ss_cold
+     - 2.950 mS
+     - 4.139 pF
+     - 630.6 ohm
+     - 631.8 ohm
+     - 1.860
+     - 1.864
+     - 131.9 MHz
+     - 131.3 MHz
+     - 72.4 deg
+     - 73.0 deg
+   * - ff_cold
+     - 3.699 mS
+     - 3.390 pF
+     - 501.3 ohm
+     - 523.4 ohm
+     - 1.854
+     - 1.936
+     - 203.3 MHz
+     - 185.5 MHz
+     - 69.4 deg
+     - 72.0 deg
+
+XMZ holds Rz*gm6 between 1.854 and 1.860 (0.3 %) at the four corners. The
+fixed resistor spreads from 1.726 at ss_hot to 1.936 at ff_cold, 7 % below and
+4 % above its tt value. It follows 1/gm6 this far because the constant-gm bias
+sets gm6 from an rppd resistor of its own, so the kit's rppd spread and
+temperature coefficient cancel to first order and only the devices' share of
+the change remains. The hold-loop margin stays above 69 degrees with either
+element (69.4 to 72.4 degrees with XMZ, 69.3 to 73.0 degrees with the
+resistor). At tt, where Rz, gm6 and Cc agree, the resistor gives 1.2 degrees
+more. That difference lies in the element itself, most likely the gate and
+junction capacitance that XMZ adds at zc and n1, and was not split further. At ss_hot the resistor's lower
+Rz*gm6 costs it 2.3 degrees against XMZ, and at ff_cold its higher Rz*gm6
+moves the zero down and gains it 2.6 degrees. The zero frequency follows
+gm6/Cc with either element, so it moves more than Rz*gm6 does.
+``doc/plot_zero_tracking.png`` draws the three figures.
 
 Device stress
 -------------

@@ -98,17 +98,43 @@ def flatten_mos(subcircuits, top, top_nodes, prefix):
     return devices
 
 
-def mos_devices(paths, instance):
-    """MOS devices below one top-level instance of the files given."""
+def mos_devices(paths, instance, extra=""):
+    """MOS devices below one top-level instance of the files given, and of extra netlist text."""
     text = ""
     for path in paths:
         path = Path(path)
         if not path.is_file():
             raise MeasureError(f"{path}: no such netlist")
         text += path.read_text() + "\n"
-    subcircuits = read_subcircuits(text)
+    subcircuits = read_subcircuits(text + extra)
     for words in subcircuits[""][1]:
         if words[0] == instance:
             nodes, model = instance_nodes(words)
             return flatten_mos(subcircuits, model, ["0" if node in GROUNDS else node for node in nodes], instance)
     raise MeasureError(f"no top-level instance {instance}")
+
+
+def common_net(name, prefix):
+    """A net below an instance path, named as the schematic and the extraction both allow."""
+    if name.startswith(prefix):
+        name = name[len(prefix) :]
+    return name.replace(".", "_")
+
+
+def schematic_names(extracted, schematic, prefix):
+    """Schematic name of each extracted device, matched on model, gate and channel nets.
+
+    The extraction writes every finger as a device of its own, so several
+    extracted devices take one name. Devices whose nets match two schematic
+    devices take both names, and those that match none keep their own.
+    """
+    names = {}
+    for path, model, (drain, gate, source, _bulk) in schematic:
+        key = (model, common_net(gate, prefix), frozenset((common_net(drain, prefix), common_net(source, prefix))))
+        names.setdefault(key, []).append(path[len(prefix) :] if path.startswith(prefix) else path)
+    result = {}
+    for path, model, (drain, gate, source, _bulk) in extracted:
+        key = (model, common_net(gate, prefix), frozenset((common_net(drain, prefix), common_net(source, prefix))))
+        own = path[len(prefix) :] if path.startswith(prefix) else path
+        result[path] = "/".join(names.get(key, [own]))
+    return result

@@ -1,0 +1,530 @@
+daetrackhold datasheet
+======================
+
+daetrackhold is a 10 MS/s single-ended flip-around track-and-hold built from
+IHP SG13G2 sg13_hv devices and kit passives. It is the input stage of the
+10-bit SAR ADCs that digitize column outputs on an AI accelerator die. It takes
+a 1.6 Vpp input around a 1.65 V common mode from a 50 ohm source and drives the
+SAR's 1 pF sampling capacitor, from one 3.0 to 3.6 V supply over 0 to 110 C.
+
+During track (clk high) the op-amp is closed in unity gain through the
+bottom-plate switch, and the bootstrapped input switch connects vin to the top
+plate of the 2.5 pF sampling capacitor Cs. The bottom-plate switch opens first
+at the end of track, which fixes the charge on Cs. During hold (clk low) the
+feedback switch connects the top plate to vout, so vout settles to the sampled
+input. The op-amp's offset is stored on Cs and cancels, so the hold offset is
+the pedestal of the bottom-plate switch.
+
+.. code-block:: text
+
+               bootstrap_switch          sampling_switches             opamp
+    vin --50R--[ Ms + Cb ]--+-- top --[ Cs 2.5 pF ]--+-- x --------(-)\
+                   |        |                        |                  >--+-- vout --[ 1 pF SAR ]
+                  phi1      +-----[ TG phi2 ]--------|------------------|--+
+                                                     +-----[ TG phi1e ]-|--+
+    vcm ------------------------------------------------------------(+)/
+    clk --[ clock_gen ]--> phi1 phi1e phi2 and complements     [ bias ]--> vbp
+
+The op-amp is a two-stage PMOS-input Miller amplifier. Its compensation
+capacitor Cc (3.75 pF) is in series with a triode NMOS (XMZ) whose gate is
+biased from a replica of the second stage, so the resistance of XMZ tracks
+1/gm6 and the zero of the Miller loop stays in the left half plane at every
+corner. The section on the nulling transistor below compares it with a fixed
+resistor.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 3.0 to 3.6 V
+   * - temperature
+     - 0 to 110 C
+   * - input vin
+     - 0.85 to 2.45 V (1.6 Vpp around vcm), from a 50 ohm source
+   * - common mode vcm
+     - 1.65 V
+   * - clock clk
+     - 10 MHz, 0 to vdd, 200 ps edges
+   * - load on vout
+     - 1 pF (the SAR's sampling capacitor)
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - input
+     - signal, 0.85 to 2.45 V, from a 50 ohm source
+   * - vcm
+     - input
+     - common mode, 1.65 V
+   * - clk
+     - input
+     - 10 MHz, 0 to vdd, high for track and low for hold
+   * - vout
+     - output
+     - held sample, for a 1 pF SAR sampling capacitor
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground
+
+Timing
+------
+
+The clock generator makes three phases and their complements from clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - high during
+     - drives
+   * - phi1e, phi1eb
+     - track, starting first and ending first
+     - bottom-plate switch
+   * - phi2, phi2b
+     - hold
+     - feedback switch
+   * - phi1, phi1b
+     - track
+     - bootstrapped input switch
+
+At the start of track phi1e rises while phi2 is still high, then phi2 falls,
+then phi1 rises. At the start of hold phi1e falls first, which fixes the charge
+on the sampling capacitor, then phi1 falls, then phi2 rises. phi1 and phi2
+never overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timing, at vdd/2
+     - limit
+   * - gap between edges that follow each other in the order above
+     - at least 0.3 ns
+   * - clk edge to the last phase it starts (phi1 in track, phi2 in hold)
+     - at most 2 ns
+   * - phi1e to phi1eb, and phi2 to phi2b
+     - within 0.2 ns
+
+vout is valid from 40 ns after clk falls until clk rises. Your SAR must open
+its sampling switch before clk rises, because the rising edge closes the
+bottom-plate switch at once and vout then slews back towards vcm. Inside the
+window vout moves by at most 0.78 mV (half an LSB of a 10-bit 1.6 V span).
+
+Performance
+-----------
+
+Every figure in the table below comes from one run of
+``signoff run signoff/daetrackhold.toml -j 2`` on the working tree of commit
+2731c59, whose circuits, layout and testbenches are those of the commit that
+adds this datasheet. That configuration simulates every testbench on the
+extraction of the drawn track-and-hold (capacitance only), so the circuit
+figures are from the extracted layout. Each is the worst over the corners that
+its row names (tt, ss_hot, ss_cold, ff_cold), and the corners are listed under
+the table. The kit-rule rows are measured on the drawn GDS files. The
+real-number model's rows are not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 16 14
+
+   * - figure
+     - limit
+     - worst
+     - where
+     - source
+   * - held error, eight levels from 0.85 to 2.45 V, tt
+     - at most 20 mV
+     - 9.69 mV
+     - tt
+     - extracted layout
+   * - held error, eight levels, every corner
+     - at most 20 mV
+     - 17.65 mV
+     - ff_cold
+     - extracted layout
+   * - SFDR, 4.84 MHz, 1.6 Vpp, 64 samples
+     - at least 64 dB
+     - 71.3 dB
+     - ss_hot
+     - extracted layout
+   * - SFDR at tt (stretch)
+     - at least 70 dB
+     - 78.7 dB
+     - tt
+     - extracted layout
+   * - settling of a 0.8 V hold step to 0.4 mV
+     - at most 40 ns
+     - 34.0 ns
+     - ss_hot
+     - extracted layout
+   * - hold-loop phase margin, 1 pF load
+     - at least 60 deg
+     - 68.3 deg
+     - ff_cold
+     - extracted layout
+   * - hold-loop phase margin, 10 mismatch seeds a corner
+     - at least 60 deg
+     - 67.3 deg
+     - ff_cold, seed 8
+     - extracted layout
+   * - track-loop phase margin
+     - at least 45 deg
+     - 53.3 deg
+     - ss_hot
+     - extracted layout
+   * - bias start-up time after a 0, 1 us or 100 us supply ramp
+     - at most 5 us
+     - 3.84 us
+     - ss_hot, 0 us ramp
+     - extracted layout
+   * - bias reference current after start-up
+     - at least 5 uA
+     - 16.2 uA
+     - ss_cold, 1 us ramp
+     - extracted layout
+   * - start-up device current after start-up, share of the reference
+     - at most 1 %
+     - 0.149 %
+     - ss_cold, 0 us ramp
+     - extracted layout
+   * - hold offset with pedestal, mean plus 3 sigma of 30 seeds, before trim
+     - within 15 mV
+     - 8.45 mV
+     - tt
+     - extracted layout
+   * - output noise, .noise estimate plus kT/C
+     - at most 150 uV
+     - 128.0 uV
+     - tt, 110 C
+     - extracted layout
+   * - average supply power, 10 MS/s, full-scale 4.84 MHz input
+     - at most 3.6 mW
+     - 3.40 mW
+     - tt
+     - extracted layout
+   * - model SFDR against the transistors
+     - within 3 dB
+     - not yet built
+     - tt
+     - model
+   * - model SNDR, 4096 samples (stretch)
+     - at least 61 dB
+     - not yet built
+     - tt
+     - model
+   * - change of vout inside the valid window
+     - at most 0.78 mV
+     - 0.124 mV
+     - ss_cold
+     - extracted layout
+   * - top and x beyond the rails, normal span
+     - at most 0.3 V
+     - 0 V
+     - every corner
+     - extracted layout
+   * - clock phase gap
+     - at least 0.3 ns
+     - 0.355 ns
+     - ff_cold
+     - extracted layout
+   * - clk edge to the last phase
+     - at most 2 ns
+     - 1.85 ns
+     - ss_hot
+     - extracted layout
+   * - complement skew of the switch phases
+     - at most 0.2 ns
+     - 0.058 ns
+     - ss_cold
+     - extracted layout
+   * - N+ to substrate tie (LU.b)
+     - at most 20 um
+     - 18.6 um
+     - every drawn block
+     - drawn GDS
+   * - Metal1 space beside lines over 0.3 um
+     - at least 0.22 um
+     - 0.72 um
+     - every drawn block
+     - drawn GDS
+   * - Metal2 to Metal5 space beside lines over 0.39 um
+     - at least 0.24 um
+     - 0.30 um
+     - every drawn block
+     - drawn GDS
+   * - Metal1 to Metal5 space beside lines over 10 um
+     - at least 0.6 um
+     - 1.35 um
+     - every drawn block
+     - drawn GDS
+   * - TopMetal2 space beside lines over 5 um
+     - at least 5 um
+     - none within 10 um
+     - every drawn block
+     - drawn GDS
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - vdd
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 110 C
+     - worst case
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 0 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 3.6 V
+     - 0 C
+     - best case
+
+The held error is almost all pedestal of the bottom-plate switch. It moves with
+the corner, from 2.8 mV at ss_hot to 17.6 mV at ff_cold, and it is nearly the
+same at every level (14.7 to 17.6 mV over the eight levels at ff_cold), so most
+of it is an offset. The output noise is an estimate, because ngspice
+has no periodic noise analysis. It adds the integrated output noise of the
+track phase (83.9 uV, which contains the kT/C of the sampling capacitor) and of
+the hold phase (96.7 uV) in power.
+
+The run ended in SIGNOFF FAIL. Every row above was met or is on the pending
+list, but the two planted start-up faults (a start-up device held on, and one
+whose drain is left open) could not be judged. Under those faults the
+extraction names no inner nets of the bias block and the op-amp, so the
+``.ic`` line of the start-up testbench stopped ngspice with a syntax error at
+every corner. The third planted fault (a missing substrate tie) was caught.
+
+Curves
+------
+
+The plots below are drawn by ``doc/plots.py`` (``make plots``) from the files
+that the run above left in ``build/signoff/daetrackhold``. Each names that
+folder and its corners in its footer, and each is from the extracted layout.
+
+.. figure:: plot_spectrum.png
+
+   Output spectrum of the 64 held samples at tt and at ss_hot, the corner with
+   the lowest SFDR. At both corners the largest spur is the second harmonic,
+   which folds to 0.31 MHz (-78.7 dBc at tt, -71.3 dBc at ss_hot).
+
+.. figure:: plot_settling.png
+
+   Distance of vout from its final value after the two 0.8 V hold steps, at tt
+   and at ss_hot, the corner with the slowest settling. The step to 2.45 V is
+   the slower one at both corners.
+
+.. figure:: plot_hold_loop.png
+
+   Hold-loop gain by double injection at tt and at ff_cold, the corner with the
+   lowest margin, each at the held level with the lowest margin (2.45 V).
+
+.. figure:: plot_startup.png
+
+   Bias reference current and start-up device current after the three supply
+   ramps at ss_hot, the corner with the slowest start-up. After the 100 us
+   ramp the reference is already within 2 % when the ramp ends.
+
+.. figure:: plot_noise.png
+
+   Largest device contributions to the output noise at tt and 110 C, for the
+   track phase (across the sampling capacitor) and the hold phase (at vout),
+   integrated from 1 MHz. The fingers of each device are added in power.
+
+Nulling transistor
+------------------
+
+The right-half-plane zero of a Miller op-amp sits at gm6/Cc. A nulling
+resistor Rz in series with Cc moves it to 1/(Cc (1/gm6 - Rz)), which lies in
+the left half plane once Rz*gm6 exceeds 1. In daetrackhold the nulling element
+is XMZ, a triode NMOS whose gate sits one replica Vgs above node n1, so its
+resistance follows 1/gm6 and Rz*gm6 stays near its design value of 1.86.
+
+.. figure:: plot_zero_tracking.png
+
+   Rz*gm6, the zero and the hold-loop phase margin at the four corners, with
+   XMZ and with a fixed rppd resistor of the same Rz at tt (schematic,
+   ``make zero_compare``).
+
+The comparison op-amp replaces XMZ and its replica with a fixed rppd resistor
+(579 ohm at tt, the value of XMZ there). It is a testbench fixture only and is
+not part of the IP. Both op-amps were run on the schematic of the whole
+track-and-hold by one ``make zero_compare``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Rz*gm6, XMZ
+     - Rz*gm6, fixed
+     - zero, XMZ
+     - zero, fixed
+     - hold margin, XMZ
+     - hold margin, fixed
+   * - tt
+     - 1.860
+     - 1.858
+     - 157.8 MHz
+     - 158.0 MHz
+     - 71.0 deg
+     - 72.2 deg
+   * - ss_hot
+     - 1.857
+     - 1.726
+     - 120.8 MHz
+     - 142.6 MHz
+     - 71.6 deg
+     - 69.3 deg
+   * - ss_cold
+     - 1.860
+     - 1.864
+     - 131.9 MHz
+     - 131.3 MHz
+     - 72.4 deg
+     - 73.0 deg
+   * - ff_cold
+     - 1.854
+     - 1.936
+     - 203.3 MHz
+     - 185.5 MHz
+     - 69.4 deg
+     - 72.0 deg
+
+XMZ holds Rz*gm6 within 0.3 % over the four corners, while the fixed resistor
+moves from 7 % below to 4 % above its tt value. This is expected, since the
+constant-gm bias sets gm6 through an rppd resistor of its own, so the kit's
+rppd spread and temperature coefficient largely cancel in Rz*gm6. The
+hold-loop margin stays above 69 degrees with either element at these corners,
+so with this bias the tracking element buys a flat Rz*gm6 rather than margin.
+Note that the zero itself moves with gm6/Cc in both cases, so it is Rz*gm6,
+not the zero frequency, that the replica holds.
+
+Rating exception
+----------------
+
+The kit rates the gate-source, gate-drain and drain-source voltage of its
+sg13_hv devices at 3.3 V. The clock generator switches rail to rail, so above
+a 3.3 V supply its devices see more than their rating. This is the rating
+exception of the clock generator, and it covers the full supply of 3.6 V. You
+accept it when you run the block above 3.3 V.
+
+The function testbench reads the largest voltage across every device at every
+corner. The run above gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd
+     - largest device voltage
+     - devices above 3.3 V
+   * - tt
+     - 3.3 V
+     - 3.422 V
+     - 68 in the clock generator (up to 3.422 V) and 40 in the bootstrapped
+       switch (up to 3.373 V)
+   * - ss_hot
+     - 3.0 V
+     - 3.248 V
+     - none
+   * - ss_cold
+     - 3.0 V
+     - 3.297 V
+     - none
+   * - ff_cold
+     - 3.6 V
+     - 3.718 V
+     - 68 in the clock generator (up to 3.718 V), 40 in the bootstrapped switch
+       (up to 3.686 V), 8 in the feedback switch (up to 3.492 V) and the bias
+       start-up's pull-down XMS2 (3.600 V)
+
+The largest figure at tt and ff_cold is the gate-drain voltage of the clock
+generator's keepers (XKEEP1). In the bootstrapped switch the devices above
+3.3 V are the fingers of the protection device XMPROT, whose gate sits on vdd,
+and the devices that phi1 and phi1b drive. The feedback switch's devices carry
+up to 3.49 V between their phase and the top plate of Cs, which comes within
+0.1 V of a rail at ff_cold. XMS2 of the bias block has its gate on vdd, so it
+carries exactly the supply (3.300 V at tt). Each of these devices sees the full
+supply as the clock generator's do, but the exception as stated names only the
+clock generator.
+
+At ff_cold the largest figure is above the 3.6 V that the exception covers.
+Fast edges overshoot a rail by 0.06 to 0.12 V through gate-drain overlap, so
+any device that carries the full 3.6 V supply briefly exceeds 3.6 V. Slower
+edges would cost the 0.3 ns phase gap (0.355 ns at ff_cold) and the 2 ns clock
+delay (1.85 ns at ss_hot). No device-stress row is written yet, and the item
+stays open (``stress_overshoot`` below).
+
+Open items
+----------
+
+These items of ``signoff/pending`` are not closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - what is open
+   * - ``model_sfdr_agreement``
+     - The real-number model, its parameter fitter and its testbench are not
+       built, so the model's SFDR is not yet compared with the extracted
+       transistors.
+   * - ``model_bench``
+     - The model testbench, which gives the SFDR difference and the model's
+       SNDR over 4096 samples, is not built, so the SNDR stretch row is not
+       measured either.
+   * - ``model_tracking_term``
+     - The model's even-order tracking-error term, which is to be fitted from a
+       bootstrapped-switch testbench at 4.84 MHz, is not built.
+   * - ``fault_circuit_model``
+     - The planted circuit fault that must move a figure of the model is not
+       built.
+   * - ``stress_overshoot``
+     - No device-stress row is written. At ff_cold a device sees 3.718 V,
+       above the 3.6 V that the rating exception covers, from the overshoot of
+       fast edges (see the rating exception above).
+   * - ``overrange_recovery``
+     - After a hold at 0.2 V, below the input span, the next hold at 0.85 V is
+       31.97 mV off at ss_cold on the extracted layout, against 20 mV for holds
+       within the span (17.77 mV at ff_cold). XM6 is cut off while vout is
+       pulled up from about 0.62 V in track, and vout then overshoots before the
+       bottom-plate switch opens. Keep the input within 0.85 to 2.45 V, or
+       discard the first sample after an overrange. No circuit change has been
+       tried yet.
+
+Layout
+------
+
+.. figure:: layout_daetrackhold_core.png
+
+   The drawn track-and-hold (``daetrackhold_core``), assembled from the five
+   drawn blocks by ``layout/daetrackhold_core.py``. The op-amp output (amp)
+   has its own pin next to vout at the bottom edge, and the top level
+   daetrackhold joins the two.

@@ -109,7 +109,7 @@ all the set-up on a fresh machine and run the work:
 `make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`), and
 `make layout` draws every block and the assembly into `build/gds/`.
 
-Five targets run outside CI and leave their runs under `build/sweeps/`. Each
+Six targets run outside CI and leave their runs under `build/sweeps/`. Each
 runs one bench at one corner on one core, at most `SWEEP_JOBS` at once (3 by
 default).
 
@@ -120,6 +120,12 @@ default).
 | `make vbp_filter` | settling with and without the op-amp's vbp filter at ss_cold and tt |
 | `make stress` | function at the four corners, listing every device above 3.3 V |
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
+| `make zero_compare` | Rz*gm6, the zero and the hold-loop margin at the four corners with XMZ and with a fixed rppd nulling resistor, on the schematic, into `build/sweeps/zero_compare/table.csv` |
+
+`make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
+of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
+or the folder given as `RUN=...`) and from the table of `make zero_compare`.
+It fails when any of its inputs is missing.
 
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
@@ -173,4 +179,4 @@ bottom-plate switch at once and vout then slews back towards vcm.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | sweeps/ | configurations and the runner of the make targets outside CI |
 | tests/ | tests of the measurements, and the planted faults in `tests/faults/` |
-| doc/ | design review, design notes, corner runs and layout plots |
+| doc/ | datasheet and its plot script, design review, design notes, corner runs, plots |
