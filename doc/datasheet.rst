@@ -375,7 +375,9 @@ resistance follows 1/gm6 and Rz*gm6 stays near its design value of 1.86.
 The comparison op-amp replaces XMZ and its replica with a fixed rppd resistor
 (579 ohm at tt, the value of XMZ there). It is a testbench fixture only and is
 not part of the IP. Both op-amps were run on the schematic of the whole
-track-and-hold by one ``make zero_compare``.
+track-and-hold by one ``make zero_compare``, because Rz*gm6 needs the device
+probes of the schematic. The schematic margins are a little higher than the
+extracted ones (71.0 against 69.9 degrees at tt).
 
 .. list-table::
    :header-rows: 1
