@@ -204,29 +204,42 @@ the function row's 20 mV.
      - ss_cold (3.0 V)
      - ff_cold (3.6 V)
    * - top, lowest and highest
-     - -0.313 V, 3.299 V
+     - -0.312 V, 3.299 V
      - -0.288 V, 4.095 V
    * - x, lowest and highest
-     - 0.280 V, 2.909 V
+     - 0.281 V, 2.908 V
      - 0.169 V, 3.234 V
    * - cbbot, lowest and highest
-     - -0.265 V, 2.708 V
+     - -0.265 V, 2.707 V
      - -0.281 V, 3.309 V
    * - boost, lowest and highest
-     - -0.037 V, 5.427 V
-     - -0.039 V, 6.464 V
+     - -0.037 V, 5.426 V
+     - -0.039 V, 6.463 V
    * - largest excursion of top or x beyond a rail
-     - 0.313 V
+     - 0.312 V
      - 0.495 V
    * - recovery_error_mv (at most 20)
-     - 31.97, missed
-     - 17.77, met
+     - 14.50, met
+     - 17.72, met
 
 The figures above come from ``make overrange`` on the extracted layout of the
-drawn track-and-hold. The first pass, on the schematic with estimated wire
-loads, gave 50.06 mV at ss_cold and 9.03 mV at ff_cold. The ff_cold figure
-rose with the pedestal of the bottom-plate switch on the extracted layout (see
-the design notes, drawn switches).
+drawn track-and-hold, with the n1 clamp of the op-amp in place. The first
+pass, on the schematic with estimated wire loads, gave 50.06 mV at ss_cold and
+9.03 mV at ff_cold. The ff_cold figure rose with the pedestal of the
+bottom-plate switch on the extracted layout (see the design notes, drawn
+switches).
+
+Before the clamp, the extracted layout gave 31.97 mV at ss_cold and 17.77 mV
+at ff_cold. The worst hold at ss_cold was the first hold at 0.85 V after a
+hold at 0.2 V. At the start of that track XM6 was cut off while XM7 lifted
+vout to vcm, and n1 wound down far enough that vout overshot before phi1e
+opened. The clamp holds n1 higher during slewing, and that hold now reads
+7.80 mV. The worst hold at ss_cold is now the 1.65 V hold after a hold at
+0.2 V (14.50 mV). Three clamp sizings were tried, and they are listed in the
+design notes (Op-amp). The first cut the op-amp gain at ss_hot to 56.65 dB.
+The second gave 15.47 mV at ss_cold and 17.70 mV at ff_cold, but its
+track-loop run at ss_hot stopped on a timestep error. The third is the one
+in place.
 
 The top plate goes below ground at the start of a hold on a 0.2 V sample, and above vdd
 at the start of track after an overrange hold. In the second case x, which
@@ -264,7 +277,7 @@ tail in the second-stage current. ``make vbp_filter`` runs the settling steps
 of the settling bench, and also records XM7's current and the bias line at the
 bias block's output (vbp). The case without the filter is a copy of ``ip/`` in
 ``build/sweeps/vbp_filter/ip`` with ``sweeps/no_vbp_filter.patch`` applied,
-which removes the three devices and ties XM5, XM7 and XM12 to vbp. It is
+which removes the three devices and ties XM5, XM7, XM12 and XM13 to vbp. It is
 selected with ``-D ip=...`` and is never part of the product.
 
 .. list-table::

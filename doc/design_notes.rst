@@ -55,6 +55,37 @@ Op-amp
      - A 2.65 pF cap_cmim on the output, Cc of 3.75 pF, Rz*gm6 of 1.86, and
        I7 raised to 600 uA to keep the second pole and the slew rate. The
        noise is now 136.0 uV and the power 3.36 mW.
+   * - After a hold at 0.2 V, the first hold at 0.85 V was 31.97 mV off at
+       ss_cold in ``make overrange`` on the extracted layout, against 20 mV.
+     - At the start of track x and vout sit near 0.62 V. XM6 is cut off
+       while XM7 lifts vout to vcm, and the first stage winds n1 down to
+       0.46 V (schematic), so vout overshoots before XM6 conducts again.
+     - Clamp added on n1 (XM13 to XM16). XM13 feeds one 20 uA bias unit
+       into XM14 over XM15, and XM16 follows XM14 from vdd onto n1. First
+       sizing: XM14 one 2 um finger, XM15 eight 2.67 um fingers, XM16 four
+       2 um fingers. It held n1 at 0.77 V and gave 3.58 mV at ss_cold on
+       the schematic.
+   * - With the first clamp sizing the op-amp gain at ss_hot fell to
+       56.65 dB on the extracted op-amp (73.3 dB before, at least 66 dB),
+       and the op-amp DRC found one V2.a error. The sizing was dropped.
+     - XM15 set XM14's source only 0.23 V below XM11's gate (schematic,
+       ss_cold), so at 110 C XM16 conducted in hold and loaded n1. The V2.a
+       error was a substrate via stack placed on a drain drop.
+     - XM14 made four 2 um fingers, XM15 eight 5.34 um fingers (16 XM11
+       widths) and XM16 two 2 um fingers, and the stack moved. The gain at
+       ss_hot is 73.26 dB, and ``make overrange`` on the extracted layout
+       gives 15.47 mV at ss_cold and 17.70 mV at ff_cold.
+   * - With the second sizing, the track-loop bench (pm_track) at ss_hot on
+       the extracted layout stopped at 2 ps with "timestep too small", so
+       the margin was not measured. The other rows held. The sizing was
+       dropped.
+     - Not found. The netlist of that run completed when only XM16 was
+       removed, and with method=gear it gave 53.24 deg, both by hand in
+       ngspice. The bench itself was left unchanged.
+     - XM16 reduced to one 2 um finger, a quarter of XM14. n1 now stops at
+       0.55 V (schematic). On the extracted layout the recovery is 14.50 mV
+       at ss_cold and 17.72 mV at ff_cold, and pm_track at ss_hot reads
+       53.26 deg.
 
 Op-amp layout
 -------------
@@ -65,6 +96,10 @@ the smallest open-loop DC gain over the output range, reads 73.3 dB at ss_hot
 with a 0.85 V output on the extracted layout, the same as on the schematic,
 against at least 66 dB. Each failure below was met in that run, on the drawn
 layout.
+
+The n1 clamp (XM13 to XM16) is placed above the output stage, with XM13 in a
+well of its own. It reaches n1 through a Metal4 line beside XM7 and vss
+through a second one at the right edge.
 
 .. list-table::
    :header-rows: 1

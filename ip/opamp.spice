@@ -23,6 +23,12 @@ XM12 gatez vbpf vdd vdd sg13_hv_pmos w=20u l=1u ng=2   ; one bias unit, 20 uA
 XM10 gatez gatez replica vss sg13_hv_nmos w=2u l=1u ng=1 ; W/L 2, sets the XMZ overdrive
 XM11 replica replica vss vss sg13_hv_nmos w=2.67u l=1u ng=1 ; one XM6 finger, 20 uA at the XM6 density
 
+* n1 clamp
+XM13 clampg vbpf vdd vdd sg13_hv_pmos w=20u l=1u ng=2  ; one bias unit, 20 uA
+XM14 clampg clampg clampmid vss sg13_hv_nmos w=8u l=1u ng=4 ; four XM16 widths, so XM16 leaks under 0.1 dB of gain at ss_hot
+XM15 clampmid clampmid vss vss sg13_hv_nmos w=42.72u l=1u ng=8 ; 16 XM11 widths, about 0.27 V under XM6's gate
+XM16 vdd clampg n1 vss sg13_hv_nmos w=2u l=1u ng=1     ; stops n1 near 0.55 V while XM6 is cut off in slewing
+
 * compensation
 XMZ zc gatez n1 vss sg13_hv_nmos w=30u l=1u ng=15      ; triode, XM10 finger width, Rz*gm6 1.86 at every corner
 XCC1 zc out cap_cmim w=20.4u l=20.4u                   ; six 0.62 pF units make Cc 3.75 pF

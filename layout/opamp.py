@@ -40,6 +40,12 @@ CF_Y = 67.2
 
 TV1, TV1_SPACE, TV1_M5, TV1_TM1 = 0.42, 0.42, 0.1, 0.42
 
+# Clamp rows above the second-stage column
+CLAMP_ROW, CLAMP_SOURCE_ROW = 52.5, 51.5
+CLAMP_VSS, CLAMP_N1 = CLAMP_ROW - 2.0, CLAMP_ROW - 3.2
+CLAMPG, CLAMPMID, CLAMP_VDD = CLAMP_ROW + 4.2, CLAMP_ROW + 5.0, CLAMP_ROW + 5.8
+N1_X, CLAMP_VSS_X = 78.0, 120.8
+
 
 def stack(lower, upper, x, y):
     """Via stack whose intermediate pads are long enough for the minimum metal area."""
@@ -208,6 +214,60 @@ for y, out_y, vbpf_y in ((ROW_LOW, OUT_A, VBPF_A), (ROW_HIGH, OUT_B, VBPF_B)):
     block.via("Metal3", "Metal4", VBPF_X, vbpf_y)
 block.box("NWell", COLUMN - 1.6, ROW_LOW - 2.6, 124.0, ROW_HIGH + 10.9)
 block.box("ThickGateOx", COLUMN - 1.1, ROW_LOW - 2.1, 123.5, ROW_HIGH + 10.7)
+
+# Place the n1 clamp above the output stage
+print("opamp: placing the n1 clamp")
+clamp = block.mos("nmosHV", "2u", "1u", 1, 82.0, CLAMP_ROW)
+block.drop(clamp.gate, clamp.gate.box.left + 0.2, CLAMPG)
+block.drop(clamp.a, clamp.strips[0].center().x, CLAMP_N1)
+block.drop(clamp.b, clamp.strips[1].center().x, CLAMP_VDD)
+
+# Take the XM14 drain up from its end strips, clear of the inner bar
+clamp_top = block.mos("nmosHV", "8u", "1u", 4, clamp.bbox.right + 1.5, CLAMP_ROW)
+block.drop(clamp_top.gate, clamp_top.gate.box.left + 0.2, CLAMPG)
+for index in (0, 4):
+    block.drop(clamp_top.a, clamp_top.strips[index].center().x, CLAMPG)
+for index in (1, 3):
+    block.drop(clamp_top.b, clamp_top.strips[index].center().x, CLAMPMID)
+
+clamp_low = block.mos("nmosHV", "42.72u", "1u", 8, clamp_top.bbox.right + 1.5, CLAMP_ROW)
+block.drop(clamp_low.gate, clamp_low.gate.box.left + 0.2, CLAMPMID)
+for index in (1, 5):
+    block.drop(clamp_low.b, clamp_low.strips[index].center().x, CLAMPMID)
+for index in (0, 4, 8):
+    block.drop(clamp_low.a, clamp_low.strips[index].center().x, CLAMP_VSS)
+clamp_right = clamp_low.bbox.right
+print(f"opamp: clamp NMOS from {clamp.bbox.left:.2f} to {clamp_right:.2f}")
+
+# Tie the substrate under the clamp
+block.tap("ptap1", 80.5, CLAMP_VSS - 0.39, f"{clamp_right - 80.0:.2f}u", "0.78u")
+for x in (81.0, 90.0):
+    stack("Metal1", "Metal3", x, CLAMP_VSS)
+block.box("ThickGateOx", clamp.bbox.left, CLAMP_ROW - 0.65, clamp_right, CLAMP_ROW + 6.1)
+
+# Place XM13 in its own well
+clamp_x = clamp_right + 4.5
+clamp_tap = block.tap("ntap1", clamp_x - 0.8, CLAMP_SOURCE_ROW - 1.8, f"{123.2 - clamp_x + 0.8:.2f}u", "1u")
+stack("Metal1", "Metal4", VDD_RIGHT, clamp_tap.box.center().y)
+clamp_source = block.mos("pmosHV", "20u", "1u", 2, clamp_x, CLAMP_SOURCE_ROW)
+strap_to_tap(clamp_source, clamp_tap)
+block.drop(clamp_source.gate, clamp_source.gate.box.left + 0.2, VBPF)
+block.drop(clamp_source.b, clamp_source.strips[1].center().x, CLAMPG)
+block.box("NWell", clamp_x - 1.6, CLAMP_SOURCE_ROW - 2.6, 124.0, CLAMP_SOURCE_ROW + 10.9)
+block.box("ThickGateOx", clamp_x - 1.1, CLAMP_SOURCE_ROW - 2.1, 123.5, CLAMP_SOURCE_ROW + 10.7)
+
+# Route the clamp nets
+block.trunk(CLAMP_VSS, 80.5, CLAMP_VSS_X)
+block.trunk(CLAMP_N1, N1_X, clamp.strips[0].center().x + 0.2)
+block.trunk(CLAMPG, clamp.gate.box.left, clamp_source.strips[1].center().x + 0.2)
+block.trunk(CLAMPMID, clamp_top.strips[1].center().x - 0.2, clamp_low.strips[5].center().x + 0.2)
+block.trunk(CLAMP_VDD, clamp.strips[1].center().x - 0.2, VDD_RIGHT)
+block.trunk(VBPF, VBPF_X, clamp_source.gate.box.left + 0.4)
+for x, low, high in ((N1_X, N1, CLAMP_N1), (CLAMP_VSS_X, VSS, CLAMP_VSS)):
+    block.via("Metal3", "Metal4", x, low)
+    block.via("Metal3", "Metal4", x, high)
+    block.wire("Metal4", x, low, x, high)
+block.via("Metal3", "Metal4", VDD_RIGHT, CLAMP_VDD)
 
 # Place XRF between the wells
 print("opamp: placing the bias filter")
