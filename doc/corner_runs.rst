@@ -40,7 +40,13 @@ The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
 runs them. Unless a table says otherwise, every figure below is from the
 extracted layout of the drawn track-and-hold, from the runs of the design as
 committed with this page. ``make vbp_filter`` and ``make zero_compare`` run on
-the schematic, because they read device values through probes.
+the schematic, because they read device values through probes. Note that the
+crossings, the overrange runs and the stress runs on the extracted layout were
+made while the models configuration had lost its simulator options, so they
+ran with ngspice's defaults (trap integration, reltol 1e-3) rather than gear
+and reltol 1e-4 (design notes, bias layout and assembly). The clean-clone CI
+run of the same commit covers the four locked corners with the options in
+place.
 
 Crossings
 ---------
@@ -458,7 +464,9 @@ drain-source voltage exceeds the kit's 3.3 V rating, and prints the largest as
      - clock generator
 
 The drawn column comes from ``make stress`` and ``make crossings`` on the
-extracted layout, after the clock generator was resized for its wiring.
+extracted layout, after the clock generator was resized for its wiring. The
+clean-clone CI run with the simulator options in place gives 3.492 V at tt,
+3.332 V at ss_hot, 3.360 V at ss_cold and 3.795 V at ff_cold.
 
 The stack nodes of the NAND and NOR gates no longer leave the rails, and every
 remaining overshoot is the usual one of a fast CMOS edge, 0.06 to 0.12 V beyond

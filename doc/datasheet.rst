@@ -127,15 +127,14 @@ window vout moves by at most 0.78 mV (half an LSB of a 10-bit 1.6 V span).
 Performance
 -----------
 
-Every figure in the table below comes from one run of
-``signoff run signoff/daetrackhold.toml -j 2`` on the working tree of commit
-2731c59, whose circuits, layout and testbenches are those of the commit that
-adds this datasheet. That configuration simulates every testbench on the
-extraction of the drawn track-and-hold (capacitance only), so the circuit
-figures are from the extracted layout. Each is the worst over the corners that
-its row names (tt, ss_hot, ss_cold, ff_cold), and the corners are listed under
-the table. The kit-rule rows are measured on the drawn GDS files. The
-real-number model's rows are not yet built.
+Every figure in the table below comes from the clean-clone CI run of the
+commit that carries this datasheet (``bash .ci/run``, which calls ``signoff
+run signoff/daetrackhold.toml``). That configuration simulates every testbench
+on the extraction of the drawn track-and-hold (capacitance only), so the
+circuit figures are from the extracted layout. Each is the worst over the
+corners that its row names (tt, ss_hot, ss_cold, ff_cold), and the corners are
+listed under the table. The kit-rule rows are measured on the drawn GDS files.
+The model rows come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -148,22 +147,22 @@ real-number model's rows are not yet built.
      - source
    * - held error, eight levels from 0.85 to 2.45 V, tt
      - at most 20 mV
-     - 9.69 mV
+     - 9.57 mV
      - tt
      - extracted layout
    * - held error, eight levels, every corner
      - at most 20 mV
-     - 17.65 mV
+     - 17.75 mV
      - ff_cold
      - extracted layout
    * - SFDR, 4.84 MHz, 1.6 Vpp, 64 samples
      - at least 64 dB
-     - 71.3 dB
-     - ss_hot
+     - 71.5 dB
+     - ss_cold
      - extracted layout
    * - SFDR at tt (stretch)
      - at least 70 dB
-     - 78.7 dB
+     - 77.8 dB
      - tt
      - extracted layout
    * - settling of a 0.8 V hold step to 0.4 mV
@@ -173,12 +172,12 @@ real-number model's rows are not yet built.
      - extracted layout
    * - hold-loop phase margin, 1 pF load
      - at least 60 deg
-     - 68.3 deg
+     - 68.2 deg
      - ff_cold
      - extracted layout
    * - hold-loop phase margin, 10 mismatch seeds a corner
      - at least 60 deg
-     - 67.3 deg
+     - 67.0 deg
      - ff_cold, seed 8
      - extracted layout
    * - track-loop phase margin
@@ -188,22 +187,22 @@ real-number model's rows are not yet built.
      - extracted layout
    * - bias start-up time after a 0, 1 us or 100 us supply ramp
      - at most 5 us
-     - 3.84 us
+     - 3.80 us
      - ss_hot, 0 us ramp
      - extracted layout
    * - bias reference current after start-up
      - at least 5 uA
      - 16.2 uA
-     - ss_cold, 1 us ramp
+     - ss_cold, 0 us ramp
      - extracted layout
    * - start-up device current after start-up, share of the reference
      - at most 1 %
-     - 0.149 %
-     - ss_cold, 0 us ramp
+     - 3.2e-5 %
+     - ss_hot, 1 us ramp
      - extracted layout
    * - hold offset with pedestal, mean plus 3 sigma of 30 seeds, before trim
      - within 15 mV
-     - 8.45 mV
+     - 8.34 mV
      - tt
      - extracted layout
    * - output noise, .noise estimate plus kT/C
@@ -213,22 +212,22 @@ real-number model's rows are not yet built.
      - extracted layout
    * - average supply power, 10 MS/s, full-scale 4.84 MHz input
      - at most 3.6 mW
-     - 3.40 mW
+     - 3.46 mW
      - tt
      - extracted layout
    * - model SFDR against the transistors
      - within 3 dB
-     - not yet built
+     - +0.49 dB
      - tt
-     - model
+     - model against extracted layout
    * - model SNDR, 4096 samples (stretch)
      - at least 61 dB
-     - not yet built
+     - 72.6 dB
      - tt
      - model
    * - change of vout inside the valid window
      - at most 0.78 mV
-     - 0.124 mV
+     - 0.118 mV
      - ss_cold
      - extracted layout
    * - top and x beyond the rails, normal span
@@ -238,7 +237,7 @@ real-number model's rows are not yet built.
      - extracted layout
    * - clock phase gap
      - at least 0.3 ns
-     - 0.355 ns
+     - 0.353 ns
      - ff_cold
      - extracted layout
    * - clk edge to the last phase
@@ -248,7 +247,7 @@ real-number model's rows are not yet built.
      - extracted layout
    * - complement skew of the switch phases
      - at most 0.2 ns
-     - 0.058 ns
+     - 0.055 ns
      - ss_cold
      - extracted layout
    * - N+ to substrate tie (LU.b)
@@ -307,8 +306,8 @@ real-number model's rows are not yet built.
      - best case
 
 The held error is almost all pedestal of the bottom-plate switch. It moves with
-the corner, from 2.8 mV at ss_hot to 17.6 mV at ff_cold, and it is nearly the
-same at every level (14.7 to 17.6 mV over the eight levels at ff_cold), so most
+the corner, from 2.8 mV at ss_hot to 17.8 mV at ff_cold, and it is nearly the
+same at every level (14.7 to 17.8 mV over the eight levels at ff_cold), so most
 of it is an offset. The output noise is an estimate, because ngspice
 has no periodic noise analysis. It adds the integrated output noise of the
 track phase (83.9 uV, which contains the kT/C of the sampling capacitor) and of
@@ -448,26 +447,26 @@ corner. The run above gave these figures.
      - devices above 3.3 V
    * - tt
      - 3.3 V
-     - 3.422 V
-     - 68 in the clock generator (up to 3.422 V) and 40 in the bootstrapped
-       switch (up to 3.373 V)
+     - 3.492 V
+     - 68 in the clock generator (up to 3.492 V), 40 in the bootstrapped
+       switch (up to 3.376 V) and the bias start-up's pull-down XMS2 (3.300 V)
    * - ss_hot
      - 3.0 V
-     - 3.248 V
-     - none
+     - 3.332 V
+     - 24 in the bootstrapped switch (XMPROT, drain to source)
    * - ss_cold
      - 3.0 V
-     - 3.297 V
-     - none
+     - 3.360 V
+     - 24 in the bootstrapped switch (XMPROT, drain to source)
    * - ff_cold
      - 3.6 V
-     - 3.718 V
-     - 68 in the clock generator (up to 3.718 V), 40 in the bootstrapped switch
-       (up to 3.686 V), 8 in the feedback switch (up to 3.492 V) and the bias
-       start-up's pull-down XMS2 (3.600 V)
+     - 3.795 V
+     - 68 in the clock generator (up to 3.795 V), 40 in the bootstrapped switch
+       (up to 3.690 V), 8 in the feedback switch (up to 3.500 V) and XMS2
+       (3.600 V)
 
 The largest figure at tt and ff_cold is the gate-drain voltage of the clock
-generator's keepers (XKEEP1). In the bootstrapped switch the devices above
+generator's keeper XKEEP1_AP. In the bootstrapped switch the devices above
 3.3 V are the fingers of the protection device XMPROT, whose gate sits on vdd,
 and the devices that phi1 and phi1b drive. The feedback switch's devices carry
 up to 3.49 V between their phase and the top plate of Cs, which comes within
@@ -479,7 +478,7 @@ clock generator.
 At ff_cold the largest figure is above the 3.6 V that the exception covers.
 Fast edges overshoot a rail by 0.06 to 0.12 V through gate-drain overlap, so
 any device that carries the full 3.6 V supply briefly exceeds 3.6 V. Slower
-edges would cost the 0.3 ns phase gap (0.355 ns at ff_cold) and the 2 ns clock
+edges would cost the 0.3 ns phase gap (0.353 ns at ff_cold) and the 2 ns clock
 delay (1.85 ns at ss_hot). No device-stress row is written yet, and the item
 stays open (``stress_overshoot`` below).
 
@@ -494,32 +493,10 @@ These items of ``signoff/pending`` are not closed.
 
    * - item
      - what is open
-   * - ``model_sfdr_agreement``
-     - The real-number model, its parameter fitter and its testbench are not
-       built, so the model's SFDR is not yet compared with the extracted
-       transistors.
-   * - ``model_bench``
-     - The model testbench, which gives the SFDR difference and the model's
-       SNDR over 4096 samples, is not built, so the SNDR stretch row is not
-       measured either.
-   * - ``model_tracking_term``
-     - The model's even-order tracking-error term, which is to be fitted from a
-       bootstrapped-switch testbench at 4.84 MHz, is not built.
-   * - ``fault_circuit_model``
-     - The planted circuit fault that must move a figure of the model is not
-       built.
    * - ``stress_overshoot``
-     - No device-stress row is written. At ff_cold a device sees 3.718 V,
+     - No device-stress row is written. At ff_cold a device sees 3.795 V,
        above the 3.6 V that the rating exception covers, from the overshoot of
        fast edges (see the rating exception above).
-   * - ``overrange_recovery``
-     - After a hold at 0.2 V, below the input span, the next hold at 0.85 V is
-       31.97 mV off at ss_cold on the extracted layout, against 20 mV for holds
-       within the span (17.77 mV at ff_cold). XM6 is cut off while vout is
-       pulled up from about 0.62 V in track, and vout then overshoots before the
-       bottom-plate switch opens. Keep the input within 0.85 to 2.45 V, or
-       discard the first sample after an overrange. No circuit change has been
-       tried yet.
 
 Layout
 ------

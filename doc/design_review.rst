@@ -66,8 +66,9 @@ Findings
        complement skew at the top level's phase nets at every corner, and the
        own row ``sampling_junctions`` holds top and x within 0.3 V of the
        rails. ``make overrange`` records the overrange run at ss_cold and
-       ff_cold. Its recovery at ss_cold is *open* (corner runs, overrange
-       input).
+       ff_cold. A clamp on n1 brings the first hold after an overrange
+       input to 14.50 mV at ss_cold, inside the function row's 20 mV
+       (corner runs, overrange input).
    * - R6
      - Device stress was held to vdd rather than the kit's 3.3 V rating.
      - medium
@@ -76,7 +77,7 @@ Findings
        rating exception.
      - ``function`` prints ``stress_v`` and every device above 3.3 V at every
        corner. The clock generator's stack nodes were fixed, and the figure
-       at ff_cold (3.72 V on the extracted layout) is still above 3.6 V, so a stress row is *open*
+       at ff_cold (3.795 V on the extracted layout) is still above 3.6 V, so a stress row is *open*
        (corner runs, device stress).
    * - R7
      - Slewing and headroom were budgeted at the wrong corners.

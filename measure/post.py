@@ -39,7 +39,7 @@ MIN_MS_VGS = 2.0
 SAMPLING_CAPACITANCE = 2.5e-12
 NOISE_LOW_HZ = 1e6
 STARTUP_TOLERANCE = 0.02
-ZERO_STATE = 0.05
+ZERO_STATE_AMPS = 1e-6
 RATED_VOLTS = 3.3
 SPAN = (0.85, 2.45)
 SAMPLING_NODES = {"top": "v(xdut.xcore.top)", "x": "v(xdut.xcore.x)"}
@@ -314,7 +314,7 @@ def startup(folder):
     final = reference[-1]
     if final <= 0:
         raise MeasureError("no reference current at the end of the run")
-    if reference[0] > ZERO_STATE * final:
+    if reference[0] > ZERO_STATE_AMPS:
         raise MeasureError(f"the run starts with {reference[0] * 1e6:.2f} uA of reference, not from the zero-current state")
     settled = settle_time(time, reference, max(ramp, time[0]), final, STARTUP_TOLERANCE * final)
     print(f"ramp {ramp * 1e6:g} us: reference {final * 1e6:.2f} uA, start-up device {injection[-1] * 1e9:.2f} nA")

@@ -125,6 +125,16 @@ def test_startup_refuses_a_running_start(tmp_path, monkeypatch):
         startup(tmp_path)
 
 
+def test_startup_without_current_still_gives_figures(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 11e-6, 11001)
+    reference = np.full_like(time, 2e-12)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, reference, time, 0 * time]))
+    monkeypatch.setenv("SIGNOFF_TRAMP", "0")
+    startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["iref_ua"]) == pytest.approx(2e-6)
+
+
 def test_main_fails_without_its_folder(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(["post", "sfdr"]) == 2

@@ -23,57 +23,55 @@ right-half-plane zero stays in the left half plane at every corner.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/daetrackhold.toml` on the
-commit that carries this table (run by hand on the working tree, before the
-clean-clone CI run that is named under the table). Every bench of that
-configuration simulates the extraction of the drawn track-and-hold
-(`layout/daetrackhold_core.py`, capacitance only), so each figure is from the
-extracted layout. Each is the worst over the corners that its row names (tt,
-ss_hot, ss_cold, ff_cold).
+Every figure below comes from the clean-clone CI run of the commit that
+carries this table (`bash .ci/run` with an empty HOME, which calls `signoff
+run signoff/daetrackhold.toml`; its wall time is given under the table).
+Every bench of that configuration simulates the extraction of the drawn
+track-and-hold (`layout/daetrackhold_core.py`, capacitance only), so each
+transistor figure is from the extracted layout. Each is the worst over the
+corners that its row names (tt, ss_hot, ss_cold, ff_cold).
 
-| figure | limit | worst | where |
-| --- | --- | --- | --- |
-| held error, eight levels (function, tt) | at most 20 mV | 9.69 mV | tt |
-| held error, eight levels (function) | at most 20 mV | 17.65 mV | ff_cold |
-| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.3 dB | ss_hot |
-| SFDR at typical (stretch) | at least 70 dB | 78.7 dB | tt |
-| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.0 ns | ss_hot |
-| hold-loop phase margin | at least 60 deg | 68.3 deg | ff_cold |
-| hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.3 deg | ff_cold |
-| track-loop phase margin | at least 45 deg | 53.3 deg | ss_hot |
-| bias start-up time, three ramps | at most 5 us | 3.84 us | ss_hot |
-| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
-| start-up device current after start-up | at most 1 % | 0.149 % | ss_cold |
-| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.45 mV | tt |
-| output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C |
-| supply power | at most 3.6 mW | 3.40 mW | tt |
-| model SFDR minus transistor SFDR, 64 samples | within 3 dB | -0.34 dB | tt |
-| model SNDR, 4096 samples (stretch) | at least 61 dB | 72.6 dB | tt |
-| change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold |
-| top and x beyond the rails | at most 0.3 V | 0 V | every corner |
-| model SFDR, 64 samples | at least 64 dB | 78.3 dB | tt |
-| clock phase gap | at least 0.3 ns | 0.355 ns | ff_cold |
-| clk to last phase | at most 2 ns | 1.85 ns | ss_hot |
-| complement skew of the switch phases | at most 0.2 ns | 0.058 ns | ss_cold |
-| N+ to substrate tie, every drawn GDS | at most 20 um | 18.6 um | |
-| Metal1 space beside lines over 0.3 um | at least 0.22 um | 0.72 um | |
-| Metal2 to Metal5 space beside lines over 0.39 um | at least 0.24 um | 0.30 um | |
-| Metal1 to Metal5 space beside lines over 10 um | at least 0.6 um | 1.35 um | |
-| TopMetal2 space beside lines over 5 um | at least 5 um | none within 10 um | |
+| figure | limit | worst | where | source |
+| --- | --- | --- | --- | --- |
+| held error, eight levels (function, tt) | at most 20 mV | 9.57 mV | tt | extracted layout |
+| held error, eight levels (function) | at most 20 mV | 17.75 mV | ff_cold | extracted layout |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.5 dB | ss_cold | extracted layout |
+| SFDR at typical (stretch) | at least 70 dB | 77.8 dB | tt | extracted layout |
+| settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.0 ns | ss_hot | extracted layout |
+| hold-loop phase margin | at least 60 deg | 68.2 deg | ff_cold | extracted layout |
+| hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.0 deg | ff_cold | extracted layout |
+| track-loop phase margin | at least 45 deg | 53.3 deg | ss_hot | extracted layout |
+| bias start-up time, three ramps | at most 5 us | 3.80 us | ss_hot | extracted layout |
+| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold | extracted layout |
+| start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot | extracted layout |
+| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.34 mV | tt | extracted layout |
+| output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C | extracted layout |
+| supply power | at most 3.6 mW | 3.46 mW | tt | extracted layout |
+| model SFDR minus transistor SFDR, 64 samples | within 3 dB | +0.49 dB | tt | model against extracted layout |
+| model SNDR, 4096 samples (stretch) | at least 61 dB | 72.6 dB | tt | model |
+| model SFDR, 64 samples | at least 64 dB | 78.3 dB | tt | model |
+| change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold | extracted layout |
+| top and x beyond the rails | at most 0.3 V | 0 V | every corner | extracted layout |
+| clock phase gap | at least 0.3 ns | 0.353 ns | ff_cold | extracted layout |
+| clk to last phase | at most 2 ns | 1.85 ns | ss_hot | extracted layout |
+| complement skew of the switch phases | at most 0.2 ns | 0.055 ns | ss_cold | extracted layout |
+| N+ to substrate tie, every drawn GDS | at most 20 um | 18.6 um | | drawn GDS |
+| Metal1 space beside lines over 0.3 um | at least 0.22 um | 0.72 um | | drawn GDS |
+| Metal2 to Metal5 space beside lines over 0.39 um | at least 0.24 um | 0.30 um | | drawn GDS |
+| Metal1 to Metal5 space beside lines over 10 um | at least 0.6 um | 1.35 um | | drawn GDS |
+| TopMetal2 space beside lines over 5 um | at least 5 um | none within 10 um | | drawn GDS |
 
-The rows from the change of vout down are the project's own, beside the
-specification's. The three model rows come from one run of `signoff sim
-signoff/daetrackhold.toml model --corner tt` on the working tree (run
-model_tt_3 of the design notes), not from the whole run above. They are
-figures of the real-number model, fitted on the extracted layout, against the
-extracted transistors' own record in that run (78.66 dB). The last five are measured on the drawn GDS files by
-`measure/kitrules.py`, while the kit's DRC deck stays the check. The output
-noise is an estimate from `.noise` of the track and hold phases plus kT/C,
-since ngspice has no periodic noise analysis. Every open item is listed in
-`signoff/pending`.
+The model rows come from the model bench of the same run. The model is fitted
+on the extracted layout at tt and compared with the extracted transistors' own
+64-sample record in that bench (77.8 dB). The rows from the model's own SFDR
+down are the project's own, beside the specification's. The last five are
+measured on the drawn GDS files by `measure/kitrules.py`, while the kit's DRC
+deck stays the check. The output noise is an estimate from `.noise` of the
+track and hold phases plus kT/C, since ngspice has no periodic noise analysis.
+Every open item is listed in `signoff/pending`.
 
 The held error is almost all pedestal of the bottom-plate switch, and it moves
-with the corner, from +2.8 mV at ss_hot to +17.6 mV at ff_cold. The
+with the corner, from +2.8 mV at ss_hot to +17.8 mV at ff_cold. The
 extraction sets the kit's transistor models to post-layout mode, which
 shortens the PMOS overlap more than the NMOS one, so the switch's two devices
 no longer cancel each other's charge as they did on the schematic (+9.0 mV at
