@@ -127,9 +127,10 @@ window vout moves by at most 0.78 mV (half an LSB of a 10-bit 1.6 V span).
 Performance
 -----------
 
-Every figure in the table below comes from the clean-clone CI run of the
-commit that carries this datasheet (``bash .ci/run``, which calls ``signoff
-run signoff/daetrackhold.toml``). That configuration simulates every testbench
+Every figure in the table below comes from the ``signoff run
+signoff/daetrackhold.toml`` of a clean-clone CI run (``bash .ci/run``) of
+commit 2cfb920, whose circuits, layout and testbenches are those of the
+commit that carries this datasheet. That configuration simulates every testbench
 on the extraction of the drawn track-and-hold (capacitance only), so the
 circuit figures are from the extracted layout. Each is the worst over the
 corners that its row names (tt, ss_hot, ss_cold, ff_cold), and the corners are
@@ -313,25 +314,25 @@ has no periodic noise analysis. It adds the integrated output noise of the
 track phase (83.9 uV, which contains the kT/C of the sampling capacitor) and of
 the hold phase (96.7 uV) in power.
 
-The run ended in SIGNOFF FAIL. Every row above was met or is on the pending
-list, but the two planted start-up faults (a start-up device held on, and one
-whose drain is left open) could not be judged. Under those faults the
-extraction names no inner nets of the bias block and the op-amp, so the
-``.ic`` line of the start-up testbench stopped ngspice with a syntax error at
-every corner. The third planted fault (a missing substrate tie) was caught.
+In that run every row above was met, and three of the four planted faults
+were caught. Under the fourth, a start-up injector whose drain is left open,
+the start-up post refused the runs that never started, so the fault gave no
+figure instead of a failing one. The post now judges the zero-current start
+by an absolute current, and the clean-clone CI run of the final commit is
+named in the README.
 
 Curves
 ------
 
 The plots below are drawn by ``doc/plots.py`` (``make plots``) from the files
-that the run above left in ``build/signoff/daetrackhold``. Each names that
+that the run above left in its ``build/signoff/daetrackhold``. Each names that
 folder and its corners in its footer, and each is from the extracted layout.
 
 .. figure:: plot_spectrum.png
 
-   Output spectrum of the 64 held samples at tt and at ss_hot, the corner with
-   the lowest SFDR. At both corners the largest spur is the second harmonic,
-   which folds to 0.31 MHz (-78.7 dBc at tt, -71.3 dBc at ss_hot).
+   Output spectrum of the 64 held samples at tt and at ss_cold, the corner
+   with the lowest SFDR. At both corners the largest spur is the second
+   harmonic, which folds to 0.31 MHz (-77.8 dBc at tt, -71.5 dBc at ss_cold).
 
 .. figure:: plot_settling.png
 
@@ -369,7 +370,8 @@ resistance follows 1/gm6 and Rz*gm6 stays near its design value of 1.86.
 
    Rz*gm6, the zero and the hold-loop phase margin at the four corners, with
    XMZ and with a fixed rppd resistor of the same Rz at tt (schematic,
-   ``make zero_compare``).
+   ``make zero_compare``, run before the n1 clamp was added to the op-amp;
+   the clamp is off in steady state).
 
 The comparison op-amp replaces XMZ and its replica with a fixed rppd resistor
 (579 ohm at tt, the value of XMZ there). It is a testbench fixture only and is

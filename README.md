@@ -23,9 +23,10 @@ right-half-plane zero stays in the left half plane at every corner.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of the commit that
-carries this table (`bash .ci/run` with an empty HOME, which calls `signoff
-run signoff/daetrackhold.toml`; its wall time is given under the table).
+Every figure below comes from the `signoff run signoff/daetrackhold.toml` of a
+clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 2cfb920. The
+later commits change only the start-up post's check of the zero-current
+start and the documents, so the circuits, layout and testbenches are the same.
 Every bench of that configuration simulates the extraction of the drawn
 track-and-hold (`layout/daetrackhold_core.py`, capacitance only), so each
 transistor figure is from the extracted layout. Each is the worst over the
@@ -69,6 +70,13 @@ measured on the drawn GDS files by `measure/kitrules.py`, while the kit's DRC
 deck stays the check. The output noise is an estimate from `.noise` of the
 track and hold phases plus kT/C, since ngspice has no periodic noise analysis.
 Every open item is listed in `signoff/pending`.
+
+The CI run of commit 2cfb920 took 38 minutes of wall time on 8 cores up to
+the end of `signoff/daetrackhold.toml` (21 minutes of simulation for the rows
+and 13 minutes for the planted faults), with another worker's simulations on
+the machine. That is over the 30 minutes that CI aims at. The run stopped
+there on the start-up fault described in the datasheet, so the last three
+configurations were not run in it.
 
 The held error is almost all pedestal of the bottom-plate switch, and it moves
 with the corner, from +2.8 mV at ss_hot to +17.8 mV at ff_cold. The
