@@ -310,9 +310,9 @@ Bias layout and assembly
        were made without it.
 
 The extracted figures of the whole track-and-hold against the schematic with
-estimated wire loads, each from ``signoff run`` of the models configuration
-at the worst corner (the schematic column is the last CI run before the
-layout):
+estimated wire loads, each at its worst corner. The schematic column is the
+last CI run before the layout, and the extracted column is the clean-clone CI
+run of commit 2cfb920, with the n1 clamp of the op-amp in place:
 
 .. list-table::
    :header-rows: 1
@@ -322,16 +322,16 @@ layout):
      - extracted layout
    * - held error, function, ff_cold
      - 9.00 mV
-     - 17.65 mV
+     - 17.75 mV
    * - SFDR, worst corner
      - 71.7 dB (ss_cold)
-     - 71.3 dB (ss_hot)
+     - 71.5 dB (ss_cold)
    * - settling, ss_hot
      - 34.4 ns
      - 34.0 ns
    * - hold-loop margin, ff_cold
      - 68.9 deg
-     - 68.3 deg
+     - 68.2 deg
    * - track-loop margin, ss_hot
      - 53.7 deg
      - 53.3 deg
@@ -340,10 +340,10 @@ layout):
      - 128.0 uV
    * - supply power, tt
      - 3.34 mW
-     - 3.40 mW
+     - 3.46 mW
    * - hold offset, mean plus 3 sigma, tt
      - 2.16 mV
-     - 8.45 mV
+     - 8.34 mV
 
 Clock generator
 ---------------
