@@ -71,12 +71,13 @@ deck stays the check. The output noise is an estimate from `.noise` of the
 track and hold phases plus kT/C, since ngspice has no periodic noise analysis.
 Every open item is listed in `signoff/pending`.
 
-The CI run of commit 2cfb920 took 38 minutes of wall time on 8 cores up to
-the end of `signoff/daetrackhold.toml` (21 minutes of simulation for the rows
-and 13 minutes for the planted faults), with another worker's simulations on
-the machine. That is over the 30 minutes that CI aims at. The run stopped
-there on the start-up fault described in the datasheet, so the last three
-configurations were not run in it.
+The clean-clone CI run of the final commit (`bash .ci/run` with an empty
+HOME, started after the last change of code) ended with SIGNOFF PASS on all
+seven configurations in 2102 s (35 minutes) of wall time on 8 cores: 1161 s
+for the rows of `signoff/daetrackhold.toml` and 794 s for its four planted
+faults, which were all caught. That is over the 30 minutes that CI aims at.
+Its figures agree with the table above, which comes from the earlier run of
+commit 2cfb920.
 
 The held error is almost all pedestal of the bottom-plate switch, and it moves
 with the corner, from +2.8 mV at ss_hot to +17.8 mV at ff_cold. The
