@@ -37,8 +37,7 @@ class Leaf:
             for shape in cell.shapes(index).each():
                 if not shape.is_text():
                     continue
-                spot = shape.text.trans.disp.to_dtype(block.layout.dbu) if False else pya.DPoint(
-                    shape.text.x * block.layout.dbu, shape.text.y * block.layout.dbu)
+                spot = pya.DPoint(shape.text.x * block.layout.dbu, shape.text.y * block.layout.dbu)
                 for box in boxes:
                     if box.contains(spot):
                         self.pins[shape.text.string] = (metal, box.transformed(self.trans))
