@@ -21,7 +21,7 @@ CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
 RUN ?= build/signoff/daetrackhold
 
-.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots
+.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots steps
 
 all: typical
 
@@ -71,14 +71,7 @@ pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: setup layout model
-	@for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "== signoff run $$config"; \
-		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		status=$${PIPESTATUS[0]}; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	scripts/signoff_all.sh $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 
 # Sweeps outside CI
 # Each runs one bench at one corner per core, SWEEP_JOBS at once, and leaves
@@ -123,6 +116,10 @@ zero_compare: setup
 # Draw the datasheet plots from a sign-off run and the comparison table
 plots: setup
 	PYTHONPATH=. python3 doc/plots.py --run $(RUN) --zero-table $(SWEEPS)/zero_compare/table.csv
+
+# Time the long benches at several largest time steps
+steps: setup layout
+	sweeps/steps.sh $(CONFIG) sweeps/steps.list $(SWEEPS)/steps $(SWEEP_JOBS)
 
 # List the device stress of the function bench at every corner
 stress: setup

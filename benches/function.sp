@@ -23,8 +23,12 @@ Rin in_source vin 50
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65
 
+* Transient at the largest step that leaves the figures unchanged
+.param max_step=1n
+.tran 0.1n 1.06u 0 {max_step}
+
 .control
-tran 0.1n 1.06u
+run
 wrdata function.txt v(vout) v(vin)
 
 * Keep every node for the device stress

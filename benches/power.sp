@@ -21,9 +21,13 @@ Rin in_source vin 50
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65
 
+* Transient at the largest step that leaves the figures unchanged
+.param max_step=1n
+.tran 0.1n 1.25u 0 {max_step}
+
 .control
 save v(vdd) i(vdd)
-tran 0.1n 1.25u
+run
 
 * Average over ten periods after two of start-up
 let supply_power = -v(vdd) * i(vdd)

@@ -22,9 +22,13 @@ Rin in_source vin 50
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65
 
+* Transient at the largest step that leaves the figures unchanged
+.param max_step=0.25n
+.tran 0.05n 800n 0 {max_step}
+
 .control
 save v(vout) v(vin)
-tran 0.05n 800n
+run
 wrdata settling.txt v(vout) v(vin)
 .endc
 .end

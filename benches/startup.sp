@@ -37,7 +37,9 @@ Einj_drain inj_node 0 xdut.xcore.xbias_vbn 0 1
 Vinj_sense inj_node inj_drain 0
 XINJ inj_drain inj_gate vdd vdd sg13_hv_pmos w=2u l=1u
 
-.tran 2n {ramp_end + 10u}
+* Transient at the largest step that leaves the figures unchanged
+.param max_step=50n
+.tran 2n {ramp_end + 10u} 0 {max_step}
 
 .control
 save i(Vref_sense) i(Vinj_sense)

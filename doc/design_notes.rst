@@ -752,3 +752,113 @@ The model follows the transistors into the fault as well. A first candidate,
 XMIN's gate on phi instead of the boosted gate, was tried the same way and
 left the model SFDR at 78.61 dB (run ``fault_xmin_tt``), so it was dropped.
 Its cause was not looked into.
+
+Run time
+--------
+
+Most of the sign-off time goes into transients of the extracted track-and-hold,
+whose netlist carries every finger as its own transistor. Each transient deck
+takes its largest time step from the parameter ``max_step``, and ``make steps``
+(``sweeps/steps.sh`` with the list ``sweeps/steps.list``) runs each long bench
+at tt and at its row's worst corner at several steps, with ``--at
+max_step=...``, and times each run. The tolerances were set before the runs:
+SFDR 0.1 dB, settling 0.2 ns, held error and offset 0.05 mV, start-up time
+2 %, power 0.01 mW. A step is adopted only where it and every smaller step
+stay within the tolerance of the finest run at both corners. The smallest
+step of each bench is the print step that the deck used before, when ngspice
+took it as the largest step. The finest sfdr, settling and function runs come
+from ``signoff sim`` of the same decks before the parameter was added.
+Every figure below is from the extracted layout. The times are wall seconds
+of single-thread runs on a machine that ran about eight such runs at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - largest step
+     - figure
+     - time steps
+     - wall s
+   * - sfdr, tt
+     - 0.1, **0.25**, 0.5, 1, 2 ns
+     - 77.818, **77.885**, 77.934, 77.787, 76.188 dB
+     - 81156, 43556, 31202, 25378, 22871
+     - 423, **297**, 231, 207, 198
+   * - sfdr, ss_cold
+     - 0.1, **0.25**, 0.5, 1, 2 ns
+     - 71.540, **71.546**, 71.540, 71.760, 75.521 dB
+     - 80922, 43540, 31282, 25430, 23054
+     - 428, **290**, 231, 211, 226
+   * - settling, tt
+     - 0.05, 0.1, **0.25**, 0.5, 1 ns
+     - 29.287, 29.298, **29.375**, 29.657, 30.537 ns
+     - 16598, 8722, 4019, 2465, 1707
+     - 67, 45, **32**, 23, 19
+   * - settling, ss_hot
+     - 0.05, 0.1, **0.25**, 0.5, 1 ns
+     - 34.003, 34.014, **34.091**, 34.361, 35.305 ns
+     - 16464, 8637, 3966, 2412, 1657
+     - 66, 43, **23**, 17, 17
+   * - function, tt
+     - 0.1, 0.25, 0.5, **1**, 2 ns
+     - 9.5736, 9.5724, 9.5732, **9.5601**, 9.5069 mV
+     - 13152, 7153, 5187, 4226, 3838
+     - 71, 64, 56, **40**, 37
+   * - function, ff_cold
+     - 0.1, 0.25, 0.5, **1**, 2 ns
+     - 17.755, 17.750, 17.753, **17.750**, 17.767 mV
+     - 13307, 7252, 5263, 4353, 3934
+     - 72, 48, 40, **37**, 35
+   * - startup, tt, three ramps
+     - 2, 10, **50**, 200 ns
+     - 2.7649, 2.7644, **2.7603**, 2.7134 us (ramp 0)
+     - 5061 (ramp 0)
+     - 245, 61, **25**, 17
+   * - startup, ss_hot, three ramps
+     - 2, 10, **50**, 200 ns
+     - 3.8043, 3.8038, **3.7999**, 3.7738 us (ramp 0)
+     - 5055 (ramp 0)
+     - 245, 55, **20**, 12
+   * - power, tt
+     - 0.1, 0.25, 0.5, **1** ns
+     - 3.4642, 3.4642, 3.4641, **3.4639** mW
+     -
+     - 83, 54, 43, **39**
+   * - offset, tt, no mismatch
+     - 0.1, 0.5, **1** ns
+     - 8.1786, 8.1819, **8.1805** mV
+     -
+     - 42, 24, **21**
+
+The adopted step is in bold. The sfdr record stays at 0.25 ns, because the
+0.5 ns run at tt moved SFDR by 0.116 dB. The 1 ns run at tt lay within 0.1 dB
+again, which shows that at this level the figure scatters with the step
+rather than drifting. The clock-phase figures of the function bench (gap,
+delay and skew) moved by at most 0.0001 ns at every step, and its window
+figure by at most 0.06 mV at 2 ns. At ramp 1 us the start-up time moved by
+the same fractions as at ramp 0, and the 100 us ramp reads 0 us at every
+step, since the bias settles before the ramp ends. The 100 us ramp took
+55,000 time steps at 2 ns and about 2,200 at 50 ns.
+
+Most of the remaining time of the sfdr record is spent at the clock edges,
+where the truncation error sets the step whatever its largest value: at 2 ns
+the record still takes about 350 time steps a period. KLU in place of the
+default sparse solver saved 8 % on the function bench at tt (34.6 against
+37.7 s, run by hand in ngspice), which was not worth a second solver.
+
+The model bench runs the sfdr and settling decks with their adopted steps.
+Its held-level and tracking decks (``benches/model_levels.sp`` and
+``benches/model_tracking.sp``) keep their steps, since they run beside the
+sfdr record and finish before it.
+
+The start-up faults were aimed at the bias block's own configuration, whose
+bench ``bias_startup`` ramps the bias block alone with the op-amp's bias line
+as its load. Its rows ``bias_startup_current`` and ``bias_startup_release``
+hold the same limits as the track-and-hold's start-up rows at the same three
+ramps. In a copy of the project with each fault's patch applied and the
+layout rebuilt, ``signoff sim signoff/bias.toml bias_startup`` at the four
+corners and three ramps left 121.8 to 218 % of the reference in the start-up
+device under ``startup_held_on`` and no reference current under
+``startup_removed``, at all twelve runs of each. ``signoff run
+signoff/bias.toml`` then reported both faults caught, where each had rerun the
+twelve start-up runs of the whole track-and-hold before.

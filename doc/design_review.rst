@@ -90,9 +90,10 @@ Findings
      - The row ``startup_release`` holds the start-up current at the end to
        1 % of the reference, from three ramps including the zero-current state
        at full supply.
-     - ``startup`` at every corner and ramp, and two planted faults: a
-       start-up held on fails ``startup_release`` and a start-up that never
-       injects fails ``startup_current``.
+     - ``startup`` at every corner and ramp. Two planted faults run in the
+       bias block's own configuration, on its bench ``bias_startup`` at every
+       corner and ramp: a start-up held on fails ``bias_startup_release`` and
+       a start-up that never injects fails ``bias_startup_current``.
    * - R9
      - The replica formula left out the slope factors, so Rz*gm6 landed at
        1.38 instead of 1.7.
