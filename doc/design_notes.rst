@@ -847,6 +847,12 @@ default sparse solver saved 8 % on the function bench at tt (34.6 against
 37.7 s, run by hand in ngspice), which was not worth a second solver.
 
 The model bench runs the sfdr and settling decks with their adopted steps.
+At tt (``signoff sim signoff/daetrackhold.toml model --corner tt``, on the
+extracted layout) it gave a model SFDR of 78.31 dB, an SNDR of 72.586 dB and
+an agreement of +0.425 dB, against 78.31 dB, 72.586 dB and +0.493 dB with the
+decks' earlier steps. The agreement moved by the transistor record's own
+change (77.885 against 77.818 dB). The bench took 296 s of wall time and
+494 s of CPU time, against 457 s and 704 s.
 Its held-level and tracking decks (``benches/model_levels.sp`` and
 ``benches/model_tracking.sp``) keep their steps, since they run beside the
 sfdr record and finish before it.

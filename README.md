@@ -125,9 +125,9 @@ all the set-up on a fresh machine and run the work:
 `make layout` draws every block and the assembly into `build/gds/`, and
 `make model` builds the real-number model into `build/model/`.
 
-Six targets run outside CI and leave their runs under `build/sweeps/`. Each
-runs one bench at one corner on one core, at most `SWEEP_JOBS` at once (3 by
-default).
+The targets below run outside CI and leave their runs under `build/sweeps/`.
+Each runs one bench at one corner on one core, at most `SWEEP_JOBS` at once
+(3 by default).
 
 | command | what it runs |
 | --- | --- |
@@ -136,12 +136,19 @@ default).
 | `make vbp_filter` | settling with and without the op-amp's vbp filter at ss_cold and tt |
 | `make stress` | function at the four corners, listing every device above 3.3 V |
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
+| `make steps` | the long benches at tt and their worst corner at several largest time steps, timed (`sweeps/steps.list`) |
 | `make zero_compare` | Rz*gm6, the zero and the hold-loop margin at the four corners with XMZ and with a fixed rppd nulling resistor, on the schematic, into `build/sweeps/zero_compare/table.csv` |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
 or the folder given as `RUN=...`) and from the table of `make zero_compare`.
 It fails when any of its inputs is missing.
+
+`make test` runs `signoff run signoff/daetrackhold.toml` on every core and,
+beside it, the configurations of the drawn blocks one after another on two
+cores each (`scripts/signoff_all.sh`). It then prints each configuration's log,
+wall and CPU time, and the time of each bench of the main configuration. Each
+configuration must end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
@@ -240,6 +247,7 @@ samples. The design notes describe the fit and its results.
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
 | model/ | real-number model, its Verilator testbench, and the fit of the model bench |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| sweeps/ | configurations and the runner of the make targets outside CI |
+| sweeps/ | configurations and the runners of the make targets outside CI |
+| scripts/ | the sign-off run of every configuration |
 | tests/ | tests of the measurements, the model and the plots, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | datasheet and its plot script, design review, design notes, corner runs, plots |
