@@ -4,7 +4,11 @@ Hold-phase loop gain
 * Device under test with the op-amp output on its own pin
 .include ip/daetrackhold.spice
 Xdut vin vcm clk vout amp vdd 0 daetrackhold_core
-XCL vout 0 cap_cmim w=25.8u l=25.8u
+
+* Load, 1 pF
+* Sides of 36.46 um make it 2 pF at tt (--at load_side=36.46u).
+.param load_side=25.8u
+XCL vout 0 cap_cmim w={load_side} l={load_side}
 
 * Supply, common mode and a clock held in hold
 Vdd vdd 0 {vdd}

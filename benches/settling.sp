@@ -4,7 +4,11 @@ Settling: 0.8 V hold steps
 * Device under test
 .include ip/daetrackhold.spice
 Xdut vin vcm clk vout vdd 0 daetrackhold
-XCL vout 0 cap_cmim w=25.8u l=25.8u
+
+* Load, 1 pF
+* Sides of 36.46 um make it 2 pF at tt (--at load_side=36.46u).
+.param load_side=25.8u
+XCL vout 0 cap_cmim w={load_side} l={load_side}
 
 * Supply, common mode and clock
 Vdd vdd 0 {vdd}
