@@ -20,6 +20,11 @@ SWEEP_JOBS ?= 3
 CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
 RUN ?= build/signoff/daetrackhold
+ZERO_CORNERS := $(CORNERS) ff_wcs ss_bcs
+ZERO_RUNS := $(foreach corner,$(ZERO_CORNERS),settling:$(corner) pm_hold:$(corner))
+FIXED_RZ := -D opamp=benches/fixtures/opamp_fixed_rz.spice
+# Sides of 36.46 um make the load 2 pF at tt
+TWO_PF := --at load_side=36.46u
 
 .PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots
 
@@ -111,13 +116,18 @@ zero_tracking: setup
 		$(foreach corner,$(CORNERS),zero_tracking:$(corner))
 
 # Compare the tracking nulling transistor with a fixed resistor, on the schematic
-# The fixed resistor may miss the margin row, so its sweep is judged by the table, which needs every figure.
+# A missed row is a result for the fixed resistor and for the 2 pF load, so those sweeps are judged by
+# the table, which needs every figure.
 zero_compare: setup
-	sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/tracking $(SWEEP_JOBS) "--schematic --samples 0" \
-		$(foreach corner,$(CORNERS),zero_compare:$(corner) pm_hold:$(corner))
-	ROWS_MAY_MISS=1 sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/fixed $(SWEEP_JOBS) \
-		"--schematic --samples 0 -D opamp=benches/fixtures/opamp_fixed_rz.spice" \
-		$(foreach corner,$(CORNERS),zero_compare:$(corner) pm_hold:$(corner))
+	rm -rf $(SWEEPS)/zero_compare
+	sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/tracking/1pf $(SWEEP_JOBS) "--schematic --samples 0" \
+		$(ZERO_RUNS) $(foreach corner,$(ZERO_CORNERS),zero_compare:$(corner))
+	ROWS_MAY_MISS=1 sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/tracking/2pf $(SWEEP_JOBS) \
+		"--schematic --samples 0 $(TWO_PF)" $(ZERO_RUNS)
+	ROWS_MAY_MISS=1 sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/fixed/1pf $(SWEEP_JOBS) \
+		"--schematic --samples 0 $(FIXED_RZ)" $(ZERO_RUNS) $(foreach corner,$(ZERO_CORNERS),zero_compare:$(corner))
+	ROWS_MAY_MISS=1 sweeps/run.sh sweeps/zero_compare.toml $(SWEEPS)/zero_compare/fixed/2pf $(SWEEP_JOBS) \
+		"--schematic --samples 0 $(FIXED_RZ) $(TWO_PF)" $(ZERO_RUNS)
 	python3 -m measure.zero_compare $(SWEEPS)/zero_compare $(SWEEPS)/zero_compare/table.csv
 
 # Draw the datasheet plots from a sign-off run and the comparison table
