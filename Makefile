@@ -26,7 +26,7 @@ FIXED_RZ := -D opamp=benches/fixtures/opamp_fixed_rz.spice
 # Sides of 36.46 um make the load 2 pF at tt
 TWO_PF := --at load_side=36.46u
 
-.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots
+.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots zero_plot
 
 all: typical
 
@@ -133,6 +133,10 @@ zero_compare: setup
 # Draw the datasheet plots from a sign-off run and the comparison table
 plots: setup
 	PYTHONPATH=. python3 doc/plots.py --run $(RUN) --zero-table $(SWEEPS)/zero_compare/table.csv
+
+# Draw only the nulling-element plot, from the comparison table
+zero_plot: setup
+	PYTHONPATH=. python3 doc/plots.py --zero-only --zero-table $(SWEEPS)/zero_compare/table.csv
 
 # List the device stress of the function bench at every corner
 stress: setup

@@ -9,6 +9,9 @@ import pytest
 from measure import MeasureError
 from measure.post import FIRST_READ, PERIOD, SETTLING_STEPS
 from test_excursion import write_raw
+from measure.zero_compare import CORNERS as ZERO_CORNERS
+from measure.zero_compare import ELEMENTS as ZERO_ELEMENTS
+from measure.zero_compare import LOADS as ZERO_LOADS
 from test_post import write_injections
 
 SCRIPT = Path(__file__).resolve().parents[1] / "doc" / "plots.py"
@@ -102,21 +105,29 @@ def test_startup_record_refuses_mismatched_time(tmp_path):
         plots.startup_record(tmp_path)
 
 
+NOISE_FREQUENCY = np.logspace(0, 11, 221)
+NOISE_BANDWIDTH = np.sqrt(1e11 - 1e6)
+
+
+def write_noise(folder, hold, track=None):
+    """Noise records of both phases, each vector flat at 1 nV/rtHz times its factor."""
+    for phase, factors in (("hold", hold), ("track", hold if track is None else track)):
+        vectors = {name: np.full_like(NOISE_FREQUENCY, 1e-9 * factor) for name, factor in factors.items()}
+        write_raw(Path(folder) / f"noise_{phase}.raw", {"frequency": NOISE_FREQUENCY, **vectors})
+
+
+def device_factors(first, second):
+    return {
+        "onoise_spectrum": np.hypot(first, second),
+        "onoise_n.xdut.xcore.xamp.xm7.sg13_hv_pmos": first,
+        "onoise_n.xdut.xcore.xamp.xmz.sg13_hv_nmos": second,
+    }
+
+
 def test_noise_shares_rank_devices_in_each_phase(tmp_path):
-    frequency = np.logspace(0, 11, 221)
-    flat = np.full_like(frequency, 1e-9)
-    for phase, (first, second) in {"hold": (1.0, 2.0), "track": (2.0, 1.0)}.items():
-        write_raw(
-            tmp_path / f"noise_{phase}.raw",
-            {
-                "frequency": frequency,
-                "onoise_spectrum": flat * np.hypot(first, second),
-                "onoise_n.xdut.xcore.xamp.xm7.sg13_hv_pmos": flat * first,
-                "onoise_n.xdut.xcore.xamp.xmz.sg13_hv_nmos": flat * second,
-            },
-        )
+    write_noise(tmp_path, device_factors(1.0, 2.0), device_factors(2.0, 1.0))
     shares = plots.noise_shares(tmp_path)
-    bandwidth = np.sqrt(1e11 - 1e6)
+    bandwidth = NOISE_BANDWIDTH
     assert shares["hold"][0] == pytest.approx(np.sqrt(5) * 1e-3 * bandwidth, rel=1e-3)
     assert [plots.short_device(name) for name, _ in shares["hold"][1]] == ["xamp.xmz", "xamp.xm7"]
     assert [plots.short_device(name) for name, _ in shares["track"][1]] == ["xamp.xm7", "xamp.xmz"]
@@ -175,22 +186,18 @@ def test_extracted_fingers_take_their_schematic_names(tmp_path):
 
 def test_fingers_add_in_power_under_one_name(tmp_path):
     write_netlists(tmp_path, tmp_path / "ip")
-    frequency = np.logspace(0, 11, 221)
-    flat = np.full_like(frequency, 1e-9)
-    for phase in ("hold", "track"):
-        write_raw(
-            tmp_path / f"noise_{phase}.raw",
-            {
-                "frequency": frequency,
-                "onoise_spectrum": flat * 2,
-                "onoise_n.xdut.xcore.x1.nsg13_hv_pmos": flat,
-                "onoise_n.xdut.xcore.x2.nsg13_hv_pmos": flat,
-                "onoise_n.xdut.xcore.x4.nsg13_hv_nmos": flat * 1.2,
-                "onoise_rin": flat / 2,
-            },
-        )
+    write_noise(
+        tmp_path,
+        {
+            "onoise_spectrum": 2,
+            "onoise_n.xdut.xcore.x1.nsg13_hv_pmos": 1,
+            "onoise_n.xdut.xcore.x2.nsg13_hv_pmos": 1,
+            "onoise_n.xdut.xcore.x4.nsg13_hv_nmos": 1.2,
+            "onoise_rin": 0.5,
+        },
+    )
     shares = plots.noise_shares(tmp_path, plots.device_names(tmp_path, tmp_path / "ip"))
-    bandwidth = np.sqrt(1e11 - 1e6)
+    bandwidth = NOISE_BANDWIDTH
     labels = [label for label, _ in shares["hold"][1]]
     assert labels == ["xamp.xm7", "xamp.xm6/xamp.xm6b", "rin"]
     assert shares["hold"][1][0][1] == pytest.approx(np.sqrt(2) * 1e-3 * bandwidth, rel=1e-3)
@@ -275,21 +282,16 @@ def write_run(folder):
         np.savetxt(run / "startup.txt", np.column_stack([ramp_time, reference, ramp_time, reference / 100]))
     noise = spec / "noise" / "tt_temp_110"
     write_netlists(noise, folder / "ip")
-    noise_frequency = np.logspace(0, 11, 221)
-    flat = np.full_like(noise_frequency, 1e-9)
-    for phase in ("hold", "track"):
-        write_raw(
-            noise / f"noise_{phase}.raw",
-            {"frequency": noise_frequency, "onoise_spectrum": flat, "onoise_n.xdut.xcore.xamp.xm7.sg13_hv_pmos": flat},
-        )
+    write_noise(noise, {"onoise_spectrum": 1, "onoise_n.xdut.xcore.xamp.xm7.sg13_hv_pmos": 1})
 
 
 def write_zero_table(path):
-    lines = ["corner,element,rz_ohm,gm6_ms,cc_pf,rz_gm6,zero_mhz,phase_margin_deg"]
-    for element in ("tracking", "fixed"):
-        for corner, factor in zip(plots.CORNERS, (1.0, 1.1, 0.95, 0.9)):
-            rz = 579 * (factor if element == "fixed" else 1)
-            lines.append(f"{corner},{element},{rz},3.2,3.75,{rz * 3.2e-3},150,{70 * factor}")
+    lines = ["corner,load_pf,element,rz_ohm,gm6_ms,cc_pf,rz_gm6,zero_mhz,phase_margin_deg,settle_ns"]
+    for element in ZERO_ELEMENTS:
+        for load in ZERO_LOADS.values():
+            for corner, factor in zip(ZERO_CORNERS, (1.0, 1.1, 0.95, 0.9, 0.92, 1.05)):
+                rz = 579 * (factor if element == "fixed" else 1)
+                lines.append(f"{corner},{load},{element},{rz},3.2,3.75,{rz * 3.2e-3},150,{70 * factor / load},{25 * factor * load}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -339,3 +341,30 @@ def test_a_missing_table_or_folder_stops_the_plots(tmp_path, capsys):
     assert plots.main(["--run", str(tmp_path / "nothing"), "--out", str(tmp_path)]) == 1
     assert "run signoff first" in capsys.readouterr().err
     assert plots.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "absent")]) == 1
+
+
+def test_zero_plot_alone_needs_no_signoff_run(tmp_path, capsys):
+    write_zero_table(tmp_path / "table.csv")
+    arguments = ["--zero-only", "--run", str(tmp_path / "nothing"), "--zero-table", str(tmp_path / "table.csv"), "--out", str(tmp_path)]
+    assert plots.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert [path.name for path in tmp_path.glob("*.png")] == ["plot_zero_tracking.png"]
+    assert 0 < (tmp_path / "plot_zero_tracking.png").stat().st_size < 100_000
+    assert "(make zero_compare), corners tt, ss_hot, ss_cold, ff_cold, ff_wcs, ss_bcs, loads 1 and 2 pF, schematic" in printed
+    (tmp_path / "table.csv").write_text("\n".join((tmp_path / "table.csv").read_text().splitlines()[:-1]) + "\n")
+    assert plots.main(arguments) == 1
+    assert "one for each corner, load and element" in capsys.readouterr().err
+
+
+def test_zero_figure_draws_every_element_and_load(tmp_path):
+    write_zero_table(tmp_path / "table.csv")
+    figure = plots.technique_figure(plots.read_zero_table(tmp_path / "table.csv"))
+    rz, settling, margin = figure.axes
+    assert [line.get_label() for line in rz.get_lines()] == ["XMZ, tracking", "rppd, fixed"]
+    labels = [line.get_label() for line in settling.get_lines() if not line.get_label().startswith("_")]
+    assert labels == ["XMZ, tracking, 1 pF", "XMZ, tracking, 2 pF", "rppd, fixed, 1 pF", "rppd, fixed, 2 pF"]
+    fixed_two = settling.get_lines()[3]
+    assert list(fixed_two.get_xdata()) == list(ZERO_CORNERS)
+    assert list(fixed_two.get_ydata()) == pytest.approx([50 * factor for factor in (1.0, 1.1, 0.95, 0.9, 0.92, 1.05)])
+    assert list(margin.get_lines()[1].get_ydata()) == pytest.approx([35 * factor for factor in (1.0, 1.1, 0.95, 0.9, 0.92, 1.05)])
+    plots.plt.close(figure)
