@@ -350,7 +350,7 @@ def test_zero_plot_alone_needs_no_signoff_run(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert [path.name for path in tmp_path.glob("*.png")] == ["plot_zero_tracking.png"]
     assert 0 < (tmp_path / "plot_zero_tracking.png").stat().st_size < 100_000
-    assert "(make zero_compare), corners tt, ss_hot, ss_cold, ff_cold, ff_wcs, ss_bcs, loads 1 and 2 pF, schematic" in printed
+    assert "(make zero_compare),\ncorners tt, ss_hot, ss_cold, ff_cold, ff_wcs, ss_bcs, loads 1 and 2 pF, schematic" in printed
     (tmp_path / "table.csv").write_text("\n".join((tmp_path / "table.csv").read_text().splitlines()[:-1]) + "\n")
     assert plots.main(arguments) == 1
     assert "one for each corner, load and element" in capsys.readouterr().err
