@@ -366,19 +366,32 @@ the left half plane once Rz*gm6 exceeds 1. In daetrackhold the nulling element
 is XMZ, a triode NMOS whose gate sits one replica Vgs above node n1, so its
 resistance follows 1/gm6 and Rz*gm6 stays near its design value of 1.86.
 
+``make zero_compare`` compares XMZ with a fixed rppd resistor of 579 ohm, the
+value of XMZ at tt. The op-amp with the resistor is a testbench fixture that
+differs from the IP only in the nulling element and in the replica that biases
+XMZ, and it is not part of the IP. Both op-amps are run in the whole
+track-and-hold at the four sign-off corners and at the two crossings of the
+passives against the devices, ff_wcs (fast devices, worst-case passives, 3.6 V,
+0 C) and ss_bcs (slow devices, best-case passives, 3.0 V, 110 C). Each corner
+is run with the 1 pF load and with a 2 pF load, which is twice the load that
+the specification names. The settling time is the slower of the two 0.8 V hold
+steps to within 0.4 mV, and the margin is the lowest of the three held levels.
+
+Every figure in this section comes from one ``SWEEP_JOBS=2 make
+zero_compare`` of commit cb54383 (run folder ``build/sweeps/zero_compare``,
+all six corners) on the schematic, because Rz*gm6 needs the device probes of
+the schematic. No extracted layout was run with the fixed resistor. The
+schematic figures are a little better than the extracted ones of the CI run
+(71.0 against 69.9 degrees of margin at tt, 29.6 against 34.0 ns of settling at
+ss_hot).
+
 .. figure:: plot_zero_tracking.png
 
-   Rz*gm6, the zero and the hold-loop phase margin at the four corners, with
-   XMZ and with a fixed rppd resistor of the same Rz at tt (schematic,
-   ``make zero_compare``, run before the n1 clamp was added to the op-amp;
-   the clamp is off in steady state).
-
-The comparison op-amp replaces XMZ and its replica with a fixed rppd resistor
-(579 ohm at tt, the value of XMZ there). It is a testbench fixture only and is
-not part of the IP. Both op-amps were run on the schematic of the whole
-track-and-hold by one ``make zero_compare``, because Rz*gm6 needs the device
-probes of the schematic. The schematic margins are a little higher than the
-extracted ones (71.0 against 69.9 degrees at tt).
+   Rz*gm6, settling time and hold-loop margin at six corners, with XMZ and
+   with a fixed rppd resistor of the same Rz at tt, each with the 1 pF and the
+   2 pF load (schematic, ``make zero_compare`` of commit cb54383,
+   ``build/sweeps/zero_compare``). The black lines are the specification's
+   settling and margin limits, which apply to the 1 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -388,45 +401,71 @@ extracted ones (71.0 against 69.9 degrees at tt).
      - Rz*gm6, fixed
      - zero, XMZ
      - zero, fixed
-     - hold margin, XMZ
-     - hold margin, fixed
    * - tt
      - 1.860
      - 1.858
      - 157.8 MHz
      - 158.0 MHz
-     - 71.0 deg
-     - 72.2 deg
    * - ss_hot
      - 1.857
      - 1.726
      - 120.8 MHz
      - 142.6 MHz
-     - 71.6 deg
-     - 69.3 deg
    * - ss_cold
      - 1.860
      - 1.864
      - 131.9 MHz
      - 131.3 MHz
-     - 72.4 deg
-     - 73.0 deg
    * - ff_cold
      - 1.854
      - 1.936
      - 203.3 MHz
      - 185.5 MHz
-     - 69.4 deg
-     - 72.0 deg
+   * - ff_wcs
+     - 1.842
+     - 1.951
+     - 141.1 MHz
+     - 124.8 MHz
+   * - ss_bcs
+     - 1.894
+     - 1.711
+     - 169.4 MHz
+     - 213.0 MHz
 
-XMZ holds Rz*gm6 within 0.3 % over the four corners, while the fixed resistor
-moves from 7 % below to 4 % above its tt value. This is expected, since the
-constant-gm bias sets gm6 through an rppd resistor of its own, so the kit's
-rppd spread and temperature coefficient largely cancel in Rz*gm6. The
-hold-loop margin stays above 69 degrees with either element at these corners,
-so with this bias the tracking element buys a flat Rz*gm6 rather than margin.
-Note that the zero itself moves with gm6/Cc in both cases, so it is Rz*gm6,
-not the zero frequency, that the replica holds.
+.. list-table::
+   :header-rows: 1
+
+XMZ holds Rz*gm6 between 1.854 and 1.860 at the four sign-off corners and
+between 1.842 and 1.894 at the two crossings. The fixed resistor spreads from
+1.711 at ss_bcs to 1.951 at ff_wcs, 8 % below and 5 % above its tt value. Its
+spread follows the devices and the temperature, not the passives. The
+constant-gm bias sets gm6 through an rppd resistor of its own, so swapping the
+passives moves the fixed resistor's Rz*gm6 by under 1 % (ss_hot to ss_bcs,
+ff_cold to ff_wcs), while XMZ moves by up to 2 %.
+
+The tracking element does not make settling more uniform. The element changes
+the settling time by at most 3.7 ns, in either direction. The fixed resistor
+settles within 0.2 ns of XMZ or faster at ten of the twelve pairs of corner and
+load, and XMZ is faster only at ss_hot with 1 pF (by 3.6 ns) and at ss_bcs with
+2 pF (by 3.5 ns). For both elements the slowest corners are the three with
+worst-case capacitors (ss_hot, ss_cold and ff_wcs), where Cc is 4.14 pF. With
+the 1 pF load the slowest step takes 33.48 ns with XMZ and 33.33 ns with the
+resistor. With 2 pF it takes 42.64 ns with XMZ and 40.95 ns with the resistor,
+both at ss_cold, so neither element meets the 40 ns limit at twice the
+specified load.
+
+XMZ does raise the worst-case margin. The fixed resistor's Rz*gm6 falls at slow
+devices and 110 C, which raises its zero and costs it 2.3 to 3.2 degrees
+against XMZ at ss_hot and ss_bcs. At ss_bcs the best-case capacitors also
+shrink Cc to 3.39 pF, so the crossover rises and that is the lowest margin of
+the run for both elements: 68.2 against 65.0 degrees with 1 pF and 64.0
+against 60.9 degrees with 2 pF. At fast devices and 0 C the fixed resistor's
+Rz*gm6 rises instead, and it gives 2.4 to 3.4 degrees more margin than XMZ
+(ff_cold and ff_wcs). At tt, where both elements have the same Rz, the
+resistor gives about 1.1 degrees more, most likely from the gate and junction
+capacitance that XMZ adds at zc and n1, which was not split further. Note that the zero frequency follows
+gm6/Cc with either element, so it is Rz*gm6, not the zero, that the replica
+holds.
 
 Rating exception
 ----------------
