@@ -32,9 +32,10 @@ row that its configuration holds is missed.
        3.3 V
    * - ``make zero_compare``
      - ``sweeps/zero_compare.toml``
-     - zero_compare and pm_hold at tt, ss_hot, ss_cold and ff_cold, with the
-       op-amp as drawn and with a bench fixture that has a fixed nulling
-       resistor
+     - settling and pm_hold at tt, ss_hot, ss_cold, ff_cold, ff_wcs and ss_bcs
+       with the 1 pF and a 2 pF load, and zero_compare at the same corners,
+       with the op-amp as drawn and with a bench fixture that has a fixed
+       nulling resistor
 
 The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
 runs them. Unless a table says otherwise, every figure below is from the
@@ -54,7 +55,9 @@ Crossings
 The specification allows any supply from 3.0 to 3.6 V at any temperature from
 0 to 110 C, and the kit's passives vary apart from its transistors.
 ``sweeps/crossings.toml`` includes the sign-off configuration and adds four
-corners that the locked ones do not cover.
+corners that the locked ones do not cover. The two crossings of passives
+against transistors, ff_wcs and ss_bcs, stand in ``sweeps/passives.toml``,
+which ``make zero_compare`` uses as well.
 
 .. list-table::
    :header-rows: 1
@@ -328,19 +331,38 @@ replica of the second stage, so its resistance follows 1/gm6.
 resistor (2 um by 4.21 um, 579.0 ohm at tt) takes the place of XMZ and the
 replica XM10, XM11 and XM12 is left out. The resistor was sized at tt to the
 579.4 ohm that XMZ gives there. That op-amp is the bench fixture
-``benches/fixtures/opamp_fixed_rz.spice``, selected with
-``-D opamp=...``, and is never part of the IP.
+``benches/fixtures/opamp_fixed_rz.spice``, selected with ``-D opamp=...``, and
+is never part of the IP. It keeps the n1 clamp of the IP, so the two op-amps
+slew alike.
+
+The corners are the four sign-off corners and the two crossings of passives
+against devices, ff_wcs and ss_bcs, which ``sweeps/passives.toml`` holds for
+both this target and ``make crossings``. The settling and pm_hold benches are
+run with their 1 pF load and again with ``--at load_side=36.46u``, which makes
+the load's cap_cmim 36.46 um square. The kit's cmim model gives 1.5 fF/um2 and
+0.04 fF/um of perimeter, so that is 2.000 pF at typical capacitance against
+1.003 pF for the default 25.8 um, and an AC run of both sizes in ngspice agrees
+(1.9998 and 1.0026 pF). The capacitor corners scale the load by the same 10 %
+as every other cmim. A missed row of the fixed resistor or of the 2 pF load is
+a result, not a failure of the target.
 
 ``benches/zero_compare.sp`` closes the op-amp in unity gain on its bias block
 at 1.65 V. It reads Rz as the small-signal drop that a 1 kHz test current
 makes across the element (Cc is open there, so the same reading serves the
 transistor and the resistor), gm6 from XM6's device probe, and Cc from one of
 its six units at the corner. The zero is 1/(2 pi Cc (Rz - 1/gm6)), positive in
-the left half plane. The margin is the pm_hold figure, the lowest over the
-three held levels, on the schematic of the whole track-and-hold. The table
-below is ``build/sweeps/zero_compare/table.csv`` from one ``make
-zero_compare`` run (``SWEEP_JOBS=2``) of the design as committed with this
-page.
+the left half plane. It runs with the 1 pF load only, since Rz, gm6 and Cc are
+read at the operating point and 1 kHz, and its figures stand for both loads.
+The settling time is the settling bench's settle_ns, the slower of the two
+0.8 V hold steps to within 0.4 mV, and the margin is the pm_hold figure, the
+lowest over the three held levels. ``measure/zero_compare.py`` checks
+settle_ns against the two steps that the post prints and writes every figure
+into ``build/sweeps/zero_compare/table.csv``.
+
+The tables below are that file from one ``SWEEP_JOBS=2 make zero_compare`` of
+commit cb54383 on the schematic of the whole track-and-hold (run folder
+``build/sweeps/zero_compare``, 60 runs, about 4 minutes). gm6 and Cc are the
+same for both elements.
 
 .. list-table::
    :header-rows: 1
@@ -354,8 +376,6 @@ page.
      - Rz*gm6, fixed
      - zero, XMZ
      - zero, fixed
-     - hold margin, XMZ
-     - hold margin, fixed
    * - tt
      - 3.210 mS
      - 3.765 pF
@@ -365,8 +385,6 @@ page.
      - 1.858
      - 157.8 MHz
      - 158.0 MHz
-     - 71.0 deg
-     - 72.2 deg
    * - ss_hot
      - 2.694 mS
      - 4.141 pF
@@ -376,8 +394,6 @@ page.
      - 1.726
      - 120.8 MHz
      - 142.6 MHz
-     - 71.6 deg
-     - 69.3 deg
    * - ss_cold
      - 2.950 mS
      - 4.139 pF
@@ -387,8 +403,6 @@ page.
      - 1.864
      - 131.9 MHz
      - 131.3 MHz
-     - 72.4 deg
-     - 73.0 deg
    * - ff_cold
      - 3.699 mS
      - 3.390 pF
@@ -398,23 +412,56 @@ page.
      - 1.936
      - 203.3 MHz
      - 185.5 MHz
-     - 69.4 deg
-     - 72.0 deg
+   * - ff_wcs
+     - 3.089 mS
+     - 4.139 pF
+     - 596.3 ohm
+     - 631.8 ohm
+     - 1.842
+     - 1.951
+     - 141.1 MHz
+     - 124.8 MHz
+   * - ss_bcs
+     - 3.228 mS
+     - 3.392 pF
+     - 586.9 ohm
+     - 530.1 ohm
+     - 1.894
+     - 1.711
+     - 169.4 MHz
+     - 213.0 MHz
 
-XMZ holds Rz*gm6 between 1.854 and 1.860 (0.3 %) at the four corners. The
-fixed resistor spreads from 1.726 at ss_hot to 1.936 at ff_cold, 7 % below and
-4 % above its tt value. It follows 1/gm6 this far because the constant-gm bias
-sets gm6 from an rppd resistor of its own, so the kit's rppd spread and
-temperature coefficient cancel to first order and only the devices' share of
-the change remains. The hold-loop margin stays above 69 degrees with either
-element (69.4 to 72.4 degrees with XMZ, 69.3 to 73.0 degrees with the
-resistor). At tt, where Rz, gm6 and Cc agree, the resistor gives 1.2 degrees
-more. That difference lies in the element itself, most likely the gate and
-junction capacitance that XMZ adds at zc and n1, and was not split further. At ss_hot the resistor's lower
-Rz*gm6 costs it 2.3 degrees against XMZ, and at ff_cold its higher Rz*gm6
-moves the zero down and gains it 2.6 degrees. The zero frequency follows
-gm6/Cc with either element, so it moves more than Rz*gm6 does.
-``doc/plot_zero_tracking.png`` draws the three figures.
+.. list-table::
+   :header-rows: 1
+
+XMZ holds Rz*gm6 between 1.854 and 1.860 at the sign-off corners and between
+1.842 and 1.894 at the crossings. The fixed resistor spreads from 1.711 at
+ss_bcs to 1.951 at ff_wcs. The constant-gm bias sets gm6 from an rppd resistor
+of its own, so the kit's rppd spread cancels to first order, and swapping the
+passives at fixed devices and temperature moves the resistor's Rz*gm6 by under
+1 %. Its spread comes from the devices and the temperature.
+
+Settling differs between the elements by at most 3.7 ns, and in no fixed
+direction. The worst over the six corners is 33.48 ns (XMZ, ss_cold) against
+33.33 ns (resistor, ff_wcs) with 1 pF, and 42.64 ns against 40.95 ns, both at
+ss_cold, with 2 pF. Both elements miss the 40 ns row with 2 pF, XMZ at ss_cold
+and ff_wcs and the resistor at ss_cold. The three corners with worst-case
+capacitors, where Cc is 4.14 pF, are the slowest for both.
+
+The lowest margin is at ss_bcs for both elements, where best-case capacitors
+make Cc 3.39 pF while the resistor's Rz*gm6 is at its lowest: 68.2 degrees
+with XMZ against 65.0 with the resistor at 1 pF, and 64.0 against 60.9 at
+2 pF. At ss_hot the resistor also loses about 2.3 degrees. At ff_cold and
+ff_wcs its higher Rz*gm6 moves the zero down and gains it 2.4 to 3.4 degrees,
+and at tt, where Rz, gm6 and Cc agree, it gives 1.1 to 1.2 degrees more. That
+last difference lies in the element itself, most likely the gate and junction
+capacitance that XMZ adds at zc and n1, and was not split further. The zero
+frequency follows gm6/Cc with either element, so it moves more than Rz*gm6
+does. ``doc/plot_zero_tracking.png`` draws Rz*gm6, settling and margin.
+
+The 1 pF margins at the four sign-off corners are those of the earlier run,
+made before the n1 clamp was added to the fixture, within 0.1 degree. The clamp
+is off in steady state, so it matters only for settling.
 
 Device stress
 -------------

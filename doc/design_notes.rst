@@ -463,6 +463,12 @@ Testbenches
      - The stimulus is in series with the loop's inductor, so x moves and inp
        stays still, as in hold. Both ways of reading now agree within
        0.001 dB.
+   * - The fixed-resistor op-amp of ``make zero_compare`` had no n1 clamp,
+       so its settling could not be set against that of the IP.
+     - The fixture was copied from the op-amp before the clamp was added,
+       and the comparison then read only steady-state figures.
+     - The fixture carries XM13 to XM16 as the IP does. Its 1 pF margins at
+       the four sign-off corners moved by under 0.1 degree.
 
 Simulator accuracy
 ------------------

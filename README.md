@@ -136,12 +136,13 @@ default).
 | `make vbp_filter` | settling with and without the op-amp's vbp filter at ss_cold and tt |
 | `make stress` | function at the four corners, listing every device above 3.3 V |
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
-| `make zero_compare` | Rz*gm6, the zero and the hold-loop margin at the four corners with XMZ and with a fixed rppd nulling resistor, on the schematic, into `build/sweeps/zero_compare/table.csv` |
+| `make zero_compare` | Rz*gm6, the zero, settling and the hold-loop margin with XMZ and with a fixed rppd nulling resistor, at the four corners and at ff_wcs and ss_bcs, with the 1 pF load and with 2 pF, on the schematic, into `build/sweeps/zero_compare/table.csv` |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
 or the folder given as `RUN=...`) and from the table of `make zero_compare`.
-It fails when any of its inputs is missing.
+It fails when any of its inputs is missing. `make zero_plot` redraws only the
+nulling-element plot from that table and needs no sign-off run.
 
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
