@@ -435,6 +435,85 @@ ss_hot).
 .. list-table::
    :header-rows: 1
 
+   * - corner
+     - load
+     - settling, XMZ
+     - settling, fixed
+     - hold margin, XMZ
+     - hold margin, fixed
+   * - tt
+     - 1 pF
+     - 25.92 ns
+     - 25.50 ns
+     - 71.0 deg
+     - 72.2 deg
+   * - ss_hot
+     - 1 pF
+     - 29.62 ns
+     - 33.27 ns
+     - 71.6 deg
+     - 69.2 deg
+   * - ss_cold
+     - 1 pF
+     - 33.48 ns
+     - 32.63 ns
+     - 72.4 deg
+     - 73.0 deg
+   * - ff_cold
+     - 1 pF
+     - 23.89 ns
+     - 21.19 ns
+     - 69.4 deg
+     - 72.0 deg
+   * - ff_wcs
+     - 1 pF
+     - 33.17 ns
+     - 33.33 ns
+     - 72.1 deg
+     - 75.5 deg
+   * - ss_bcs
+     - 1 pF
+     - 22.83 ns
+     - 22.91 ns
+     - 68.2 deg
+     - 65.0 deg
+   * - tt
+     - 2 pF
+     - 33.96 ns
+     - 32.78 ns
+     - 66.7 deg
+     - 67.8 deg
+   * - ss_hot
+     - 2 pF
+     - 39.48 ns
+     - 38.40 ns
+     - 67.1 deg
+     - 64.9 deg
+   * - ss_cold
+     - 2 pF
+     - 42.64 ns
+     - 40.95 ns
+     - 68.0 deg
+     - 68.6 deg
+   * - ff_cold
+     - 2 pF
+     - 27.66 ns
+     - 26.49 ns
+     - 65.3 deg
+     - 67.7 deg
+   * - ff_wcs
+     - 2 pF
+     - 42.20 ns
+     - 39.45 ns
+     - 67.8 deg
+     - 71.0 deg
+   * - ss_bcs
+     - 2 pF
+     - 25.96 ns
+     - 29.48 ns
+     - 64.0 deg
+     - 60.9 deg
+
 XMZ holds Rz*gm6 between 1.854 and 1.860 at the four sign-off corners and
 between 1.842 and 1.894 at the two crossings. The fixed resistor spreads from
 1.711 at ss_bcs to 1.951 at ff_wcs, 8 % below and 5 % above its tt value. Its
