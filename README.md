@@ -137,12 +137,13 @@ Each runs one bench at one corner on one core, at most `SWEEP_JOBS` at once
 | `make stress` | function at the four corners, listing every device above 3.3 V |
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
 | `make steps` | the long benches at tt and their worst corner at several largest time steps, timed (`sweeps/steps.list`) |
-| `make zero_compare` | Rz*gm6, the zero and the hold-loop margin at the four corners with XMZ and with a fixed rppd nulling resistor, on the schematic, into `build/sweeps/zero_compare/table.csv` |
+| `make zero_compare` | Rz*gm6, the zero, settling and the hold-loop margin with XMZ and with a fixed rppd nulling resistor, at the four corners and at ff_wcs and ss_bcs, with the 1 pF load and with 2 pF, on the schematic, into `build/sweeps/zero_compare/table.csv` |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
 or the folder given as `RUN=...`) and from the table of `make zero_compare`.
-It fails when any of its inputs is missing.
+It fails when any of its inputs is missing. `make zero_plot` redraws only the
+nulling-element plot from that table and needs no sign-off run.
 
 `make test` runs `signoff run signoff/daetrackhold.toml` on every core and,
 beside it, the configurations of the drawn blocks one after another on two
