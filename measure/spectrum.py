@@ -7,28 +7,35 @@ import numpy as np
 from measure.errors import MeasureError
 
 
-def coherent_spectrum(samples, cycles):
-    """Single-sided power spectrum of a coherent record, with no window.
-
-    The record must hold a whole, odd or coprime number of input cycles, so
-    the tone falls in one bin and each harmonic in a bin of its own.
-    """
+def power_spectrum(samples):
+    """Single-sided power spectrum of a record, with no window, in V^2 a bin."""
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     if samples.ndim != 1 or count < 8:
         raise MeasureError(f"record of {samples.size} samples is too short")
     if not np.all(np.isfinite(samples)):
         raise MeasureError("record holds a value that is not finite")
-    if not 0 < cycles < count / 2:
-        raise MeasureError(f"{cycles} cycles do not fit below Nyquist in {count} samples")
-    if math.gcd(int(cycles), count) != 1:
-        raise MeasureError(f"{cycles} cycles in {count} samples is not coprime")
 
     spectrum = np.fft.rfft(samples - samples.mean()) / count
     power = np.abs(spectrum) ** 2
     power[1:] *= 2
     if count % 2 == 0:
         power[-1] /= 2
+    return power
+
+
+def coherent_spectrum(samples, cycles):
+    """Single-sided power spectrum of a coherent record, with no window.
+
+    The record must hold a whole, odd or coprime number of input cycles, so
+    the tone falls in one bin and each harmonic in a bin of its own.
+    """
+    power = power_spectrum(samples)
+    count = np.asarray(samples).size
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"{cycles} cycles do not fit below Nyquist in {count} samples")
+    if math.gcd(int(cycles), count) != 1:
+        raise MeasureError(f"{cycles} cycles in {count} samples is not coprime")
     return power
 
 
