@@ -21,7 +21,7 @@ CROSSINGS := ss_cold_high ff_hot_low ff_wcs ss_bcs
 CORNERS := tt ss_hot ss_cold ff_cold
 RUN ?= build/signoff/daetrackhold
 
-.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare plots
+.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare psrr plots
 
 all: typical
 
@@ -104,6 +104,10 @@ vbp_filter: setup
 		vbp_filter:ss_cold vbp_filter:tt
 	sweeps/run.sh sweeps/vbp_filter.toml $(SWEEPS)/vbp_filter/without $(SWEEP_JOBS) \
 		"--schematic -D ip=$(SWEEPS)/vbp_filter/ip" vbp_filter:ss_cold vbp_filter:tt
+
+# Ripple vdd under the sfdr record at 1.09 and 4.06 MHz, on the extracted layout
+psrr: setup layout
+	sweeps/run.sh sweeps/psrr.toml $(SWEEPS)/psrr $(SWEEP_JOBS) "--at ripple_cycles=7,26" psrr:tt psrr:ss_hot
 
 # Read Rz*gm6 and the zero at the four corners, on the schematic
 zero_tracking: setup

@@ -15,10 +15,11 @@ from measure.errors import MeasureError
 from measure.excursion import extremes, recovery_holds, worst_excursion
 from measure.loop import phase_margin, tian_loop_gain
 from measure.noise import contributions, integrate_density, ktc_uv, rss
+from measure.psrr import ripple_spurs, supply_ripple
 from measure.netlist import mos_devices
 from measure.sampling import largest_change, sample_at
 from measure.settling import settle_time, tail_drift, worst
-from measure.spectrum import sfdr_db, sndr_db
+from measure.spectrum import coherent_spectrum, sfdr_db, sndr_db
 from measure.stress import device_stress
 from measure.table import read_operating_points, read_raw, read_table, spice_number
 
@@ -27,6 +28,7 @@ PERIOD = 100e-9
 FIRST_READ = 148e-9
 HOLD_TO_READ = 48e-9
 CLOCK_RISE = 150e-9
+SFDR_CYCLES = 31
 EDGE = 0.2e-9
 VALID_AFTER = 40e-9
 CLOCK_WINDOW = 25e-9
@@ -168,8 +170,35 @@ def sfdr_samples(folder, name="sfdr.txt"):
 def sfdr(folder):
     samples = sfdr_samples(folder)
     print(f"samples {samples.size}, from {samples.min():.4f} to {samples.max():.4f} V")
-    print(f"sfdr_db = {sfdr_db(samples, 31):.3f}")
-    print(f"sndr_db = {sndr_db(samples, 31):.3f}")
+    print(f"sfdr_db = {sfdr_db(samples, SFDR_CYCLES):.3f}")
+    print(f"sndr_db = {sndr_db(samples, SFDR_CYCLES):.3f}")
+
+
+def supply_samples(folder, name="supply.txt"):
+    """vdd at the read instants of the sfdr record."""
+    table = read_table(Path(folder) / name, 2)
+    reads = FIRST_READ + PERIOD * np.arange(1, 65)
+    return sample_at(table[:, 0], table[:, 1], reads)
+
+
+def psrr(folder):
+    samples = sfdr_samples(folder, "psrr.txt")
+    ripple, supply = supply_ripple(supply_samples(folder))
+    ripple_bin, held, spur, rejection = ripple_spurs(samples, SFDR_CYCLES, [(ripple, supply)])[0]
+    frequency = ripple_bin / (samples.size * PERIOD)
+    print(f"samples {samples.size}, from {samples.min():.4f} to {samples.max():.4f} V")
+    print(f"ripple in bin {ripple_bin} ({frequency / 1e6:.5f} MHz or its alias), {supply * 1e3:.3f} mV on vdd")
+    print(f"held output at the ripple: {held * 1e6:.2f} uV")
+
+    # Report the largest other bin, so that a spur near the record's floor is seen as such
+    power = coherent_spectrum(samples, SFDR_CYCLES)
+    signal = power[SFDR_CYCLES]
+    power[[0, SFDR_CYCLES, ripple_bin]] = 0.0
+    other = int(np.argmax(power))
+    print(f"largest other bin {other}: {10 * np.log10(power[other] / signal):.2f} dBc")
+    print(f"sfdr_db = {sfdr_db(samples, SFDR_CYCLES):.3f}")
+    print(f"spur_dbc = {spur:.3f}")
+    print(f"rejection_db = {rejection:.3f}")
 
 
 def step_settling(time, vout):
@@ -335,6 +364,7 @@ BENCHES = {
     "clock_gen": clock_gen,
     "overrange": overrange,
     "vbp_filter": vbp_filter,
+    "psrr": psrr,
 }
 
 
