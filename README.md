@@ -137,6 +137,7 @@ default).
 | `make stress` | function at the four corners, listing every device above 3.3 V |
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
 | `make zero_compare` | Rz*gm6, the zero and the hold-loop margin at the four corners with XMZ and with a fixed rppd nulling resistor, on the schematic, into `build/sweeps/zero_compare/table.csv` |
+| `make psrr` | a 20 mV vdd ripple at 1.09 and 4.06 MHz under the sfdr record at tt and ss_hot, on the extracted layout |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
