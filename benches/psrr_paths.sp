@@ -2,13 +2,13 @@ Supply rejection paths: ripple on one group of blocks
 .param fs_period=100n fin={31/64/fs_period}
 .param ripple_cycles=7 ripple_amplitude=20m
 .param fripple={ripple_cycles/64/fs_period}
-.param ripple_amp=0 ripple_bias=0 ripple_input=0 ripple_clock=0
+.param ripple_amp=0 ripple_bias=0 ripple_input=0 ripple_clock=0 ripple_switches=0
 
 * Blocks of the core, each group on its own supply
 .include ip/daetrackhold.spice
 Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd_clock 0 clock_gen
 Xinput vin top phi1 phi1b vdd_input 0 bootstrap_switch
-Xsample top x vout phi1e phi1eb phi2 phi2b vdd_clock 0 sampling_switches
+Xsample top x vout phi1e phi1eb phi2 phi2b vdd_switches 0 sampling_switches
 Xamp vcm x vout vbp vdd_amp 0 opamp
 Xbias vbp vdd_bias 0 bias
 XCL vout 0 cap_cmim w=25.8u l=25.8u
@@ -21,6 +21,7 @@ Vamp vdd_amp 0 SIN({vdd} {ripple_amplitude*ripple_amp} {fripple})
 Vbias vdd_bias 0 SIN({vdd} {ripple_amplitude*ripple_bias} {fripple})
 Vinput vdd_input 0 SIN({vdd} {ripple_amplitude*ripple_input} {fripple})
 Vclock vdd_clock 0 SIN({vdd} {ripple_amplitude*ripple_clock} {fripple})
+Vswitches vdd_switches 0 SIN({vdd} {ripple_amplitude*ripple_switches} {fripple})
 
 * Common mode and clock
 Vcm cm_source 0 1.65
