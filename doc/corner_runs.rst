@@ -35,6 +35,10 @@ row that its configuration holds is missed.
      - zero_compare and pm_hold at tt, ss_hot, ss_cold and ff_cold, with the
        op-amp as drawn and with a bench fixture that has a fixed nulling
        resistor
+   * - ``make psrr``
+     - ``sweeps/psrr.toml``
+     - psrr at tt and ss_hot, each with a 1.09375 MHz and then a 4.0625 MHz
+       ripple on vdd
 
 The configurations live in ``sweeps/``, outside ``signoff/``, so that CI never
 runs them. Unless a table says otherwise, every figure below is from the
@@ -478,3 +482,177 @@ overshoot takes the figure past 3.6 V, so a row of 3.6 V at every corner can't
 be met at ff_cold by static CMOS with these edges. The row is not written, and
 ``stress_overshoot`` in ``signoff/pending`` keeps the analysis. The attempts
 are recorded in the design notes (device stress attempts).
+
+Supply rejection
+----------------
+
+``benches/psrr.sp`` is the sfdr testbench with a 20 mV (peak) sine added to
+vdd. The ripple has 7 or 26 whole cycles in the 64-sample record (1.09375 or
+4.0625 MHz), set with ``--at ripple_cycles=...``, and the post finds it again
+in vdd at the held instants. ``make psrr`` runs both frequencies one after the
+other at each corner, so each corner takes one core for two sfdr-length runs
+(about 7 minutes each on the extracted layout). Its configuration
+``sweeps/psrr.toml`` includes the sign-off configuration and holds no row,
+since the specification gives no supply rejection.
+
+The table comes from one ``make psrr`` run (``SWEEP_JOBS=2``, 14.5 minutes of
+wall time) on the extracted layout of the drawn track-and-hold as committed
+with this page. Its folders are ``build/sweeps/psrr/psrr_tt`` and
+``build/sweeps/psrr/psrr_ss_hot``, with one folder a ripple under
+``spec/psrr/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ripple
+     - held component
+     - spur
+     - rejection
+     - second harmonic
+   * - tt
+     - 1.09375 MHz
+     - 594.7 uV
+     - -62.6 dBc
+     - 30.5 dB
+     - -77.8 dBc
+   * - tt
+     - 4.0625 MHz
+     - 1569.5 uV
+     - -54.2 dBc
+     - 22.1 dB
+     - -77.9 dBc
+   * - ss_hot
+     - 1.09375 MHz
+     - 554.4 uV
+     - -63.2 dBc
+     - 31.1 dB
+     - -71.6 dBc
+   * - ss_hot
+     - 4.0625 MHz
+     - 1486.7 uV
+     - -54.7 dBc
+     - 22.6 dB
+     - -71.6 dBc
+
+The second harmonic is the largest bin besides the tone and the ripple. At tt
+it reads as in the sign-off run with a clean supply (SFDR 77.8 dB), so the
+ripple adds no distortion of the input that this record can show. The clean
+sfdr testbench was not run at ss_hot for the same comparison.
+
+Supply rejection paths
+~~~~~~~~~~~~~~~~~~~~~~
+
+Two testbenches of ``sweeps/psrr.toml`` separate the paths on the schematic at
+tt. ``benches/psrr_paths.sp`` wires the five blocks as the core does, gives
+each group of blocks its own supply, and ripples one group. The post is that
+of ``make psrr`` and reads the ripple from a reference source that feeds
+nothing. ``benches/psrr_ac.sp`` holds the clock in hold and then in track with
+the fixtures of the noise testbench, puts a unit AC source on the supplies,
+and prints the gain to vout in hold (with the charge on x fixed) and across Cs
+in track. Each run is ``signoff sim sweeps/psrr.toml BENCH --schematic
+--corner tt -j 1 --out build/sweeps/psrr_paths/FOLDER`` with the options in
+the tables.
+
+.. list-table:: Transient, 20 mV ripple, rejection
+   :header-rows: 1
+
+   * - ripple on
+     - bench and options
+     - folders
+     - 1.09375 MHz
+     - 4.0625 MHz
+   * - every block
+     - psrr, ``--at ripple_cycles=7,26``
+     - ``full_schematic``
+     - 29.8 dB
+     - 21.0 dB
+   * - op-amp
+     - psrr_paths, ``--at ripple_amp=1``
+     - ``amp_7``, ``amp_26``
+     - 34.0 dB
+     - 24.1 dB
+   * - bias
+     - psrr_paths, ``--at ripple_bias=1``
+     - ``bias_7``, ``bias_26``
+     - 44.1 dB
+     - 40.8 dB
+   * - bootstrapped switch
+     - psrr_paths, ``--at ripple_input=1``
+     - ``input_7``, ``input_26``
+     - 75.2 dB
+     - 78.1 dB
+   * - clock generator and sampling switches
+     - psrr_paths, ``--at ripple_clock=1 --at ripple_switches=1``
+     - ``clock_switches_7``, ``clock_switches_26``
+     - 33.2 dB
+     - 31.5 dB
+   * - clock generator
+     - psrr_paths, ``--at ripple_clock=1``
+     - ``clock_7``, ``clock_26``
+     - 35.7 dB
+     - 34.4 dB
+   * - sampling switches' own vdd (PMOS wells)
+     - psrr_paths, ``--at ripple_switches=1``
+     - ``switches_7``, ``switches_26``
+     - 45.2 dB
+     - 42.3 dB
+
+The 4.0625 MHz runs add ``--at ripple_cycles=26``. A run of the whole circuit
+at 4.0625 MHz with ``--at ripple_amplitude=40m`` (folder
+``full_schematic_40mv``) gave a spur of -47.0 dBc against -53.0 dBc at 20 mV, 6.0 dB more for twice
+the ripple, and the same 21.0 dB of rejection, so 20 mV is inside the linear
+range.
+
+.. list-table:: AC, gain from the rippled supply
+   :header-rows: 1
+
+   * - AC on
+     - options
+     - folder
+     - hold, vout, 1.09375 / 4.0625 MHz
+     - track, across Cs, 1.09375 / 4.0625 MHz
+   * - every block
+     - none
+     - ``ac_all``
+     - -23.3 / -23.2 dB
+     - -72.9 / -61.2 dB
+   * - op-amp
+     - ``--at ac_bias=0 --at ac_clock=0 --at ac_input=0``
+     - ``ac_amp``
+     - -23.8 / -24.8 dB
+     - -45.8 / -45.5 dB
+   * - bias
+     - ``--at ac_amp=0 --at ac_clock=0 --at ac_input=0``
+     - ``ac_bias``
+     - -34.3 / -42.0 dB
+     - -45.8 / -45.5 dB
+   * - clock generator and sampling switches
+     - ``--at ac_amp=0 --at ac_bias=0 --at ac_input=0``
+     - ``ac_clock``
+     - -43.6 / -43.5 dB
+     - -98.8 / -80.4 dB
+   * - bootstrapped switch
+     - ``--at ac_amp=0 --at ac_bias=0 --at ac_clock=0``
+     - ``ac_input``
+     - -161 / -139 dB
+     - -98.9 / -87.5 dB
+
+The op-amp and the bias, each rippled alone, leave a large ripple across Cs
+in track (-45.8 dB), because vbp then moves against the op-amp's own supply.
+Rippled together, as on the die, they cancel to -72.9 dB, so the split into
+groups is read by superposition and only the groups' sum is physical. In hold
+the ripple on the op-amp's tail is -11.4 dB with every block rippled, while x
+itself stays at -57.7 dB, held by the loop.
+
+The held output keeps the charge that x had at the sampling instant, about
+1 ns after clk falls, and is read 47 ns later. A hold-phase gain G therefore
+reaches the held samples as G times 2 sin(pi f 47 ns), which is 0.32 at
+1.09375 MHz and 1.13 at 4.0625 MHz. For the op-amp alone this predicts 33.7
+and 23.8 dB against the 34.0 and 24.1 dB of the transient. For the clock
+generator and the sampling switches it predicts 53.5 dB at 1.09375 MHz
+against the transient's 33.2 dB, so their part is set at the sampling edge.
+The clock generator's supply carries most of it (35.7 dB alone, against
+45.2 dB for the switches' own wells), which points to the channel charge of
+the bottom-plate switch, whose phases swing from vdd. That charge was not
+read apart from the rest of the sampling edge.

@@ -428,6 +428,100 @@ so with this bias the tracking element buys a flat Rz*gm6 rather than margin.
 Note that the zero itself moves with gm6/Cc in both cases, so it is Rz*gm6,
 not the zero frequency, that the replica holds.
 
+Supply rejection
+----------------
+
+The op-amp, the bias and the switch drive all run from vdd, which on the
+accelerator die carries the ripple of digital switching. ``make psrr`` adds a
+20 mV (peak) sine to vdd under the sfdr testbench's full-scale 4.84 MHz input
+and reads the held samples 2 ns before each hold ends, as the sfdr testbench
+does. Each ripple has a whole number of cycles in the 64-sample record (7 and
+26 cycles, 1.09375 and 4.0625 MHz), so its spur falls in a bin of its own,
+clear of the input's harmonics. The spur is given against the input tone. The
+rejection is the ripple's amplitude on vdd over the held output's component
+at the ripple's frequency, both read from the same held instants.
+
+Every figure in the table comes from one ``make psrr`` run on the extracted
+layout of the drawn track-and-hold, in the run folders
+``build/sweeps/psrr/psrr_tt`` and ``build/sweeps/psrr/psrr_ss_hot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ripple frequency
+     - spur
+     - rejection
+   * - tt
+     - 1.09375 MHz
+     - -62.6 dBc
+     - 30.5 dB
+   * - tt
+     - 4.0625 MHz
+     - -54.2 dBc
+     - 22.1 dB
+   * - ss_hot
+     - 1.09375 MHz
+     - -63.2 dBc
+     - 31.1 dB
+   * - ss_hot
+     - 4.0625 MHz
+     - -54.7 dBc
+     - 22.6 dB
+
+The rejection falls by about 8.5 dB from 1.09 to 4.06 MHz and moves by less
+than 1 dB between tt and ss_hot. It was not run at ss_cold or ff_cold. With
+20 mV of ripple the ripple's spur is the largest in the record, so the SFDR of
+these runs is the spur itself (54.2 dB at tt and 4.06 MHz), while the second
+harmonic stays where the clean supply puts it (-77.8 dBc at tt). The SFDR
+limit of the specification holds for a clean supply. To keep the ripple's spur
+below -64 dBc you must hold the ripple on vdd under about 6 mV near 4 MHz and
+under about 17 mV near 1 MHz. A 40 mV ripple at 4.06 MHz on the schematic at tt
+gave a spur 6.0 dB above the 20 mV one (corner runs, supply rejection paths),
+so the figures scale with the ripple at these amplitudes.
+
+The paths were separated on the schematic at tt by ``signoff sim`` runs of
+``sweeps/psrr.toml`` into ``build/sweeps/psrr_paths/``, and the corner runs
+page (supply rejection paths) gives each command. On the schematic the whole
+circuit gives 29.8 and 21.0 dB (run ``full_schematic``), a little below the
+extracted figures.
+
+* The ripple that reaches x in hold sets the rejection near 4 MHz. In hold x
+  floats behind Cs, and vdd reaches it through the op-amp's input pair, whose
+  tail follows vdd by 0.27 V/V. The pair's well is on vdd, so body effect is
+  the likely cause, but the pair's share was not split further. With the clock
+  held in hold, vout follows vdd by -23.3 dB from 100 kHz to 4 MHz
+  (run ``ac_all``). The charge on x is fixed at the sampling instant, so only the
+  change of vdd between the sample and the read, 47 ns later, reaches the
+  held output. That factor is 2 sin(pi f 47 ns), 0.32 at 1.09 MHz and 1.13 at
+  4.06 MHz, which is why the rejection falls with frequency. With the ripple
+  on the op-amp's supply alone the transient gives 34.0 and 24.1 dB (runs
+  ``amp_7`` and ``amp_26``), and the op-amp's hold-phase gain (run
+  ``ac_amp``) times that factor predicts 33.7 and 23.8 dB.
+* The op-amp's own offset, stored on Cs in track and read in hold, is small.
+  With the clock held in track the ripple across Cs is -72.9 dB at 1.09 MHz
+  and -61.2 dB at 4.06 MHz (run ``ac_all``).
+* The clock generator and the sampling switches, rippled together, give 33.2
+  and 31.5 dB (runs ``clock_switches_7`` and ``clock_switches_26``). That is
+  nearly flat with frequency and about 20 dB more than their hold-phase
+  coupling of -43.6 dB (run ``ac_clock``) explains, so it is set at the
+  sampling edge. The clock generator's supply carries most of it (35.7 dB
+  alone, runs ``clock_7`` and ``clock_26``, against 45.2 dB for the switches'
+  own wells, run ``switches_7``). The likely cause is the channel charge of
+  the bottom-plate switch, whose phases swing from vdd.
+* The bootstrapped switch's Vgs does not matter. With only that switch
+  rippled the rejection is 75.2 and 78.1 dB (runs ``input_7`` and
+  ``input_26``), because the bottom-plate switch fixes the sample before Ms
+  opens.
+* The bias block alone gives 44.1 and 40.8 dB (runs ``bias_7`` and
+  ``bias_26``). When every block is rippled, vbp follows vdd and the op-amp's
+  vbp filter, whose capacitors go to vdd, holds the ripple between vdd and the
+  filtered bias line at -41.7 dB (run ``ac_all``).
+
+At 4.06 MHz the op-amp path and the sampling-edge path add almost in phase
+(24.1 and 31.5 dB alone, 21.0 dB together), so a repair must act on both.
+The design notes (supply rejection) keep the analysis.
+
 Rating exception
 ----------------
 

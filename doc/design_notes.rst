@@ -752,3 +752,41 @@ The model follows the transistors into the fault as well. A first candidate,
 XMIN's gate on phi instead of the boosted gate, was tried the same way and
 left the model SFDR at 78.61 dB (run ``fault_xmin_tt``), so it was dropped.
 Its cause was not looked into.
+
+Supply rejection
+----------------
+
+The specification gives no supply rejection, so nothing below misses a limit.
+The figures are from the corner runs page (supply rejection), on the extracted
+layout for ``make psrr`` and on the schematic at tt for the path runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A 20 mV ripple on vdd leaves a spur of -54.2 dBc at 4.0625 MHz (22.1 dB
+       of rejection, tt, ``make psrr``), so under that ripple the SFDR is
+       below the specification's 64 dB.
+     - In hold x floats behind Cs, and vdd reaches it through the op-amp's
+       input pair, whose well is on vdd and whose tail follows vdd by
+       0.27 V/V. The charge on x is fixed at the sampling instant, so the
+       change of vdd over the 47 ns to the read reaches the held output.
+       The channel charge of the bottom-plate switch, whose phases swing
+       from vdd, adds a second part at the sampling edge.
+     - None yet. A repair would have to act on x in hold (for example the
+       input pair's well on a quieter node) and on the bottom-plate switch's
+       drive. Neither was tried.
+   * - The first AC estimate of the held ripple gave 23.3 dB at both ripple
+       frequencies, against 29.8 and 21.0 dB in the transient (tt,
+       schematic).
+     - It added the hold-phase gain at vout to the ripple stored across Cs in
+       track, but the charge that the hold-phase coupling moves sits on x's
+       parasitic capacitance, not across Cs, and is frozen at the sampling
+       instant. Only the change of vdd between sample and read reaches the
+       output.
+     - The AC testbench prints the two phases apart. The hold-phase gain
+       times 2 sin(pi f 47 ns) predicts the op-amp's part within 0.3 dB of
+       the transient.
