@@ -598,7 +598,10 @@ the tables.
      - 45.2 dB
      - 42.3 dB
 
-The 4.0625 MHz runs add ``--at ripple_cycles=26``. A run of the whole circuit
+The 4.0625 MHz runs add ``--at ripple_cycles=26``. The runs ``amp_7``,
+``amp_26``, ``bias_7`` and ``input_7`` were made before the sampling switches
+got a supply of their own in the testbench. With neither the clock generator
+nor the switches rippled, the circuit is the same. A run of the whole circuit
 at 4.0625 MHz with ``--at ripple_amplitude=40m`` (folder
 ``full_schematic_40mv``) gave a spur of -47.0 dBc against -53.0 dBc at 20 mV, 6.0 dB more for twice
 the ripple, and the same 21.0 dB of rejection, so 20 mV is inside the linear

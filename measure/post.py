@@ -160,11 +160,15 @@ def clock_gen(folder):
     clock(read_raw(Path(folder) / "clock_gen.raw"), "", "clock_gen.raw")
 
 
+def sfdr_reads():
+    """Read instants of the sfdr record, one in each hold after the first."""
+    return FIRST_READ + PERIOD * np.arange(1, 65)
+
+
 def sfdr_samples(folder, name="sfdr.txt"):
-    """The 64 held samples of the sfdr record, one in each hold after the first."""
+    """The 64 held samples of the sfdr record."""
     time, vout, _ = read_waveforms(folder, name)
-    reads = FIRST_READ + PERIOD * np.arange(1, 65)
-    return sample_at(time, vout, reads)
+    return sample_at(time, vout, sfdr_reads())
 
 
 def sfdr(folder):
@@ -177,8 +181,7 @@ def sfdr(folder):
 def supply_samples(folder, name="supply.txt"):
     """vdd at the read instants of the sfdr record."""
     table = read_table(Path(folder) / name, 2)
-    reads = FIRST_READ + PERIOD * np.arange(1, 65)
-    return sample_at(table[:, 0], table[:, 1], reads)
+    return sample_at(table[:, 0], table[:, 1], sfdr_reads())
 
 
 def psrr(folder):
