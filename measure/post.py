@@ -204,6 +204,14 @@ def psrr(folder):
     print(f"rejection_db = {rejection:.3f}")
 
 
+def psrr_ac(folder):
+    points = read_operating_points(Path(folder) / "run.log")
+    for name in ("hold", "track"):
+        if name not in points:
+            raise MeasureError(f"no {name} operating point printed")
+        check_operating_point(name, points[name])
+
+
 def step_settling(time, vout):
     """Settling time of each hold step, printed, and the worst of them."""
     times = []
@@ -368,6 +376,7 @@ BENCHES = {
     "overrange": overrange,
     "vbp_filter": vbp_filter,
     "psrr": psrr,
+    "psrr_ac": psrr_ac,
 }
 
 

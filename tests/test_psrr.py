@@ -149,3 +149,19 @@ def test_post_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
     write_run(tmp_path, 200e-6)
     shutil.copy(CASES / "garbled.txt", tmp_path / "psrr.txt")
     assert main(["post", "psrr"]) == 1
+
+
+def test_ac_post_checks_both_operating_points(tmp_path, monkeypatch):
+    print("checking the clock-held operating points of the supply gain run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = tmp_path / "run.log"
+    hold = "operating point hold: vout 1.64984 target 1.65\n"
+    track = "operating point track: vout 1.64984 target 1.65 ms_vgs 2.96443\n"
+    log.write_text(hold + track)
+    assert main(["post", "psrr_ac"]) == 0
+    log.write_text(hold)
+    assert main(["post", "psrr_ac"]) == 1
+    log.write_text(hold + track.replace("1.64984", "1.6712"))
+    assert main(["post", "psrr_ac"]) == 1
+    log.write_text(hold + track.replace("2.96443", "1.5"))
+    assert main(["post", "psrr_ac"]) == 1
