@@ -550,7 +550,9 @@ of ``make psrr`` and reads the ripple from a reference source that feeds
 nothing. ``benches/psrr_ac.sp`` holds the clock in hold and then in track with
 the fixtures of the noise testbench, puts a unit AC source on the supplies,
 and prints the gain to vout in hold (with the charge on x fixed) and across Cs
-in track. Each run is ``signoff sim sweeps/psrr.toml BENCH --schematic
+in track. Its post refuses a run whose fixtures miss their operating point,
+as the noise testbench's does, and every AC run below read vout 1.6498 V in
+both phases and 2.964 V of Vgs on Ms in track. Each run is ``signoff sim sweeps/psrr.toml BENCH --schematic
 --corner tt -j 1 --out build/sweeps/psrr_paths/FOLDER`` with the options in
 the tables.
 
