@@ -138,6 +138,7 @@ Each runs one bench at one corner on one core, at most `SWEEP_JOBS` at once
 | `make zero_tracking` | Rz*gm6 and the zero frequency of the op-amp at the four corners, on the schematic |
 | `make steps` | the long benches at tt and their worst corner at several largest time steps, timed (`sweeps/steps.list`) |
 | `make zero_compare` | Rz*gm6, the zero, settling and the hold-loop margin with XMZ and with a fixed rppd nulling resistor, at the four corners and at ff_wcs and ss_bcs, with the 1 pF load and with 2 pF, on the schematic, into `build/sweeps/zero_compare/table.csv` |
+| `make psrr` | a 20 mV vdd ripple at 1.09 and 4.06 MHz under the sfdr record at tt and ss_hot, on the extracted layout |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
