@@ -106,14 +106,14 @@ spans["vss"] = (ring_tie, ring_tie)
 print("sampling_switches: placing the switches")
 well_tie = (CENTRE - 0.5, ROW - 4.0)
 xmbp_left = CENTRE + 0.5 + 1.8
-xmbn_left = xmbp_left + width_of(0.5, 4) + 3.0
+xmbn_left = xmbp_left + width_of(0.5, 10) + 3.0
 xmfp_left = CENTRE - 0.5 - 1.8 - width_of(0.5, 4)
 xmfn_left = xmfp_left - 3.0 - width_of(0.6, 4)
 PLAN = [
     ("XMFN", "nmosHV", "20u", "0.6u", 4, "out", "top", "phi2", xmfn_left),
     ("XMFP", "pmosHV", "40u", "0.5u", 4, "out", "top", "phi2b", xmfp_left),
-    ("XMBP", "pmosHV", "56u", "0.5u", 4, "out", "x", "phi1eb", xmbp_left),
-    ("XMBN", "nmosHV", "32u", "0.6u", 4, "out", "x", "phi1e", xmbn_left),
+    ("XMBP", "pmosHV", "70u", "0.5u", 10, "out", "x", "phi1eb", xmbp_left),
+    ("XMBN", "nmosHV", "24u", "0.6u", 4, "out", "x", "phi1e", xmbn_left),
 ]
 devices = {}
 for name, kind, width, length, fingers, outer_net, inner_net, gate_net, left in PLAN:
