@@ -8,8 +8,8 @@ XCS3 x top cap_cmim w=20.4u l=20.4u   ; 0.625 pF unit of the 2.5 pF Cs
 XCS4 x top cap_cmim w=20.4u l=20.4u   ; 0.625 pF unit of the 2.5 pF Cs
 
 * Bottom-plate switch
-XMBN x phi1e out vss sg13_hv_nmos w=24u l=0.6u ng=4   ; with XMBP, 260 ohm at vcm at ss_hot
-XMBP x phi1eb out vdd sg13_hv_pmos w=70u l=0.5u ng=10  ; 2.6 times the W*L of XMBN, which centres the extracted pedestal over the corners
+XMBN x phi1e out vss sg13_hv_nmos w=24u l=0.6u ng=4   ; with XMBP, 272 ohm at vcm at ss_hot
+XMBP x phi1eb out vdd sg13_hv_pmos w=70u l=0.5u ng=10  ; 2.4 times the W*L of XMBN, which centres the extracted pedestal over the corners
 
 * Feedback switch
 XMFN top phi2 out vss sg13_hv_nmos w=20u l=0.6u ng=4   ; carries the low half of the swing
