@@ -185,7 +185,9 @@ Bootstrapped switch and sampling switches
      - XMBP had the same W*L as XMBN, but the NMOS has the larger overdrive at
        vcm, so its channel charge dominated.
      - XMBP widened to 56 um (1.5 times the W*L of XMBN) from a sweep. The tt
-       pedestal is +0.26 mV.
+       pedestal was then +0.26 mV on the schematic. Both devices were later
+       resized on the extraction (Drawn switches, Pedestal of the
+       extraction).
    * - vin was pulled down by 0.28 V and the bootstrap capacitor's bottom
        plate reached -0.74 V at each falling phi1.
      - The XMPASS gate floated low after XMON turned off, so the discharge
@@ -237,20 +239,194 @@ op-amp output through the feedback switch in hold. The ring stays on vss.
      - 35.54
      - 71.52
 
-Note that the pedestal of the bottom-plate switch is larger on the extracted
-layout. The mean held error of the function bench at ff_cold rises from
-+8.7 mV (schematic) to +15.9 mV (max_error_mv 17.16), and the mean offset of
-the offset bench at tt, three mismatch samples, from +1.8 mV to +8.1 mV.
-Magic's netlist sets ``pre_layout=0`` on every transistor. The kit's hv models
-then shorten the overlap length by 24 nm on the PMOS and by 10 nm on the NMOS,
-drop the NMOS fringe term and move the PMOS charge length, so XMBP no longer
-cancels the charge of XMBN. The
-ff_cold function deck, rerun with ngspice on the schematic switches with only
-``pre_layout=0`` added, gave +16.3 to +16.9 mV, so the wiring is not the
-cause. The wiring adds 4.5 fF from x to out inside the switches (a gain error
-of -0.18 %) and a net -0.4 mV of clock coupling. Scaling the four extracted
-fingers of XMBP from 56 to 80 um in total, in the same decks, moved the held
-error by -4.4 mV at ff_cold and -4.1 mV at ss_hot.
+With the sizes chosen on the schematic (XMBN 32 um, XMBP 56 um), the pedestal
+of the bottom-plate switch was larger on the extracted layout. The mean held
+error of the function bench at ff_cold rose from +8.7 mV (schematic) to
++15.9 mV (max_error_mv 17.16), and the mean offset of the offset bench at tt,
+three mismatch samples, from +1.8 mV to +8.1 mV. Magic's netlist sets
+``pre_layout=0`` on every transistor. The kit's hv models then shorten the
+overlap length by 24 nm on the PMOS and by 10 nm on the NMOS, drop the NMOS
+fringe term and move the PMOS charge length, so XMBP no longer cancelled the
+charge of XMBN. The ff_cold function deck, rerun with ngspice on the
+schematic switches with only ``pre_layout=0`` added, gave +16.3 to +16.9 mV,
+so the wiring is not the cause. The wiring adds 4.5 fF from x to out inside
+the switches (a gain error of -0.18 %) and a net -0.4 mV of clock coupling.
+Scaling the four extracted fingers of XMBP from 56 to 80 um in total, in the
+same decks, moved the held error by -4.4 mV at ff_cold and -4.1 mV at
+ss_hot. The switch has since been resized on the extraction, as described
+below.
+
+Pedestal of the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bottom-plate switch is sized on the extracted layout. XMBN is 24 um in
+four fingers of 6 um and XMBP is 70 um in ten fingers of 7 um. The held error
+of the function bench now lies between -7.47 mV (ss_hot) and +6.87 mV
+(ff_cold), where the schematic sizes gave +2.79 mV and +17.75 mV.
+
+Widening XMBP alone shifts every corner by about the same amount, so it
+cannot narrow the 15 mV spread between the corners. That spread comes mostly
+from XMBN, whose overdrive at vcm (vdd - 1.65 V - Vth) grows by 0.6 V from the
+3.0 V corners to ff_cold, while the overdrive of XMBP (1.65 V - abs(Vth)) does
+not depend on vdd. XMBN was therefore cut to 24 um and XMBP set to centre
+what remains. By the slopes below, a 22 um XMBN centred the same way would
+reach about 290 ohm at ss_hot, too close to the 300 ohm row. The slopes come
+from copies of the extracted function decks of runs ``ped/base_ss_hot`` and
+``ped/base_ff_cold`` in which the eight extracted fingers of the switch were
+rewritten to other widths and run by hand in ngspice. The unchanged widths
+gave the same 17.76 mV at ff_cold as the run itself. The resistance of each
+candidate was read by hand on the two devices alone with pre_layout=0, within
+0.1 ohm of the sign-off run for attempt 1 (259.9 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mean held error over the eight levels
+     - ss_hot
+     - ff_cold
+   * - per um of XMBN
+     - +0.37 mV
+     - +0.90 mV
+   * - per um of XMBP
+     - -0.17 mV
+     - -0.19 mV
+
+Each attempt was drawn in ``layout/sampling_switches.py`` and the schematic
+together, rebuilt with ``make layout`` and run with ``signoff sim
+signoff/daetrackhold.toml function --corner C --out build/ped/NAME -j 1`` at
+the four corners on the extracted layout. The run folders are
+``ped/base_C``, ``ped/a1_C`` and ``ped/a2_C``, with C the corner. Each held
+error is the level of largest magnitude (max_error_mv, at most 20 mV) with its
+sign, and the mean over the eight levels follows in parentheses. The
+resistance is the own row of the sampling switches (at most 300 ohm at
+ss_hot). Attempt 0 is the state before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - XMBN, XMBP
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - resistance, ss_hot
+     - outcome
+   * - 0
+     - 32 um (4 fingers), 56 um (4 fingers)
+     - +9.57 mV (+8.19)
+     - +2.79 mV (+1.22)
+     - +3.33 mV (+1.84)
+     - +17.75 mV (+16.22)
+     - 273 ohm
+     - ff_cold within 2.3 mV of the limit
+   * - 1
+     - 24 um (4), 76 um (8)
+     - -2.97 mV (-1.38)
+     - -8.52 mV (-6.26)
+     - -7.66 mV (-5.23)
+     - +5.75 mV (+3.95)
+     - 259.9 ohm
+     - met, but ss_hot 2.8 mV beyond ff_cold, so XMBP was narrowed
+   * - 2
+     - 24 um (4), 70 um (10)
+     - -1.79 mV (-0.27)
+     - -7.47 mV (-5.21)
+     - -6.70 mV (-4.27)
+     - +6.87 mV (+5.16)
+     - 272.5 ohm
+     - kept
+
+Within each corner the held error falls by 3.1 to 4.0 mV from the 0.85 V
+level to the 2.45 V level. That slope is gain error, and it grew by 0.3 to
+0.5 mV with the resize, because the wiring from x to out rose from 4.5 fF to
+5.0 fF. It now sets what is left beyond the pedestal. In every run of the
+table the output-valid window stayed at or below 0.118 mV (ss_cold, limit
+0.78 mV), top and x stayed inside the rails (sampling_junctions 0 V), and the
+clock rows moved by less than 0.001 ns.
+
+The resistance figures come from ``signoff run
+signoff/sampling_switches.toml -j 1`` on the extracted switch, run folder
+``ped/a1_signoff_sampling_switches`` for attempt 1 and
+``ped/k_signoff_sampling_switches`` for attempt 2. The other rows of the kept
+sizes were read on the extracted layout with ``signoff sim
+signoff/daetrackhold.toml BENCH --corner C -j 1`` (``--samples 30`` for the
+offset), run folder ``ped/k_BENCH_C``. The assembly's own row comes from
+``signoff run signoff/daetrackhold_core.toml -j 1`` (run folder
+``ped/k_signoff_daetrackhold_core``), and the overrange rows from ``signoff
+sim sweeps/overrange.toml overrange --corner C -j 1`` (run folder
+``ped/k_overrange_C``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - limit
+     - before
+     - kept sizes
+   * - phase_margin_track
+     - ss_hot
+     - at least 45 deg
+     - 53.3 deg
+     - 53.3 deg
+   * - phase_margin_track
+     - ff_cold
+     - at least 45 deg
+     - not read
+     - 55.6 deg
+   * - settling
+     - ss_hot
+     - at most 40 ns
+     - 34.0 ns
+     - 33.9 ns
+   * - sfdr
+     - ss_cold
+     - at least 64 dB
+     - 71.5 dB
+     - 72.0 dB
+   * - hold_offset, mean minus and plus three sigma of 30 seeds
+     - tt
+     - within 15 mV
+     - up to +8.34 mV
+     - -0.41 to -0.12 mV
+   * - bottom_plate_switch_resistance
+     - ss_hot
+     - at most 300 ohm
+     - 273 ohm
+     - 272.5 ohm
+   * - assembly_held_error
+     - ff_cold
+     - within 20 mV
+     - +15.9 mV
+     - +5.15 mV
+   * - overrange_recovery
+     - ss_cold
+     - at most 20 mV
+     - 14.50 mV
+     - 7.87 mV
+   * - overrange_recovery
+     - ff_cold
+     - at most 20 mV
+     - 17.72 mV
+     - 6.94 mV
+
+The before column is the clean-clone CI run of commit 2cfb920 quoted under
+Bias layout and assembly, and for the overrange rows the runs in the corner
+runs (Overrange input). The track-loop margin at ff_cold was not read before
+the change. Both whole-configuration runs ended in SIGNOFF PASS, with LVS
+matching and no DRC violation in the sampling switches and in every block of
+the assembly. On the overrange input the top plate now reaches -0.353 V at
+ss_cold on a 0.2 V sample, against -0.312 V before, and 4.053 V at ff_cold,
+against 4.095 V. Neither figure has a row.
+
+The schematic keeps the same sizes as the layout, so its switch is no longer
+balanced. ``signoff sim signoff/daetrackhold.toml function --schematic -j 1``
+gives -8.83 mV at tt and -4.91 mV at ff_cold (run folders
+``ped/k_schematic_function_C``), against +9.50 mV at ff_cold for the old sizes
+(the same command on an export of commit acd7643). Both schematic runs at
+ff_cold miss the clock phase gap with 0.245 ns, whichever the switch sizes,
+while the extracted layout gives 0.354 ns.
 
 Bias layout and assembly
 ------------------------
@@ -344,6 +520,10 @@ run of commit 2cfb920, with the n1 clamp of the op-amp in place:
    * - hold offset, mean plus 3 sigma, tt
      - 2.16 mV
      - 8.34 mV
+
+The held error and the hold offset in this table predate the resize of the
+bottom-plate switch. Drawn switches (Pedestal of the extraction) gives them
+for the present sizes.
 
 Clock generator
 ---------------
