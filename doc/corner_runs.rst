@@ -241,7 +241,15 @@ the function row's 20 mV.
      - 17.72, met
 
 The figures above come from ``make overrange`` on the extracted layout of the
-drawn track-and-hold, with the n1 clamp of the op-amp in place. The first
+drawn track-and-hold, with the n1 clamp of the op-amp in place and the
+bottom-plate switch as first drawn (XMBN 32 um, XMBP 56 um). After the switch
+was resized to centre its pedestal (design notes, pedestal of the
+extraction), ``signoff sim sweeps/overrange.toml overrange`` was run again at
+both corners on the extracted layout. The recovery error fell to 7.87 mV at
+ss_cold and 6.94 mV at ff_cold. The top plate now dips to -0.353 V at ss_cold
+(was -0.312 V) and reaches 4.053 V at ff_cold (was 4.095 V), so the largest
+excursion beyond a rail is 0.353 V at ss_cold and 0.453 V at ff_cold. No row
+holds the top plate for an input outside the span. The first
 pass, on the schematic with estimated wire loads, gave 50.06 mV at ss_cold and
 9.03 mV at ff_cold. The ff_cold figure rose with the pedestal of the
 bottom-plate switch on the extracted layout (see the design notes, drawn

@@ -53,8 +53,9 @@ Findings
      - A bottom-plate TG sized only for pedestal (2.6 kohm) puts a 26 MHz pole
        in the track loop and leaves 31 to 40 degrees of margin.
      - medium
-     - TG at or below 300 ohm at vcm at ss_cold, equal channel charge in its
-       two devices.
+     - TG at or below 300 ohm at vcm at ss_cold, its two devices sized so
+       that their charge cancels on the extracted layout, where the held error
+       is centred over the four corners (XMBN 24 um, XMBP 70 um).
      - ``pm_track`` at every corner; ``offset`` at tt with 30 mismatch seeds.
    * - R5
      - With phi2 opening before phi1e closes, the top plate floats at the
