@@ -24,7 +24,7 @@ Rin in_source vin 50
 .ic v(xdut.xcore.x)=1.65
 
 * Transient at the largest step that leaves the figures unchanged
-.param max_step=1n
+.param max_step=0.25n
 .tran 0.1n 1.06u 0 {max_step}
 
 .control

@@ -985,16 +985,36 @@ of single-thread runs on a machine that ran about eight such runs at once.
      - 34.003, 34.014, **34.091**, 34.361, 35.305 ns
      - 16464, 8637, 3966, 2412, 1657
      - 66, 43, **23**, 17, 17
-   * - function, tt
-     - 0.1, 0.25, 0.5, **1**, 2 ns
-     - 9.5736, 9.5724, 9.5732, **9.5601**, 9.5069 mV
+   * - function, tt, first switch sizes
+     - 0.1, 0.25, 0.5, 1, 2 ns
+     - 9.5736, 9.5724, 9.5732, 9.5601, 9.5069 mV
      - 13152, 7153, 5187, 4226, 3838
-     - 71, 64, 56, **40**, 37
-   * - function, ff_cold
-     - 0.1, 0.25, 0.5, **1**, 2 ns
-     - 17.755, 17.750, 17.753, **17.750**, 17.767 mV
+     - 71, 64, 56, 40, 37
+   * - function, ff_cold, first switch sizes
+     - 0.1, 0.25, 0.5, 1, 2 ns
+     - 17.755, 17.750, 17.753, 17.750, 17.767 mV
      - 13307, 7252, 5263, 4353, 3934
-     - 72, 48, 40, **37**, 35
+     - 72, 48, 40, 37, 35
+   * - function, tt
+     - 0.1, **0.25**, 1 ns
+     - 1.7868, **1.7881**, 1.7034 mV
+     - 13135, 7119, 4185
+     -
+   * - function, ss_hot
+     - 0.1, **0.25**, 0.5, 1 ns
+     - 7.4672, **7.4947**, 7.5651, 7.9149 mV
+     - 12833, 6940, 4986, 4084
+     -
+   * - function, ss_cold
+     - 0.1, **0.25**, 1 ns
+     - 6.6970, **6.7251**, 7.1793 mV
+     - 13107, 7141, 4231
+     -
+   * - function, ff_cold
+     - 0.1, **0.25**, 1 ns
+     - 6.8702, **6.8701**, 6.8705 mV
+     - 13305, 7253, 4338
+     -
    * - startup, tt, three ramps
      - 2, 10, **50**, 200 ns
      - 2.7649, 2.7644, **2.7603**, 2.7134 us (ramp 0)
@@ -1010,13 +1030,32 @@ of single-thread runs on a machine that ran about eight such runs at once.
      - 3.4642, 3.4642, 3.4641, **3.4639** mW
      -
      - 83, 54, 43, **39**
-   * - offset, tt, no mismatch
+   * - offset, tt, no mismatch, first switch sizes
      - 0.1, 0.5, **1** ns
      - 8.1786, 8.1819, **8.1805** mV
      -
      - 42, 24, **21**
+   * - offset, ss_hot, no mismatch
+     - 0.1, 0.25, **1** ns
+     - -5.1290, -5.1283, **-5.1269** mV
+     -
+     -
+   * - offset, ss_cold, no mismatch
+     - 0.1, 0.25, **1** ns
+     - -4.1453, -4.1458, **-4.1447** mV
+     -
+     -
 
-The adopted step is in bold. The sfdr record stays at 0.25 ns, because the
+The adopted step is in bold. The function rows without a note and the
+offset rows at ss_hot and ss_cold were run after the bottom-plate switch was
+resized (pedestal of the extraction), at every corner, without timing; the
+others before it. The function bench first adopted 1 ns from its runs at tt
+and ff_cold, the worst corner of the first sizes. After the resize the worst
+corner moved to ss_hot, and the clean-clone CI run of commit 461b99b read
+7.9149 mV there at 1 ns, 0.45 mV above the 0.1 ns run, because the slow
+corners' held error moves more with the step. Every corner of the function
+bench was then run at each step, and 0.25 ns is adopted. The figures of that
+CI run are otherwise unaffected, since no other bench's step changed. The sfdr record stays at 0.25 ns, because the
 0.5 ns run at tt moved SFDR by 0.116 dB. The 1 ns run at tt lay within 0.1 dB
 again, which shows that at this level the figure scatters with the step
 rather than drifting. The clock-phase figures of the function bench (gap,

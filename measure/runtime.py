@@ -5,19 +5,23 @@ from pathlib import Path
 
 from measure.errors import MeasureError
 
-START_FILE = "run.log.cmd"
+START_FILES = ("run.log.cmd", "command.log.cmd")
 
 
 def run_span(folder):
-    """Start and end of one run, from the times its files were written."""
+    """Start and end of one run, from the times its files were written.
+
+    A deck's run starts with run.log.cmd and a command bench's with
+    command.log.cmd, each written as the simulator or command is launched.
+    """
     folder = Path(folder)
     files = [path for path in folder.rglob("*") if path.is_file()]
-    start_file = folder / START_FILE
-    if not start_file.is_file():
-        raise MeasureError(f"{folder}: no {START_FILE}, so the run's start is unknown")
-    if not any(path.name != START_FILE for path in files):
+    starts = [folder / name for name in START_FILES if (folder / name).is_file()]
+    if not starts:
+        raise MeasureError(f"{folder}: no {' or '.join(START_FILES)}, so the run's start is unknown")
+    if not any(path.name not in START_FILES for path in files):
         raise MeasureError(f"{folder}: the run wrote nothing")
-    start = start_file.stat().st_mtime
+    start = min(path.stat().st_mtime for path in starts)
     end = max(path.stat().st_mtime for path in files)
     return start, end
 

@@ -8,10 +8,10 @@ from measure import MeasureError
 from measure.runtime import group_times, main
 
 
-def make_run(folder, start, end):
+def make_run(folder, start, end, kind="run"):
     folder.mkdir(parents=True)
-    command = folder / "run.log.cmd"
-    log = folder / "run.log"
+    command = folder / f"{kind}.log.cmd"
+    log = folder / f"{kind}.log"
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(command, (start, start))
@@ -19,14 +19,16 @@ def make_run(folder, start, end):
 
 
 def test_times_add_up_for_each_bench(tmp_path):
-    print("runs of 100 and 40 s in one bench, 30 s in another and 20 s in a fault")
+    print("runs of 100 and 40 s in one bench, 30 s in another, a 300 s command and a 20 s fault")
     make_run(tmp_path / "spec" / "sfdr" / "tt", 1000, 1100)
     make_run(tmp_path / "spec" / "sfdr" / "ss_cold", 1050, 1090)
     make_run(tmp_path / "spec" / "settling" / "tt", 1000, 1030)
-    make_run(tmp_path / "faults" / "narrow" / "run" / "spec" / "model" / "tt", 2000, 2020)
+    make_run(tmp_path / "spec" / "model" / "tt", 1000, 1300, kind="command")
+    make_run(tmp_path / "faults" / "narrow" / "run" / "spec" / "model" / "tt", 2000, 2020, kind="command")
     times = group_times(tmp_path)
     assert times["sfdr"] == (2, pytest.approx(100), pytest.approx(140))
     assert times["settling"] == (1, pytest.approx(30), pytest.approx(30))
+    assert times["model"] == (1, pytest.approx(300), pytest.approx(300))
     assert times["fault narrow"] == (1, pytest.approx(20), pytest.approx(20))
 
 
