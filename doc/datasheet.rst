@@ -129,7 +129,7 @@ Performance
 
 Every figure in the table below comes from the ``signoff run
 signoff/daetrackhold.toml`` of a clean-clone CI run (``bash .ci/run``) of
-commit 2cfb920, whose circuits, layout and testbenches are those of the
+commit 143179b, whose circuits, layout and testbenches are those of the
 commit that carries this datasheet. That configuration simulates every testbench
 on the extraction of the drawn track-and-hold (capacitance only), so the
 circuit figures are from the extracted layout. Each is the worst over the
@@ -148,17 +148,17 @@ The model rows come from the model bench of the same run.
      - source
    * - held error, eight levels from 0.85 to 2.45 V, tt
      - at most 20 mV
-     - 9.57 mV
+     - 1.79 mV
      - tt
      - extracted layout
    * - held error, eight levels, every corner
      - at most 20 mV
-     - 17.75 mV
-     - ff_cold
+     - 7.49 mV
+     - ss_hot
      - extracted layout
    * - SFDR, 4.84 MHz, 1.6 Vpp, 64 samples
      - at least 64 dB
-     - 71.5 dB
+     - 72.0 dB
      - ss_cold
      - extracted layout
    * - SFDR at tt (stretch)
@@ -179,7 +179,7 @@ The model rows come from the model bench of the same run.
    * - hold-loop phase margin, 10 mismatch seeds a corner
      - at least 60 deg
      - 67.0 deg
-     - ff_cold, seed 8
+     - ff_cold, seed 1
      - extracted layout
    * - track-loop phase margin
      - at least 45 deg
@@ -201,9 +201,9 @@ The model rows come from the model bench of the same run.
      - 3.2e-5 %
      - ss_hot, 1 us ramp
      - extracted layout
-   * - hold offset with pedestal, mean plus 3 sigma of 30 seeds, before trim
+   * - hold offset with pedestal, mean minus 3 sigma of 30 seeds (the worse side), before trim
      - within 15 mV
-     - 8.34 mV
+     - -0.41 mV
      - tt
      - extracted layout
    * - output noise, .noise estimate plus kT/C
@@ -218,7 +218,7 @@ The model rows come from the model bench of the same run.
      - extracted layout
    * - model SFDR against the transistors
      - within 3 dB
-     - +0.49 dB
+     - +0.55 dB
      - tt
      - model against extracted layout
    * - model SNDR, 4096 samples (stretch)
@@ -228,7 +228,7 @@ The model rows come from the model bench of the same run.
      - model
    * - change of vout inside the valid window
      - at most 0.78 mV
-     - 0.118 mV
+     - 0.114 mV
      - ss_cold
      - extracted layout
    * - top and x beyond the rails, normal span
@@ -238,7 +238,7 @@ The model rows come from the model bench of the same run.
      - extracted layout
    * - clock phase gap
      - at least 0.3 ns
-     - 0.353 ns
+     - 0.354 ns
      - ff_cold
      - extracted layout
    * - clk edge to the last phase
@@ -306,20 +306,19 @@ The model rows come from the model bench of the same run.
      - 0 C
      - best case
 
-The held error is almost all pedestal of the bottom-plate switch. It moves with
-the corner, from 2.8 mV at ss_hot to 17.8 mV at ff_cold, and it is nearly the
-same at every level (14.7 to 17.8 mV over the eight levels at ff_cold), so most
-of it is an offset. The output noise is an estimate, because ngspice
-has no periodic noise analysis. It adds the integrated output noise of the
+The held error is mostly pedestal of the bottom-plate switch, whose two
+devices are sized so that their charge cancels on the extracted layout. It is
+centred over the corners, from -1.8 mV at tt to -7.5 mV at ss_hot and +6.9 mV
+at ff_cold (signed worst level), and within each corner it falls by 3 to
+4 mV from the 0.85 V level to the 2.45 V level, which is gain error.
+
+The output noise is an estimate, because ngspice has no periodic noise
+analysis. It adds the integrated output noise of the
 track phase (83.9 uV, which contains the kT/C of the sampling capacitor) and of
 the hold phase (96.7 uV) in power.
 
-In that run every row above was met, and three of the four planted faults
-were caught. Under the fourth, a start-up injector whose drain is left open,
-the start-up post refused the runs that never started, so the fault gave no
-figure instead of a failing one. The post now judges the zero-current start
-by an absolute current, and the clean-clone CI run of the final commit is
-named in the README.
+In that run every row above was met, and all five planted faults were
+caught.
 
 Curves
 ------
@@ -382,7 +381,7 @@ zero_compare`` of commit cb54383 (run folder ``build/sweeps/zero_compare``,
 all six corners) on the schematic, because Rz*gm6 needs the device probes of
 the schematic. No extracted layout was run with the fixed resistor. The
 schematic figures are a little better than the extracted ones of the CI run
-(71.0 against 69.9 degrees of margin at tt, 29.6 against 34.0 ns of settling at
+named under Performance (71.0 against 69.8 degrees of margin at tt, 29.6 against 34.0 ns of settling at
 ss_hot).
 
 .. figure:: plot_zero_tracking.png

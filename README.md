@@ -24,9 +24,9 @@ right-half-plane zero stays in the left half plane at every corner.
 ## Results
 
 Every figure below comes from the `signoff run signoff/daetrackhold.toml` of a
-clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 2cfb920. The
-later commits change only the start-up post's check of the zero-current
-start and the documents, so the circuits, layout and testbenches are the same.
+clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 143179b. The
+later commits change only the documents and the datasheet's plots, so the
+circuits, layout and testbenches are the same.
 Every bench of that configuration simulates the extraction of the drawn
 track-and-hold (`layout/daetrackhold_core.py`, capacitance only), so each
 transistor figure is from the extracted layout. Each is the worst over the
@@ -34,26 +34,26 @@ corners that its row names (tt, ss_hot, ss_cold, ff_cold).
 
 | figure | limit | worst | where | source |
 | --- | --- | --- | --- | --- |
-| held error, eight levels (function, tt) | at most 20 mV | 9.57 mV | tt | extracted layout |
-| held error, eight levels (function) | at most 20 mV | 17.75 mV | ff_cold | extracted layout |
-| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 71.5 dB | ss_cold | extracted layout |
+| held error, eight levels (function, tt) | at most 20 mV | 1.79 mV | tt | extracted layout |
+| held error, eight levels (function) | at most 20 mV | 7.49 mV | ss_hot | extracted layout |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 72.0 dB | ss_cold | extracted layout |
 | SFDR at typical (stretch) | at least 70 dB | 77.8 dB | tt | extracted layout |
 | settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.0 ns | ss_hot | extracted layout |
 | hold-loop phase margin | at least 60 deg | 68.2 deg | ff_cold | extracted layout |
 | hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.0 deg | ff_cold | extracted layout |
 | track-loop phase margin | at least 45 deg | 53.3 deg | ss_hot | extracted layout |
-| bias start-up time, three ramps | at most 5 us | 3.80 us | ss_hot | extracted layout |
+| bias start-up time, three ramps | at most 5 us | 3.80 us | ss_hot, ramp 0 | extracted layout |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold | extracted layout |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot | extracted layout |
-| hold offset, mean plus 3 sigma, 30 seeds | within 15 mV | 8.34 mV | tt | extracted layout |
+| hold offset, mean minus and plus 3 sigma, 30 seeds | within 15 mV | -0.41 and -0.12 mV | tt | extracted layout |
 | output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C | extracted layout |
 | supply power | at most 3.6 mW | 3.46 mW | tt | extracted layout |
-| model SFDR minus transistor SFDR, 64 samples | within 3 dB | +0.49 dB | tt | model against extracted layout |
+| model SFDR minus transistor SFDR, 64 samples | within 3 dB | +0.55 dB | tt | model against extracted layout |
 | model SNDR, 4096 samples (stretch) | at least 61 dB | 72.6 dB | tt | model |
-| model SFDR, 64 samples | at least 64 dB | 78.3 dB | tt | model |
-| change of vout inside the valid window | at most 0.78 mV | 0.12 mV | ss_cold | extracted layout |
+| model SFDR, 64 samples | at least 64 dB | 78.4 dB | tt | model |
+| change of vout inside the valid window | at most 0.78 mV | 0.11 mV | ss_cold | extracted layout |
 | top and x beyond the rails | at most 0.3 V | 0 V | every corner | extracted layout |
-| clock phase gap | at least 0.3 ns | 0.353 ns | ff_cold | extracted layout |
+| clock phase gap | at least 0.3 ns | 0.354 ns | ff_cold | extracted layout |
 | clk to last phase | at most 2 ns | 1.85 ns | ss_hot | extracted layout |
 | complement skew of the switch phases | at most 0.2 ns | 0.055 ns | ss_cold | extracted layout |
 | N+ to substrate tie, every drawn GDS | at most 20 um | 18.6 um | | drawn GDS |
@@ -71,20 +71,66 @@ deck stays the check. The output noise is an estimate from `.noise` of the
 track and hold phases plus kT/C, since ngspice has no periodic noise analysis.
 Every open item is listed in `signoff/pending`.
 
-The clean-clone CI run of the final commit (`bash .ci/run` with an empty
-HOME, started after the last change of code) ended with SIGNOFF PASS on all
-seven configurations in 2102 s (35 minutes) of wall time on 8 cores: 1161 s
-for the rows of `signoff/daetrackhold.toml` and 794 s for its four planted
-faults, which were all caught. That is over the 30 minutes that CI aims at.
-Its figures agree with the table above, which comes from the earlier run of
-commit 2cfb920.
+The start-up time is counted from the end of the supply ramp. After the
+100 us ramp it reads 0 us at every corner, because the bias has already
+settled while the supply was still rising, so the figure above comes from the
+run that starts at full supply from the zero-current state (ramp 0).
 
-The held error is almost all pedestal of the bottom-plate switch, and it moves
-with the corner, from +2.8 mV at ss_hot to +17.8 mV at ff_cold. The
-extraction sets the kit's transistor models to post-layout mode, which
-shortens the PMOS overlap more than the NMOS one, so the switch's two devices
-no longer cancel each other's charge as they did on the schematic (+9.0 mV at
-ff_cold). The design notes keep the comparison.
+The held error is centred over the corners, from -1.8 mV at tt to -7.5 mV at
+ss_hot and +6.9 mV at ff_cold (signed worst level). It is mostly the pedestal
+of the bottom-plate switch, whose two devices are sized for the extracted
+transistors (XMBN 24 um, XMBP 70 um), because the extraction runs the kit's
+models in post-layout mode, which shortens the PMOS overlap more than the
+NMOS one. Within each corner the error falls by 3 to 4 mV from the 0.85 V level
+to the 2.45 V level, which is gain error. The design notes keep the attempts.
+
+### Sign-off run time
+
+That clean-clone CI run took 962 s (16 minutes) of wall time on 8 cores and
+ended with SIGNOFF PASS on all seven configurations, with all five planted
+faults caught. `signoff/daetrackhold.toml` ran on every core while the six
+configurations of the drawn blocks ran one after another beside it on two
+cores each. The wall and CPU (user plus system) times are bash's, for each
+`signoff run`.
+
+| configuration | wall s | CPU s |
+| --- | --- | --- |
+| daetrackhold | 912 | 3503 |
+| bias | 101 | 145 |
+| daetrackhold_core | 78 | 112 |
+| clock_gen | 43 | 62 |
+| bootstrap_switch | 26 | 38 |
+| opamp | 21 | 30 |
+| sampling_switches | 12 | 13 |
+
+Of the 912 s, the rows took 635 s and the two planted faults 276 s. The
+bench times below are read by `python3 -m measure.runtime` from the times at
+which each run's files were written. The wall time of a bench spans its first
+run's start to its last run's end. Each deck runs one ngspice thread, so the
+summed run time of a bench is close to its CPU time. The model bench is one
+command that runs up to three decks at once, so its run time is its wall time,
+not its CPU time.
+
+| bench or fault | runs | wall s | summed run s |
+| --- | --- | --- | --- |
+| sfdr | 4 | 337 | 1308 |
+| offset (30 mismatch seeds) | 30 | 137 | 628 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 108 | 407 |
+| model | 1 | 275 | 275 |
+| fault input_switch_narrow (model bench) | 1 | 269 | 269 |
+| function | 4 | 59 | 225 |
+| pm_track | 4 | 42 | 133 |
+| startup (three ramps) | 12 | 41 | 110 |
+| settling | 4 | 29 | 99 |
+| power | 1 | 37 | 37 |
+| noise | 1 | 30 | 30 |
+| kit_rules | 4 | 4 | 6 |
+| fault bias_tie_missing (kit_rules) | 4 | 1 | 4 |
+| all | 114 | | 3532 |
+
+Each long bench takes its largest time step from a step study whose table
+is in the design notes (run time). The start-up faults run in the bias
+block's own configuration, on a bench of the bias block alone.
 
 ### Drawn blocks
 
@@ -95,11 +141,13 @@ extraction at the four corners.
 | block | configuration | own row | limit | worst | where |
 | --- | --- | --- | --- | --- | --- |
 | bias | `signoff/bias.toml` | reference current into the op-amp's bias line | 15 to 27 uA | 16.2 uA | ss_cold |
+| bias | `signoff/bias.toml` | reference current after a 0, 1 or 100 us ramp, bias alone | at least 5 uA | 16.2 uA | ss_cold |
+| bias | `signoff/bias.toml` | start-up device current after the ramp, bias alone | at most 1 % | 3.2e-5 % | ss_hot |
 | clock_gen | `signoff/clock_gen.toml` | phase gap into the switch loads | at least 0.3 ns | 0.380 ns | ff_cold |
 | opamp | `signoff/opamp.toml` | open-loop DC gain over 0.85 to 2.45 V | at least 66 dB | 73.3 dB | ss_hot |
 | bootstrap_switch | `signoff/bootstrap_switch.toml` | on-resistance of Ms | at most 50 ohm | 42.8 ohm | ss_hot |
-| sampling_switches | `signoff/sampling_switches.toml` | bottom-plate switch resistance at 1.65 V | at most 300 ohm | 273 ohm | ss_hot |
-| daetrackhold_core | `signoff/daetrackhold_core.toml` | held error at common mode | within 20 mV | 15.9 mV | ff_cold |
+| sampling_switches | `signoff/sampling_switches.toml` | bottom-plate switch resistance at 1.65 V | at most 300 ohm | 272.5 ohm | ss_hot |
+| daetrackhold_core | `signoff/daetrackhold_core.toml` | held error at common mode | within 20 mV | +5.15 mV | ff_cold |
 
 The assembly `daetrackhold_core` keeps the op-amp output (`amp`) on its own
 pin beside `vout`, and the top level `daetrackhold` joins the two. The
