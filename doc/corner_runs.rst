@@ -629,13 +629,13 @@ other at each corner, so each corner takes one core for two sfdr-length runs
 ``sweeps/psrr.toml`` includes the sign-off configuration and holds no row,
 since the specification gives no supply rejection.
 
-The table comes from one ``make psrr`` run (``SWEEP_JOBS=2``, 14.5 minutes of
-wall time) on the extracted layout of the drawn track-and-hold as committed
-with this page. Its folders are ``build/sweeps/psrr/psrr_tt`` and
-``build/sweeps/psrr/psrr_ss_hot``, with one folder a ripple under
-``spec/psrr/``. That run used the sfdr record's earlier largest step
-of 0.1 ns. The deck now takes the sfdr record's 0.25 ns (design notes, run
-time), and it was not run again.
+The table comes from one ``SWEEP_JOBS=4 make psrr`` run of commit 143179b on
+the extracted layout of the drawn track-and-hold, with the bottom-plate switch
+resized (design notes, pedestal of the extraction). Its folders are
+``build/sweeps/psrr/psrr_tt`` and ``build/sweeps/psrr/psrr_ss_hot``, with one
+folder a ripple under ``spec/psrr/``. A first run of the same deck at the
+sfdr record's earlier step of 0.1 ns and the switch's first sizes gave
+30.5 and 22.1 dB at tt and 31.1 and 22.6 dB at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -648,33 +648,33 @@ time), and it was not run again.
      - second harmonic
    * - tt
      - 1.09375 MHz
-     - 594.7 uV
-     - -62.6 dBc
-     - 30.5 dB
-     - -77.8 dBc
+     - 557.2 uV
+     - -63.2 dBc
+     - 31.1 dB
+     - -77.9 dBc
    * - tt
      - 4.0625 MHz
-     - 1569.5 uV
+     - 1558.0 uV
      - -54.2 dBc
-     - 22.1 dB
+     - 22.2 dB
      - -77.9 dBc
    * - ss_hot
      - 1.09375 MHz
-     - 554.4 uV
-     - -63.2 dBc
-     - 31.1 dB
-     - -71.6 dBc
+     - 512.8 uV
+     - -63.9 dBc
+     - 31.8 dB
+     - -72.0 dBc
    * - ss_hot
      - 4.0625 MHz
-     - 1486.7 uV
-     - -54.7 dBc
-     - 22.6 dB
-     - -71.6 dBc
+     - 1469.6 uV
+     - -54.8 dBc
+     - 22.7 dB
+     - -72.0 dBc
 
-The second harmonic is the largest bin besides the tone and the ripple. At tt
-it reads as in the sign-off run with a clean supply (SFDR 77.8 dB), so the
-ripple adds no distortion of the input that this record can show. The clean
-sfdr testbench was not run at ss_hot for the same comparison.
+The second harmonic is the largest bin besides the tone and the ripple. It
+reads as in the sign-off run of the same commit with a clean supply (SFDR
+77.8 dB at tt and 72.0 dB at ss_hot), so the ripple adds no distortion of the
+input that this record can show.
 
 Supply rejection paths
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -331,7 +331,7 @@ folder and its corners in its footer, and each is from the extracted layout.
 
    Output spectrum of the 64 held samples at tt and at ss_cold, the corner
    with the lowest SFDR. At both corners the largest spur is the second
-   harmonic, which folds to 0.31 MHz (-77.8 dBc at tt, -71.5 dBc at ss_cold).
+   harmonic, which folds to 0.31 MHz (-77.8 dBc at tt, -72.0 dBc at ss_cold).
 
 .. figure:: plot_settling.png
 
@@ -558,8 +558,8 @@ clear of the input's harmonics. The spur is given against the input tone. The
 rejection is the ripple's amplitude on vdd over the held output's component
 at the ripple's frequency, both read from the same held instants.
 
-Every figure in the table comes from one ``make psrr`` run on the extracted
-layout of the drawn track-and-hold, in the run folders
+Every figure in the table comes from one ``make psrr`` run of commit 143179b
+on the extracted layout of the drawn track-and-hold, in the run folders
 ``build/sweeps/psrr/psrr_tt`` and ``build/sweeps/psrr/psrr_ss_hot``.
 
 .. list-table::
@@ -571,20 +571,20 @@ layout of the drawn track-and-hold, in the run folders
      - rejection
    * - tt
      - 1.09375 MHz
-     - -62.6 dBc
-     - 30.5 dB
+     - -63.2 dBc
+     - 31.1 dB
    * - tt
      - 4.0625 MHz
      - -54.2 dBc
-     - 22.1 dB
+     - 22.2 dB
    * - ss_hot
      - 1.09375 MHz
-     - -63.2 dBc
-     - 31.1 dB
+     - -63.9 dBc
+     - 31.8 dB
    * - ss_hot
      - 4.0625 MHz
-     - -54.7 dBc
-     - 22.6 dB
+     - -54.8 dBc
+     - 22.7 dB
 
 The rejection falls by about 8.5 dB from 1.09 to 4.06 MHz and moves by less
 than 1 dB between tt and ss_hot. It was not run at ss_cold or ff_cold. With
@@ -597,7 +597,8 @@ under about 17 mV near 1 MHz. A 40 mV ripple at 4.06 MHz on the schematic at tt
 gave a spur 6.0 dB above the 20 mV one (corner runs, supply rejection paths),
 so the figures scale with the ripple at these amplitudes.
 
-The paths were separated on the schematic at tt by ``signoff sim`` runs of
+The paths were separated on the schematic at tt, with the bottom-plate switch
+at its first sizes (XMBN 32 um, XMBP 56 um), by ``signoff sim`` runs of
 ``sweeps/psrr.toml`` into ``build/sweeps/psrr_paths/``, and the corner runs
 page (supply rejection paths) gives each command. On the schematic the whole
 circuit gives 29.8 and 21.0 dB (run ``full_schematic``), a little below the

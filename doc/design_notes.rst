@@ -1108,9 +1108,9 @@ layout for ``make psrr`` and on the schematic at tt for the path runs.
    * - failure
      - cause
      - fix
-   * - A 20 mV ripple on vdd leaves a spur of -54.2 dBc at 4.0625 MHz (22.1 dB
-       of rejection, tt, ``make psrr``), so under that ripple the SFDR is
-       below the specification's 64 dB.
+   * - A 20 mV ripple on vdd leaves a spur of -54.2 dBc at 4.0625 MHz (22.2 dB
+       of rejection, tt, ``make psrr`` of commit 143179b, extracted layout),
+       so under that ripple the SFDR is below the specification's 64 dB.
      - In hold x floats behind Cs, and vdd reaches it through the op-amp's
        input pair, whose well is on vdd and whose tail follows vdd by
        0.27 V/V. The charge on x is fixed at the sampling instant, so the
