@@ -1093,6 +1093,9 @@ device under ``startup_held_on`` and no reference current under
 ``startup_removed``, at all twelve runs of each. ``signoff run
 signoff/bias.toml`` then reported both faults caught, where each had rerun the
 twelve start-up runs of the whole track-and-hold before.
+The fault ``input_switch_narrow`` stays on the model bench at tt, since it is
+the circuit fault that must move a figure of the model, and
+``bias_tie_missing`` stays on the kit-rule script, which takes seconds.
 
 Supply rejection
 ----------------
