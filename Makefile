@@ -5,7 +5,10 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/daetrackhold.toml
+DIFF_CONFIG := signoff/daetrackhold_diff.toml
 BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
+DIFF_BENCHES := opamp_fd diff_function diff_sfdr diff_settling diff_cm_step diff_offset diff_power \
+	diff_pm_hold diff_stage1 diff_pm_track diff_noise diff_psrr diff_startup
 CORNER ?= tt
 LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches daetrackhold_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -26,7 +29,7 @@ FIXED_RZ := -D opamp=benches/fixtures/opamp_fixed_rz.spice
 # Sides of 36.46 um make the load 2 pF at tt
 TWO_PF := --at load_side=36.46u
 
-.PHONY: all setup layout model typical test pytest signoff $(BENCHES) clean crossings overrange vbp_filter stress zero_tracking zero_compare psrr plots zero_plot steps
+.PHONY: all setup layout model typical diff_typical test pytest signoff $(BENCHES) clean diff_stress crossings overrange vbp_filter stress zero_tracking zero_compare psrr plots zero_plot steps
 
 all: typical
 
@@ -65,6 +68,10 @@ typical: setup layout
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
+# Run every differential bench at one corner
+diff_typical: setup layout
+	signoff sim $(DIFF_CONFIG) $(DIFF_BENCHES) --corner $(CORNER) -j $$(nproc)
+
 # Run one bench at one corner
 $(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -76,7 +83,7 @@ pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: setup layout model
-	scripts/signoff_all.sh $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
+	scripts/signoff_all.sh $(CONFIG) $(DIFF_CONFIG) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))
 
 # Sweeps outside CI
 # Each runs one bench at one corner per core, SWEEP_JOBS at once, and leaves
@@ -143,6 +150,11 @@ steps: setup layout
 stress: setup
 	sweeps/run.sh $(CONFIG) $(SWEEPS)/stress $(SWEEP_JOBS) "" $(foreach corner,$(CORNERS),function:$(corner))
 	@grep -h "above rating\|stress_v" $(SWEEPS)/stress/function_*/spec/function/*/post.log
+
+# List the device stress of the differential track-and-hold with each input at its limit
+diff_stress: setup layout
+	sweeps/run.sh sweeps/diff_stress.toml $(SWEEPS)/diff_stress $(SWEEP_JOBS) "" diff_stress:ff_cold
+	@grep -h "above rating\|stress_v" $(SWEEPS)/diff_stress/diff_stress_ff_cold/spec/diff_stress/*/post.log
 
 clean:
 	rm -rf build

@@ -15,11 +15,11 @@ from measure.errors import MeasureError
 from measure.excursion import extremes, recovery_holds, worst_excursion
 from measure.loop import phase_margin, tian_loop_gain
 from measure.noise import contributions, integrate_density, ktc_uv, rss
-from measure.psrr import ripple_spurs, supply_ripple
+from measure.psrr import ripple_rejection, ripple_spurs, supply_ripple
 from measure.netlist import mos_devices
 from measure.sampling import largest_change, sample_at
-from measure.settling import settle_time, tail_drift, worst
-from measure.spectrum import coherent_spectrum, sfdr_db, sndr_db
+from measure.settling import settle_time, slew_time, tail_drift, worst
+from measure.spectrum import coherent_spectrum, sfdr_db, sndr_db, spur_bin
 from measure.stress import device_stress
 from measure.table import read_operating_points, read_raw, read_table, spice_number
 
@@ -46,14 +46,32 @@ RATED_VOLTS = 3.3
 SPAN = (0.85, 2.45)
 SAMPLING_NODES = {"top": "v(xdut.xcore.top)", "x": "v(xdut.xcore.x)"}
 OVERRANGE_NODES = dict(SAMPLING_NODES, cbbot="v(xdut.xcore.xinput_cbbot)", boost="v(xdut.xcore.xinput_boost)")
+NOISE_POINTS = ("hold", "track")
+
+# Differential track-and-hold
+DIFF_SAMPLING_NODES = {
+    "topp": "v(xdut.xcore.topp)",
+    "xp": "v(xdut.xcore.xp)",
+    "topn": "v(xdut.xcore.topn)",
+    "xn": "v(xdut.xcore.xn)",
+}
+CM_STEPS = ((500.1e-9, 548e-9), (700.1e-9, 748e-9))
+# The feedback switches' connection kick, which is steeper than slewing
+SLEW_SKIP = 2e-9
+CM_TOLERANCE = 1e-3
+HOLD_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
+STAGE1_LOOPS = {"stage1": "stage1_margin_deg"}
+TRACK_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
+DIFF_NOISE_POINTS = ("hold", "track", "hold_cm", "track_cm")
 
 
-def read_waveforms(folder, name):
-    """Time, vout and vin from a wrdata file of v(vout) v(vin)."""
-    table = read_table(Path(folder) / name, 4)
-    if not np.array_equal(table[:, 0], table[:, 2]):
-        raise MeasureError(f"{name}: the two time columns differ")
-    return table[:, 0], table[:, 1], table[:, 3]
+def read_waveforms(folder, name, count=2):
+    """Time and each vector of a wrdata file of `count` vectors, v(vout) v(vin) by default."""
+    table = read_table(Path(folder) / name, 2 * count)
+    times = table[:, 0::2]
+    if not np.array_equal(times, np.repeat(times[:, :1], count, axis=1)):
+        raise MeasureError(f"{name}: the time columns differ")
+    return (table[:, 0], *table[:, 1::2].T)
 
 
 def held_errors(time, vout, vin, reads):
@@ -70,23 +88,29 @@ def function(folder):
     for read, error in zip(reads, errors):
         print(f"held at {read * 1e9:.0f} ns: error {error * 1e3:+.3f} mV")
     print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.4f}")
-
-    # Check the valid window of each hold, from 40 ns after clk falls until clk starts to rise
-    rises = reads - FIRST_READ + CLOCK_RISE
-    windows = [(rise - PERIOD / 2 + EDGE / 2 + VALID_AFTER, rise) for rise in rises]
-    span = largest_change(time, vout, windows)
+    span = largest_change(time, vout, valid_windows(reads))
     print(f"window_mv = {span * 1e3:.4f}")
 
     vectors = read_raw(Path(folder) / "function.raw")
     excursion(vectors)
+    stress(vectors, folder)
+    clock(vectors)
+
+
+def valid_windows(reads):
+    """Valid window of each hold, from 40 ns after clk falls until clk starts to rise."""
+    rises = reads - FIRST_READ + CLOCK_RISE
+    return [(rise - PERIOD / 2 + EDGE / 2 + VALID_AFTER, rise) for rise in rises]
+
+
+def stress(vectors, folder):
+    """Largest device voltage below xdut, with every device above the rating printed."""
     devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
-    stress = device_stress(vectors, devices)
-    for path, volts, pair in stress:
+    found = device_stress(vectors, devices)
+    for path, volts, pair in found:
         if volts > RATED_VOLTS:
             print(f"above rating: {path} v{pair} {volts:.3f} V")
-    print(f"stress_v = {stress[0][1]:.4f}")
-
-    clock(vectors)
+    print(f"stress_v = {found[0][1]:.4f}")
 
 
 def node_vectors(vectors, nodes, name):
@@ -98,9 +122,9 @@ def node_vectors(vectors, nodes, name):
     return {label: vectors[key] for label, key in nodes.items()}
 
 
-def excursion(vectors):
+def excursion(vectors, nodes=SAMPLING_NODES, record="function.raw"):
     """Forward bias of the sampling network's junctions: top and x beyond the rails."""
-    nodes = node_vectors(vectors, SAMPLING_NODES, "function.raw")
+    nodes = node_vectors(vectors, nodes, record)
     name, volts, when = worst_excursion(vectors["time"], nodes, vectors["v(vdd)"])
     if volts > 0:
         print(f"rail excursion: {name} {volts:.4f} V beyond a rail at {when * 1e9:.2f} ns")
@@ -212,13 +236,13 @@ def psrr_ac(folder):
         check_operating_point(name, points[name])
 
 
-def step_settling(time, vout):
+def step_settling(time, vout, steps=SETTLING_STEPS, tolerance=SETTLE_TOLERANCE):
     """Settling time of each hold step, printed, and the worst of them."""
     times = []
-    for edge, end in SETTLING_STEPS:
+    for edge, end in steps:
         window = (time >= edge - 1e-9) & (time <= end)
         final = sample_at(time, vout, [end])[0]
-        settled = settle_time(time[window], vout[window], edge, final, SETTLE_TOLERANCE)
+        settled = settle_time(time[window], vout[window], edge, final, tolerance)
         print(f"step at {edge * 1e9:.1f} ns to {final:.4f} V: settled in {settled * 1e9:.2f} ns")
         times.append(settled)
     return worst(times)
@@ -263,6 +287,9 @@ def offset(folder):
 
 def check_operating_point(name, values, min_ms_vgs=MIN_MS_VGS):
     """Refuse a clock-held run whose fixtures missed their target."""
+    missing = [key for key in ("vout", "target") if key not in values]
+    if missing:
+        raise MeasureError(f"operating point {name}: no {' or '.join(missing)} printed")
     error = values["vout"] - values["target"]
     print(f"operating point {name}: vout {values['vout']:.4f} V, target {values['target']:.4f} V")
     if abs(error) > OPERATING_POINT_TOLERANCE:
@@ -282,12 +309,16 @@ def blocks(table, name):
     return parts
 
 
-def loop_gains(folder, count):
+def loop_gains(folder, count, prefix="pm"):
     """Frequency and loop gain of each double-injection pair in turn."""
-    voltages = blocks(read_table(Path(folder) / "pm_voltage.txt", 6), "pm_voltage.txt")
-    currents = blocks(read_table(Path(folder) / "pm_current.txt", 3), "pm_current.txt")
+    voltage_name, current_name = f"{prefix}_voltage.txt", f"{prefix}_current.txt"
+    voltages = blocks(read_table(Path(folder) / voltage_name, 6), voltage_name)
+    currents = blocks(read_table(Path(folder) / current_name, 3), current_name)
     if len(voltages) != count or len(currents) != count:
-        raise MeasureError(f"{count} operating points but {len(voltages)} and {len(currents)} injection sweeps")
+        raise MeasureError(
+            f"{count} operating points but {len(voltages)} and {len(currents)} injection sweeps "
+            f"in {voltage_name} and {current_name}"
+        )
     result = []
     for voltage, current in zip(voltages, currents):
         if voltage.shape[0] != current.shape[0] or not np.allclose(voltage[:, 0], current[:, 0]):
@@ -299,9 +330,9 @@ def loop_gains(folder, count):
     return result
 
 
-def loop_margins(folder, count):
+def loop_margins(folder, count, prefix="pm"):
     """Phase margin and crossover of each double-injection pair in turn."""
-    return [phase_margin(frequency, gain) for frequency, gain in loop_gains(folder, count)]
+    return [phase_margin(frequency, gain) for frequency, gain in loop_gains(folder, count, prefix)]
 
 
 def loop(folder):
@@ -316,32 +347,46 @@ def loop(folder):
     print(f"phase_margin_deg = {worst(margins, larger_is_worse=False):.3f}")
 
 
-def noise_totals(folder, log="run.log"):
-    """Integrated output noise of the track and hold phases in uV, printed with the largest devices."""
+def noise_totals(
+    folder, log="run.log", names=NOISE_POINTS, capacitance=SAMPLING_CAPACITANCE, reference_name="kT/Cs", temp=None
+):
+    """Integrated output noise of the track and hold phases in uV, printed with the largest devices.
+
+    The track phase must lie above the kT/C noise of `capacitance`, which is
+    named `reference_name` in the printout.
+    """
     points = read_operating_points(Path(folder) / log)
-    for name in ("hold", "track"):
+    for name in names:
         if name not in points:
             raise MeasureError(f"no {name} operating point printed")
         check_operating_point(name, points[name])
 
     totals = {}
     for name in ("track", "hold"):
-        vectors = read_raw(Path(folder) / f"noise_{name}.raw")
+        record = f"noise_{name}.raw"
+        vectors = read_raw(Path(folder) / record)
+        missing = [key for key in ("frequency", "onoise_spectrum") if key not in vectors]
+        if missing:
+            raise MeasureError(f"{record} lacks {', '.join(missing)}")
         totals[name] = integrate_density(vectors["frequency"], vectors["onoise_spectrum"], NOISE_LOW_HZ) * 1e6
         print(f"{name} phase: {totals[name]:.2f} uV rms from {NOISE_LOW_HZ:g} Hz, largest contributions:")
         for device, rms in contributions(vectors, low=NOISE_LOW_HZ)[:8]:
             print(f"  {device}: {rms * 1e6:.2f} uV")
 
-    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    reference = ktc_uv(temp, SAMPLING_CAPACITANCE)
-    print(f"kT/Cs at {temp:g} C: {reference:.2f} uV")
+    if temp is None:
+        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    reference = ktc_uv(temp, capacitance)
+    print(f"{reference_name} at {temp:g} C: {reference:.2f} uV")
     if totals["track"] < reference:
-        raise MeasureError("track-phase noise lies below kT/Cs, so a switch's thermal noise is missing")
+        raise MeasureError(f"track-phase noise lies below {reference_name}, so a switch's thermal noise is missing")
     return totals
 
 
 def noise(folder):
-    totals = noise_totals(folder)
+    noise_figures(noise_totals(folder))
+
+
+def noise_figures(totals):
     print(f"track_uv = {totals['track']:.3f}")
     print(f"hold_uv = {totals['hold']:.3f}")
     print(f"noise_uv = {rss(totals['track'], totals['hold']):.3f}")
@@ -363,6 +408,167 @@ def startup(folder):
     print(f"startup_pct = {injection[-1] / final * 100:.4g}")
 
 
+def worst_shift(time, common, vcm, reads):
+    """Output common mode less vcm at each read, and the one of largest magnitude, printed."""
+    shifts = sample_at(time, common - vcm, reads)
+    index = int(np.argmax(np.abs(shifts)))
+    print(
+        f"output common mode {shifts[index] * 1e3:+.3f} mV from vcm at {reads[index] * 1e9:.0f} ns, "
+        f"the largest of {len(reads)} reads"
+    )
+    return float(shifts[index])
+
+
+def diff_function(folder):
+    time, voutp, voutn, vinp, vinn, vcm = read_waveforms(folder, "diff_function.txt", 5)
+    vout = voutp - voutn
+    reads = FIRST_READ + PERIOD * np.arange(2, 10)
+    errors = held_errors(time, vout, vinp - vinn, reads)
+    for read, error in zip(reads, errors):
+        print(f"held at {read * 1e9:.0f} ns: differential error {error * 1e3:+.3f} mV")
+    print(f"max_error_mv = {np.max(np.abs(errors)) * 1e3:.4f}")
+    shift = worst_shift(time, (voutp + voutn) / 2, vcm, reads)
+    print(f"cm_error_mv = {abs(shift) * 1e3:.4f}")
+    span = largest_change(time, vout, valid_windows(reads))
+    print(f"window_mv = {span * 1e3:.4f}")
+
+    vectors = read_raw(Path(folder) / "diff_function.raw")
+    excursion(vectors, DIFF_SAMPLING_NODES, "diff_function.raw")
+    stress(vectors, folder)
+    clock(vectors, prefix="xdut.xcore.", record="diff_function.raw")
+
+
+def diff_sfdr(folder):
+    time, voutp, voutn, _, _ = read_waveforms(folder, "diff_sfdr.txt", 4)
+    positive = sample_at(time, voutp, sfdr_reads())
+    negative = sample_at(time, voutn, sfdr_reads())
+    samples = positive - negative
+    print(f"samples {samples.size}, differential from {samples.min():.4f} to {samples.max():.4f} V")
+
+    # Name the largest spur of each record, as only the difference cancels the even orders
+    for name, record in (("differential", samples), ("voutp", positive), ("voutn", negative)):
+        print(f"{name}: largest spur in bin {spur_bin(record, SFDR_CYCLES)}")
+    print(f"sfdr_db = {sfdr_db(samples, SFDR_CYCLES):.3f}")
+    print(f"sndr_db = {sndr_db(samples, SFDR_CYCLES):.3f}")
+    print(f"sfdr_p_db = {sfdr_db(positive, SFDR_CYCLES):.3f}")
+    print(f"sfdr_n_db = {sfdr_db(negative, SFDR_CYCLES):.3f}")
+
+
+def diff_settling(folder):
+    time, voutp, voutn = read_waveforms(folder, "diff_settling.txt")
+    vout = voutp - voutn
+    settled = step_settling(time, vout)
+    slews = []
+    for edge, end in SETTLING_STEPS:
+        slews.append(slew_time(time, vout, edge, end, SLEW_SKIP))
+        print(f"step at {edge * 1e9:.1f} ns: slewing ends {slews[-1] * 1e9:.2f} ns after the edge")
+    print(f"settle_ns = {settled * 1e9:.3f}")
+    print(f"slew_ns = {worst(slews) * 1e9:.3f}")
+
+
+def diff_cm_step(folder):
+    time, voutp, voutn, vcm = read_waveforms(folder, "diff_cm_step.txt", 3)
+    vout, common = voutp - voutn, (voutp + voutn) / 2
+    settled = step_settling(time, common, CM_STEPS, CM_TOLERANCE)
+
+    # Compare the holds that carry each step with the hold before them
+    reads = FIRST_READ + PERIOD * np.arange(3, 7)
+    held = sample_at(time, vout, reads)
+    changes = held[[1, 3]] - held[0]
+    for read, change in zip(reads[[1, 3]], changes):
+        print(f"held at {read * 1e9:.0f} ns: differential output {change * 1e3:+.3f} mV from the hold before the step")
+    shift = worst_shift(time, common, vcm, reads)
+
+    print(f"cm_settle_ns = {settled * 1e9:.3f}")
+    print(f"diff_change_mv = {np.max(np.abs(changes)) * 1e3:.4f}")
+    print(f"cm_shift_mv = {abs(shift) * 1e3:.4f}")
+
+
+def diff_offset(folder):
+    time, voutp, voutn, vinp, vinn = read_waveforms(folder, "diff_offset.txt", 4)
+    reads = FIRST_READ + PERIOD * np.arange(2, 6)
+    errors = held_errors(time, voutp - voutn, vinp - vinn, reads)
+    print(f"held differential errors {', '.join(f'{e * 1e3:+.3f}' for e in errors)} mV")
+    print(f"offset_mv = {np.mean(errors) * 1e3:.4f}")
+
+
+def level_names(points):
+    """Names of the level operating points, in the order of their numbers."""
+    names = [name for name in points if name.startswith("level")]
+    if not names:
+        raise MeasureError("no level operating point printed")
+    for name in names:
+        if not name[len("level") :].isdigit():
+            raise MeasureError(f"operating point {name} is not numbered")
+    return sorted(names, key=lambda name: int(name[len("level") :]))
+
+
+def diff_loops(folder, kinds):
+    """Worst phase margin of each loop kind over the level operating points."""
+    points = read_operating_points(Path(folder) / "run.log")
+    for name in sorted(points):
+        check_operating_point(name, points[name])
+    levels = level_names(points)
+    for kind, figure in kinds.items():
+        margins = []
+        for level, (margin, crossover) in zip(levels, loop_margins(folder, len(levels), kind)):
+            print(f"loop {kind} at {level}: margin {margin:.2f} deg at {crossover / 1e6:.1f} MHz")
+            margins.append(margin)
+        print(f"{figure} = {worst(margins, larger_is_worse=False):.3f}")
+
+
+def diff_pm_hold(folder):
+    diff_loops(folder, HOLD_LOOPS)
+
+
+def diff_stage1(folder):
+    diff_loops(folder, STAGE1_LOOPS)
+
+
+def diff_pm_track(folder):
+    diff_loops(folder, TRACK_LOOPS)
+
+
+def signoff_temp():
+    """Temperature of the run in C."""
+    text = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        temp = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP {text!r} is not a temperature") from None
+    if not np.isfinite(temp):
+        raise MeasureError(f"SIGNOFF_TEMP {text!r} is not a temperature")
+    return temp
+
+
+def diff_noise(folder):
+    # Judge the track phase against kT/C of the two sampling capacitors in series
+    totals = noise_totals(
+        folder,
+        names=DIFF_NOISE_POINTS,
+        capacitance=SAMPLING_CAPACITANCE / 2,
+        reference_name="kT/(Cs/2)",
+        temp=signoff_temp(),
+    )
+    noise_figures(totals)
+
+
+def diff_psrr(folder):
+    time, voutp, voutn = read_waveforms(folder, "diff_psrr.txt")
+    samples = sample_at(time, voutp - voutn, sfdr_reads())
+    ripple_bin, supply, held, rejection = ripple_rejection(samples, supply_samples(folder))
+    frequency = ripple_bin / (samples.size * PERIOD)
+    print(f"samples {samples.size}, differential from {samples.min():.4f} to {samples.max():.4f} V")
+    print(f"ripple in bin {ripple_bin} ({frequency / 1e6:.5f} MHz or its alias), {supply * 1e3:.3f} mV on vdd")
+    print(f"ripple_bin = {ripple_bin}")
+    print(f"held_uv = {held * 1e6:.3f}")
+    print(f"rejection_db = {rejection:.3f}")
+
+
+def diff_stress(folder):
+    stress(read_raw(Path(folder) / "diff_stress.raw"), folder)
+
+
 BENCHES = {
     "function": function,
     "sfdr": sfdr,
@@ -377,6 +583,17 @@ BENCHES = {
     "vbp_filter": vbp_filter,
     "psrr": psrr,
     "psrr_ac": psrr_ac,
+    "diff_function": diff_function,
+    "diff_sfdr": diff_sfdr,
+    "diff_settling": diff_settling,
+    "diff_cm_step": diff_cm_step,
+    "diff_offset": diff_offset,
+    "diff_pm_hold": diff_pm_hold,
+    "diff_pm_track": diff_pm_track,
+    "diff_stage1": diff_stage1,
+    "diff_noise": diff_noise,
+    "diff_psrr": diff_psrr,
+    "diff_stress": diff_stress,
 }
 
 

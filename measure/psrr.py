@@ -81,3 +81,21 @@ def ripple_spurs(samples, cycles, ripples):
         held = amplitude(spur)
         results.append((bin, held, 10 * math.log10(spur / signal), 20 * math.log10(supply / held)))
     return results
+
+
+def ripple_rejection(held, supply):
+    """Rejection of a supply ripple on held samples of a constant input.
+
+    `held` and `supply` are samples at the same instants. Returns the
+    ripple's bin, its peak amplitude on the supply and on the held output
+    in V, and the rejection in dB.
+    """
+    held = np.asarray(held, dtype=float)
+    if held.shape != np.asarray(supply).shape:
+        raise MeasureError(f"{held.size} held samples but {np.asarray(supply).size} supply samples")
+    ripple, supply_amplitude = supply_ripple(supply)
+    power = power_spectrum(held)
+    if power[ripple] <= 0:
+        raise MeasureError(f"no power in the ripple's bin {ripple}, so the rejection can't be read")
+    held_amplitude = amplitude(power[ripple])
+    return ripple, supply_amplitude, held_amplitude, 20 * math.log10(supply_amplitude / held_amplitude)

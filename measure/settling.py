@@ -65,3 +65,43 @@ def tail_drift(time, value, at, end):
     if final == 0:
         raise MeasureError("the final value is zero")
     return float((early - final) / final)
+
+
+def slew_time(time, value, start, end, skip=0.0):
+    """Time from `start` until the slope of `value` first falls below half its peak.
+
+    The peak is the largest slope magnitude between `start + skip` and
+    `end`, and only slopes after it are read. Each slope is taken over one
+    interval of the record and placed at its middle.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional records")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the record")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three samples between {start:g} and {end:g} s")
+    times, values = time[inside], value[inside]
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("time does not increase")
+
+    slope = np.abs(np.diff(values) / np.diff(times))
+    middle = (times[1:] + times[:-1]) / 2
+    after = np.nonzero(middle >= start + skip)[0]
+    if after.size < 2:
+        raise MeasureError(f"fewer than two slopes after {start + skip:g} s")
+    peak = int(after[0] + np.argmax(slope[after]))
+    if slope[peak] == 0:
+        raise MeasureError(f"the waveform is flat from {start:g} to {end:g} s")
+    half = slope[peak] / 2
+    below = np.nonzero(slope[peak:] < half)[0]
+    if below.size == 0:
+        raise MeasureError(f"the waveform still slews at {end:g} s")
+
+    # Interpolate the crossing of half the peak between interval middles
+    index = peak + below[0]
+    s0, s1 = slope[index - 1], slope[index]
+    crossing = middle[index - 1] + (middle[index] - middle[index - 1]) * (s0 - half) / (s0 - s1)
+    return crossing - start

@@ -66,3 +66,11 @@ def sndr_db(samples, cycles):
     if noise <= 0:
         raise MeasureError("record has no noise or distortion at all; it is not a measured signal")
     return 10 * math.log10(signal / noise)
+
+
+def spur_bin(samples, cycles):
+    """Bin of the largest spur other than DC and the tone."""
+    _, rest = _split(samples, cycles)
+    if rest.max() <= 0:
+        raise MeasureError("record has no spur at all; it is not a measured signal")
+    return int(np.argmax(rest))

@@ -1,9 +1,18 @@
 #!/usr/bin/env bash
 # Sign-off of every configuration
-# Usage: scripts/signoff_all.sh MAIN_CONFIG [OTHER_CONFIG ...]
+# Usage: scripts/signoff_all.sh LARGE_CONFIG ... -- OTHER_CONFIG ...
 set -uo pipefail
-main=$1
-shift
+large=()
+while [ $# -gt 0 ] && [ "$1" != "--" ]; do
+	large+=("$1")
+	shift
+done
+[ $# -gt 0 ] && shift
+others=("$@")
+if [ ${#large[@]} -eq 0 ]; then
+	echo "usage: scripts/signoff_all.sh LARGE_CONFIG ... -- OTHER_CONFIG ..." >&2
+	exit 2
+fi
 mkdir -p build/logs
 
 # Run one configuration, timed
@@ -18,17 +27,20 @@ run_config() {
 	echo "== signoff run $config: finished"
 }
 
-# Run the main configuration on every core and the others in turn beside it
-# Its fault phase leaves most cores idle, and the drawn blocks' runs are short.
-run_config "$main" "$(nproc)" &
-for config in "$@"; do
+# Run the large configurations side by side, each offered every core, and the others in turn beside them
+# Each run is one ngspice thread, so the large configurations share the cores between them, and
+# their fault phases and slow last runs leave cores that the other fills.
+for config in "${large[@]}"; do
+	run_config "$config" "$(nproc)" &
+done
+for config in "${others[@]}"; do
 	run_config "$config" 2
 done
 wait
 
 # Print each log and judge its verdict
 status=0
-for config in "$main" "$@"; do
+for config in "${large[@]}" "${others[@]}"; do
 	name=$(basename "$config" .toml)
 	echo "== signoff run $config"
 	cat "build/logs/signoff-$name.log"
@@ -39,8 +51,11 @@ for config in "$main" "$@"; do
 	[ "$(cat "build/logs/signoff-$name.status" 2>/dev/null)" = 0 ] || status=1
 done
 
-# Print the times of every configuration and of the main one's benches
+# Print the times of every configuration and of the large ones' benches
 echo "== run times"
 cat build/logs/signoff-*.time
-python3 -m measure.runtime "build/signoff/$(basename "$main" .toml)" || status=1
+for config in "${large[@]}"; do
+	echo "== bench times of $config"
+	python3 -m measure.runtime "build/signoff/$(basename "$config" .toml)" || status=1
+done
 exit $status

@@ -63,7 +63,7 @@ def test_contributions_take_each_device_once():
         contributions({"frequency": frequency})
 
 
-def write_injections(folder, frequency, gain, pole1, pole2):
+def write_injections(folder, frequency, gain, pole1, pole2, prefix="pm"):
     """Injection files of a unilateral loop driven by an ideal transconductor."""
     s = 2j * np.pi * frequency
     y11 = np.full_like(s, 1e-9)
@@ -73,9 +73,9 @@ def write_injections(folder, frequency, gain, pole1, pole2):
     load = driver + 1
     current = (y11 + y12) / (y11 + y12 + y22)
     columns = [frequency, driver.real, driver.imag, frequency, load.real, load.imag]
-    with open(folder / "pm_voltage.txt", "a") as voltage_file:
+    with open(folder / f"{prefix}_voltage.txt", "a") as voltage_file:
         np.savetxt(voltage_file, np.column_stack(columns))
-    with open(folder / "pm_current.txt", "a") as current_file:
+    with open(folder / f"{prefix}_current.txt", "a") as current_file:
         np.savetxt(current_file, np.column_stack([frequency, current.real, current.imag]))
     return y12 / (y11 + y22)
 
@@ -99,6 +99,22 @@ def test_loop_margins_refuse_a_missing_or_short_injection(tmp_path):
     (tmp_path / "pm_current.txt").unlink()
     with pytest.raises(MeasureError, match="no such"):
         loop_margins(tmp_path, 1)
+
+
+def test_loop_margins_read_the_files_of_their_prefix(tmp_path):
+    frequency = np.logspace(3, 10, 561)
+    write_injections(tmp_path, frequency, 1000.0, 1e5, 150e6)
+    write_injections(tmp_path, frequency, 1000.0, 1e5, 40e6, prefix="cm")
+    (default,) = loop_margins(tmp_path, 1)
+    (named,) = loop_margins(tmp_path, 1, "cm")
+    assert default[0] > named[0] + 15
+    with pytest.raises(MeasureError, match="stage1_voltage.txt: no such"):
+        loop_margins(tmp_path, 1, "stage1")
+
+
+def test_operating_point_check_refuses_a_missing_value():
+    with pytest.raises(MeasureError, match="no target"):
+        check_operating_point("level0", {"vout": 1.65})
 
 
 def test_startup_settles_after_the_ramp(tmp_path, monkeypatch, capsys):

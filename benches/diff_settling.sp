@@ -1,0 +1,42 @@
+Differential settling: 1.6 V hold steps
+.param fs_period=250n
+
+* Device under test
+.include ip/daetrackhold_diff.spice
+Xdut vinp vinn vcm clk voutp voutn vdd 0 daetrackhold_diff
+XCLP voutp 0 cap_cmim w=25.8u l=25.8u
+XCLN voutn 0 cap_cmim w=25.8u l=25.8u
+
+* Supply, common mode and clock
+Vdd vdd 0 {vdd}
+Vcm cm_source 0 1.65
+Rcm cm_source vcm 50
+Vclk clk_source 0 PULSE(0 {vdd} 50n 200p 200p 49.8n {fs_period})
+Rclk clk_source clk 50
+
+* Hold steps to +1.6 V and to -1.6 V, each from zero in track
+* The inputs move only at the start of a track phase, so no step couples into a hold being measured.
+Vinp inp_source 0 PWL(0 1.65 301n 1.65 301.2n 2.45 551n 2.45 551.2n 0.85)
+Rinp inp_source vinp 50
+Vinn inn_source 0 PWL(0 1.65 301n 1.65 301.2n 0.85 551n 0.85 551.2n 2.45)
+Rinn inn_source vinn 50
+
+* Start both x nodes at common mode
+* The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
+.ic v(xdut.xcore.xp)=1.65 v(xdut.xcore.xn)=1.65
+
+* Start the control node at the refresh's steady state
+* The resistor sets it at the operating point, and its time constant of milliseconds leaves the transient to the refresh.
+Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
+
+* Transient at the single-ended settling bench's largest step
+.param max_step=0.25n
+.tran 0.05n 800n 0 {max_step}
+
+.control
+save v(voutp) v(voutn)
+run
+wrdata diff_settling.txt v(voutp) v(voutn)
+.endc
+.end
