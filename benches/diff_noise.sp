@@ -34,9 +34,10 @@ Lxp xdut.xcore.xp xfixp 1e3
 Lxn xdut.xcore.xn xfixn 1e3
 
 * Hold both boosted gates at their track level, discharged at first
-Lgatep xdut.xcore.xinputp.boost gatep_fix 1e6
+* The boosted node floats in track, so 1 Gohm sets it at the operating point and leaves the transient undisturbed.
+Rgatep xdut.xcore.xinputp.boost gatep_fix 1e9 noisy=0
 Vgatep gatep_fix 0 0
-Lgaten xdut.xcore.xinputn.boost gaten_fix 1e6
+Rgaten xdut.xcore.xinputn.boost gaten_fix 1e9 noisy=0
 Vgaten gaten_fix 0 0
 
 * Tie the control node to the refresh's steady state

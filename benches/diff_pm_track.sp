@@ -39,10 +39,11 @@ Iinjectp 0 voutp DC 0 AC 0
 Iinjectn 0 voutn DC 0 AC 0
 
 * Hold both boosted gates at their track level
-* The sources start at 0 V, the discharged level of the hold phase, so the transient below runs undisturbed.
-Lgatep xdut.xinputp.boost gatep_fix 1e6
+* The boosted node floats in track, so 1 Gohm sets it at the operating point. The sources start at
+* 0 V, the discharged level of the hold phase, and the resistors leave the transient undisturbed.
+Rgatep xdut.xinputp.boost gatep_fix 1e9 noisy=0
 Vgatep gatep_fix 0 0
-Lgaten xdut.xinputn.boost gaten_fix 1e6
+Rgaten xdut.xinputn.boost gaten_fix 1e9 noisy=0
 Vgaten gaten_fix 0 0
 
 * Tie the control node to the refresh's steady state

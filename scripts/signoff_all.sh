@@ -15,23 +15,25 @@ if [ ${#large[@]} -eq 0 ]; then
 fi
 mkdir -p build/logs
 
-# Run one configuration, timed
+# Run one configuration, timed, at a given niceness
 run_config() {
-	local config=$1 cores=$2 name
+	local config=$1 cores=$2 niceness=${3:-0} name
 	name=$(basename "$config" .toml)
 	rm -f "build/logs/signoff-$name".*
-	echo "== signoff run $config: started on $cores cores"
+	echo "== signoff run $config: started on $cores cores at niceness $niceness"
 	local TIMEFORMAT="$name: %R s wall, %U s user, %S s system"
-	{ time signoff run "$config" -j "$cores" >"build/logs/signoff-$name.log" 2>&1; } 2>"build/logs/signoff-$name.time"
+	{ time nice -n "$niceness" signoff run "$config" -j "$cores" >"build/logs/signoff-$name.log" 2>&1; } 2>"build/logs/signoff-$name.time"
 	echo "$?" >"build/logs/signoff-$name.status"
 	echo "== signoff run $config: finished"
 }
 
 # Run the large configurations side by side, each offered every core, and the others in turn beside them
-# Each run is one ngspice thread, so the large configurations share the cores between them, and
-# their fault phases and slow last runs leave cores that the other fills.
+# The first one runs at normal priority and the later ones niced, so that they fill the cores
+# that its slow last runs and its fault phase leave idle instead of slowing its runs.
+niceness=0
 for config in "${large[@]}"; do
-	run_config "$config" "$(nproc)" &
+	run_config "$config" "$(nproc)" "$niceness" &
+	niceness=10
 done
 for config in "${others[@]}"; do
 	run_config "$config" 2
