@@ -56,8 +56,8 @@ DIFF_SAMPLING_NODES = {
     "xn": "v(xdut.xcore.xn)",
 }
 CM_STEPS = ((500.1e-9, 548e-9), (700.1e-9, 748e-9))
-# The feedback switches' connection kick, which is steeper than slewing
-SLEW_SKIP = 2e-9
+# The feedback switches' connection kick, steeper than slewing, within 1.5 ns of the first movement
+SLEW_SKIP = 1.5e-9
 CM_TOLERANCE = 1e-3
 HOLD_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
 STAGE1_LOOPS = {"stage1": "stage1_margin_deg"}

@@ -70,9 +70,10 @@ def tail_drift(time, value, at, end):
 def slew_time(time, value, start, end, skip=0.0):
     """Time from `start` until the slope of `value` first falls below half its peak.
 
-    The peak is the largest slope magnitude between `start + skip` and
-    `end`, and only slopes after it are read. Each slope is taken over one
-    interval of the record and placed at its middle.
+    The peak is the largest slope magnitude from `skip` after the waveform
+    first moves by 5 % of its step until `end`, and only slopes after it are
+    read. Each slope is taken over one interval of the record and placed at
+    its middle.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -87,9 +88,13 @@ def slew_time(time, value, start, end, skip=0.0):
     if np.any(np.diff(times) <= 0):
         raise MeasureError("time does not increase")
 
+    step = values[-1] - values[0]
+    moved = np.nonzero(np.abs(values - values[0]) > 0.05 * abs(step))[0]
+    if step == 0 or moved.size == 0:
+        raise MeasureError(f"the waveform is flat from {start:g} to {end:g} s")
     slope = np.abs(np.diff(values) / np.diff(times))
     middle = (times[1:] + times[:-1]) / 2
-    after = np.nonzero(middle >= start + skip)[0]
+    after = np.nonzero(middle >= times[moved[0]] + skip)[0]
     if after.size < 2:
         raise MeasureError(f"fewer than two slopes after {start + skip:g} s")
     peak = int(after[0] + np.argmax(slope[after]))

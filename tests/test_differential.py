@@ -283,7 +283,11 @@ def test_slew_time_skips_the_edge_kick():
     kick = np.clip((time - 10.02 * NS) / (0.5 * NS), 0, 1) * 0.1
     value = slewed(time, 10.02 * NS, 0.0, 1.0, RATE, TAU) + kick
     assert slew_time(time, value, 10.02 * NS, 90 * NS) == pytest.approx(0.5 * NS, abs=0.1 * NS)
-    assert slew_time(time, value, 10.02 * NS, 90 * NS, 2 * NS) == pytest.approx(7 * NS + TAU * math.log(2), abs=0.02 * NS)
+    assert slew_time(time, value, 10.02 * NS, 90 * NS, 1.5 * NS) == pytest.approx(7 * NS + TAU * math.log(2), abs=0.02 * NS)
+
+    # Delay the kick and the ramp by 2 ns, as a late clock does
+    late = np.interp(time - 2 * NS, time, value)
+    assert slew_time(time, late, 10.02 * NS, 90 * NS, 1.5 * NS) == pytest.approx(9 * NS + TAU * math.log(2), abs=0.05 * NS)
 
 
 def test_slew_time_refuses_a_flat_or_missing_record():
