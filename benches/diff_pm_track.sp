@@ -48,8 +48,9 @@ Vgaten gaten_fix 0 0
 
 * Tie the control node to the refresh's steady state
 * It has no DC path while the clock is held, so the operating point would put it at a rail.
-* Vtrim moves the tie onto the common mode of the clocked run, which the charge of the
-* refresh switches shifts by some millivolts.
+* Vtrim moves the tie onto the common mode of the clocked run. The 1 Tohm shunt that the
+* simulator options put on every node pulls the tied nodes and moves the held common mode by
+* up to about 12 mV. The post refuses a trim above 20 mV.
 Bcmfb cmfb_ideal 0 V = v(xdut.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Vtrim cmfb_target cmfb_ideal 0
 Rcmfb cmfb_target cmfb 1e9 noisy=0

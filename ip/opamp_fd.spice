@@ -25,9 +25,11 @@ XCSP n1p cmmid cap_cmim w=18.2u l=18.2u                ; matches XCSN
 * second stages, half of each source under common-mode control
 XM6P outp n1p vss vss sg13_hv_nmos w=74.76u l=1u ng=28 ; 28 XM11 fingers, 560 uA at Vgs3 and 600 uA at its higher Vds
 XM6N outn n1n vss vss sg13_hv_nmos w=74.76u l=1u ng=28 ; matches XM6P
-XM7P outp vbpf vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; 15 bias units, fixed half of 600 uA
-XM7N outn vbpf vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; matches XM7P
-XM8P outp cmfb vdd vdd sg13_hv_pmos w=112.5u l=0.5u ng=30 ; controlled half, short for gm over gate charge, narrowed to 300 uA at vbpf
+* Put both source halves under common-mode control. With a fixed half, an input common mode
+* near vdd cuts off the pair, n1 falls to its clamp and the fixed half holds both outputs at vdd.
+XM7P outp cmfb vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; 15 bias units, 300 uA at vbpf
+XM7N outn cmfb vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; matches XM7P
+XM8P outp cmfb vdd vdd sg13_hv_pmos w=112.5u l=0.5u ng=30 ; short for gm over gate charge, narrowed to 300 uA at vbpf
 XM8N outn cmfb vdd vdd sg13_hv_pmos w=112.5u l=0.5u ng=30 ; matches XM8P
 XCOD outp outn cap_cmim w=25.2u l=25.2u                ; 0.95 pF across the outputs, 1.9 pF to each for the difference and none for the common mode
 

@@ -37,6 +37,8 @@ SETTLE_TOLERANCE = 0.4e-3
 SETTLE_LIMIT = 40e-9
 SETTLING_STEPS = ((350.1e-9, 548e-9), (600.1e-9, 798e-9))
 OPERATING_POINT_TOLERANCE = 10e-3
+# Largest trim that a common-mode tie may need to reach the clocked run
+TRIM_LIMIT = 20e-3
 MIN_MS_VGS = 2.0
 SAMPLING_CAPACITANCE = 2.5e-12
 NOISE_LOW_HZ = 1e6
@@ -294,6 +296,10 @@ def check_operating_point(name, values, min_ms_vgs=MIN_MS_VGS):
     print(f"operating point {name}: vout {values['vout']:.4f} V, target {values['target']:.4f} V")
     if abs(error) > OPERATING_POINT_TOLERANCE:
         raise MeasureError(f"operating point {name}: vout is {error * 1e3:+.1f} mV from its target")
+    if "trim" in values:
+        print(f"operating point {name}: tie trimmed by {values['trim'] * 1e3:+.2f} mV")
+        if abs(values["trim"]) > TRIM_LIMIT:
+            raise MeasureError(f"operating point {name}: the tie needed {values['trim'] * 1e3:+.1f} mV of trim")
     if "ms_vgs" in values:
         print(f"operating point {name}: Ms Vgs {values['ms_vgs']:.3f} V")
         if values["ms_vgs"] < min_ms_vgs:
@@ -565,6 +571,17 @@ def diff_psrr(folder):
     print(f"rejection_db = {rejection:.3f}")
 
 
+def diff_recovery(folder):
+    time, voutp, voutn, vinp, vinn, vcm = read_waveforms(folder, "diff_recovery.txt", 5)
+    reads = FIRST_READ + PERIOD * np.arange(0, 10)
+    errors = held_errors(time, voutp - voutn, vinp - vinn, reads)
+    shifts = sample_at(time, (voutp + voutn) / 2 - vcm, reads)
+    for read, error, shift in zip(reads, errors, shifts):
+        print(f"held at {read * 1e9:.0f} ns: differential error {error * 1e3:+.3f} mV, common mode {shift * 1e3:+.3f} mV from vcm")
+    print(f"recovery_error_mv = {abs(errors[-1]) * 1e3:.4f}")
+    print(f"recovery_cm_mv = {abs(shifts[-1]) * 1e3:.4f}")
+
+
 def diff_stress(folder):
     stress(read_raw(Path(folder) / "diff_stress.raw"), folder)
 
@@ -594,6 +611,7 @@ BENCHES = {
     "diff_noise": diff_noise,
     "diff_psrr": diff_psrr,
     "diff_stress": diff_stress,
+    "diff_recovery": diff_recovery,
 }
 
 

@@ -441,6 +441,10 @@ def test_loops_refuse_a_count_mismatch_or_a_missed_point(tmp_path, monkeypatch):
     assert main(["post", "diff_pm_hold"]) == 1
     log.write_text(text.replace("target 1.65", ""))
     assert main(["post", "diff_pm_hold"]) == 1
+    log.write_text(text.replace("target 1.65", "target 1.65 trim 0.012"))
+    assert main(["post", "diff_pm_hold"]) == 0
+    log.write_text(text.replace("target 1.65", "target 1.65 trim -0.025"))
+    assert main(["post", "diff_pm_hold"]) == 1
     log.write_text(text)
     (tmp_path / "cm_current.txt").unlink()
     assert main(["post", "diff_pm_hold"]) == 1
@@ -601,3 +605,35 @@ def test_stress_fails_without_its_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_function(tmp_path)
     assert main(["post", "diff_stress"]) == 1
+
+
+# Recovery from the state with the pair cut off
+
+def write_recovery(folder, final_error_mv, final_shift_mv):
+    """Outputs that start at vdd and settle onto 0.8 V plus an error, around vcm plus a shift."""
+    time = np.arange(0, 1060 * NS, 0.5 * NS)
+    decay = np.exp(-time / (50 * NS))
+    vout = 0.8 + final_error_mv * 1e-3 - 0.8 * decay
+    common = VCM + final_shift_mv * 1e-3 + (3.3 - VCM) * decay
+    ones = np.ones_like(time)
+    save(folder / "diff_recovery.txt", time, common + vout / 2, common - vout / 2,
+         (VCM + 0.4) * ones, (VCM - 0.4) * ones, VCM * ones)
+
+
+@pytest.mark.parametrize("error_mv, shift_mv", [(1.5, -6.0), (-6.0, 1.5)])
+def test_recovery_reads_the_last_hold(tmp_path, monkeypatch, capsys, error_mv, shift_mv):
+    print(f"running the recovery post with a final error of {error_mv} mV and a shift of {shift_mv} mV")
+    write_recovery(tmp_path, error_mv, shift_mv)
+    found, text = post(tmp_path, "diff_recovery", monkeypatch, capsys)
+    assert found["recovery_error_mv"] == pytest.approx(abs(error_mv), abs=0.01)
+    assert found["recovery_cm_mv"] == pytest.approx(abs(shift_mv), abs=0.01)
+    assert "held at 148 ns: differential error -" in text
+
+
+def test_recovery_fails_on_a_missing_or_short_record(tmp_path, monkeypatch):
+    print("running the recovery post on a missing and a short record")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "diff_recovery"]) == 1
+    time = np.arange(0, 500 * NS, 0.5 * NS)
+    save(tmp_path / "diff_recovery.txt", time, time, time, time, time, time)
+    assert main(["post", "diff_recovery"]) == 1
