@@ -29,7 +29,7 @@ FIXED_RZ := -D opamp=benches/fixtures/opamp_fixed_rz.spice
 # Sides of 36.46 um make the load 2 pF at tt
 TWO_PF := --at load_side=36.46u
 
-.PHONY: all setup layout model typical diff_typical test pytest signoff $(BENCHES) clean diff_stress crossings overrange vbp_filter stress zero_tracking zero_compare psrr plots zero_plot steps
+.PHONY: all setup layout model typical diff_typical test pytest signoff $(BENCHES) clean diff_stress diff_powerup crossings overrange vbp_filter stress zero_tracking zero_compare psrr plots zero_plot steps
 
 all: typical
 
@@ -150,6 +150,11 @@ steps: setup layout
 stress: setup
 	sweeps/run.sh $(CONFIG) $(SWEEPS)/stress $(SWEEP_JOBS) "" $(foreach corner,$(CORNERS),function:$(corner))
 	@grep -h "above rating\|stress_v" $(SWEEPS)/stress/function_*/spec/function/*/post.log
+
+# Power the differential track-and-hold up from a 10 us supply ramp with everything running
+diff_powerup: setup layout
+	sweeps/run.sh sweeps/diff_powerup.toml $(SWEEPS)/diff_powerup $(SWEEP_JOBS) "" \
+		$(foreach corner,$(CORNERS),diff_powerup:$(corner))
 
 # List the device stress of the differential track-and-hold with each input at its limit
 diff_stress: setup layout

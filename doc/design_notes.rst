@@ -1134,3 +1134,135 @@ layout for ``make psrr`` and on the schematic at tt for the path runs.
      - The AC testbench prints the two phases apart. The hold-phase gain
        times 2 sin(pi f 47 ns) predicts the op-amp's part within 0.3 dB of
        the transient.
+
+Differential mode
+-----------------
+
+The figures below come from ``signoff sim`` runs of the differential
+configuration (``signoff/daetrackhold_diff.toml``) made while the first cut was
+built. They simulate the schematics of ``opamp_fd`` and ``clock_drivers`` with
+the drawn leaves (bias, clock generator, bootstrapped switches and sampling
+switches) from their extractions. The figures of the final design are in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The output common mode sat 21.5 mV below vcm at tt, close to the
+       25 mV row.
+     - XM6 with 30 fingers at Vgs3 carried more than the 600 uA of XM7 and
+       XM8, because its drain sits at 1.65 V against 1.0 V on XM3.
+     - XM6 has 28 fingers of the replica's XM11 finger. The output common
+       mode is 2.2 mV from vcm at tt and 12.8 mV at ss_cold.
+   * - The output common mode took 44.6 ns to come back within 1 mV after
+       the input common-mode step (tt), against 40 ns.
+     - Every phase edge with a large differential step kicks the output
+       common mode by 70 to 110 mV, because slewing steers the pair and
+       moves the first stage's common mode. The common-mode loop crossed
+       over at only 8.4 MHz, since the 1.5 pF of sense and refresh
+       capacitors drive about 3.5 pF of XM8 gates.
+     - XM8 at L = 0.5 um, which gives the same gm for a quarter of the gate
+       charge, and the output capacitor moved across the two outputs, where
+       it loads the difference only. Crossover 19.9 MHz, step 35.2 ns at tt
+       and 38.5 ns at ss_hot. XM8 at 150 um put the output common mode
+       37 mV high, so it is 112.5 um. The whole of M7 under control at
+       L = 0.5 um stopped its transients at the first step and was dropped.
+   * - The track-phase margin was 47.0 deg at tt with the single-ended pair
+       (250 um) at 300 uA.
+     - Twice the current raised gm1 and the unity-gain crossover.
+     - The pair is 125 um, which keeps gm1 near the single-ended pair's:
+       52.9 deg at tt and 48.7 deg at ss_hot. With 250 um and the final
+       output stage, ss_hot read 43.0 deg.
+   * - Every transient with a 1 GH inductor from the common-mode tie to cmfb
+       stopped with "timestep too small" within its first picoseconds.
+     - At the first time steps the inductor's branch equation carries
+       coefficients near 1e18 and leaves the matrix ill-conditioned.
+     - The tie is a noiseless 1 Gohm resistor. Its time constant of
+       milliseconds leaves the running circuit to the refresh.
+   * - The clock-held operating points of the loop-gain and noise benches
+       put both outputs at 3.29 V with the input pair cut off, also with
+       nodesets at the running state.
+     - With each x tied to its own output (through a fixture in hold, by the
+       bottom-plate switch in track), the input pair closes a common-mode
+       loop with a second solution, whose tail sits at vdd.
+     - The fixtures hold each x at vcm plus its half of the output
+       difference, which fixes x's common mode and leaves the differential
+       loop to the circuit.
+   * - The held operating point's output common mode was 10 to 11 mV from the
+       clocked run's, just beyond the 10 mV check.
+     - The 1 Tohm shunt that the simulator options (``rshunt``) put on every
+       node pulls the nodes behind the 1 Gohm ties by 0.1 %. Without the
+       shunt the two agree within 0.3 mV (design review, D10). The first
+       reading blamed the refresh switches' charge.
+     - A trim source in the tie moves it onto the clocked run's common mode
+       before the clock is held. The trim is printed with the operating point
+       and the post refuses one above 20 mV, so a tie cannot trim a dead
+       op-amp into the check.
+   * - Short transients of the clock-held benches stopped at their first
+       steps at some corners and not at others.
+     - The operating point of those benches is hard, and the clock
+       generator's keeper pairs could settle midway and flip at the first
+       step. A print step of 0.1 ns also started the run with very small
+       steps.
+     - The keeper nodes start in their hold state (``.ic``), and the short
+       transients use a 1 ns print step.
+   * - The noise bench wrote the wrong plots.
+     - The extra operating points shifted ngspice's plot numbers.
+     - It writes ``setplot previous`` after each noise analysis.
+   * - A 10 us supply ramp with vcm and the inputs present, and an input
+       common mode dipping to 1.05 V at ss_hot, left both outputs at vdd for
+       good (design review, D6).
+     - With x's common mode near vdd the input pair is cut off, n1 falls to
+       its clamp and the fixed half of each second-stage source (XM7, gate on
+       vbpf) holds the output at vdd. In track each x joins its output, which
+       keeps the pair off, and the common-mode feedback can only turn off XM8.
+     - XM7's gates move to cmfb, so the whole source is under common-mode
+       control. The bench ``diff_recovery`` starts with both outputs, both x
+       nodes and cmfb at vdd. Before the fix it held 0.80 V of error and the
+       common mode 1.64 V high at tt; after it, 2.05 mV and 15.7 mV worst in
+       the tenth hold. The output common mode of the function bench fell
+       from 12.8 to 5.6 mV worst.
+   * - clk to the last phase reads 2.13 ns at ss_hot at the differential top,
+       against 2 ns.
+     - The drawn clock generator reaches its own phi1 1.88 ns after clk at
+       ss_hot even with the light load of the final drivers, and one
+       inverter adds the rest.
+     - Not met. Six attempts at ss_hot, with the gap at ff_cold beside them:
+       phi1 and phi2 inverters of 12/30 um 2.130 ns (0.417 ns), 24/60 um
+       2.337 ns (0.464 ns), 6/15 um 2.100 ns (0.354 ns), 4/10 um 2.162 ns
+       (0.318 ns), 8/20 um 2.093 ns (0.379 ns), and phi1 and phi2 straight
+       from the generator with no driver 2.225 ns (0.390 ns). The 8/20 um
+       inverters are kept. A clock generator with a shorter internal chain
+       is the remaining fix. The row is on the pending list.
+   * - At ss_hot the first-stage loop bench reads a return ratio of -70 at
+       1 kHz, so no margin is read.
+     - At 3.0 V the tail device XM5 is at the edge of saturation (0.41 V
+       across it, tail at 2.59 V). The output common mode reaches x through
+       Cs in hold and moves the tail, which changes the load current and the
+       second stage's current in the direction that moves the output further.
+       The break between the sense mid-point and the load gates sees that
+       positive path together with its own loop. A 250 um pair did not
+       change the sign.
+     - Open, on the pending list. The transient benches at ss_hot settle
+       (common-mode step 38.5 ns, settling 28.5 ns).
+
+The stress run of the review's case D5 (``make diff_stress`` on commit
+59cbce3, ff_cold, each input at 2.45 V in turn with the input common mode at
+1.75 V, then at 1.55 V) put the boosted gates at 5.62 V and the protection
+device's Vds at 3.23 V against its 3.3 V rating. The largest device voltage,
+3.77 V, is the clock generator's keeper overshoot already listed for the
+single-ended design (``stress_overshoot``). The power-up case of the design
+review (D6) was run with ``make diff_powerup`` on the circuits of commit
+47f3aaa: a 10 us supply ramp from 0 V with vcm, both inputs (0.8 V
+differential) and the clock present from the start, judged in the tenth hold
+after the ramp. tt, ss_hot and ss_cold ran with a largest time step of 1 ns
+and read 1.85, 1.93 and 1.70 mV of differential error with the output common
+mode 3.06, 2.59 and 2.42 mV from vcm. At ff_cold that step stopped the run at
+4.65 us, inside the ramp, with "timestep too small", so the testbench now
+takes 0.5 ns, with which ff_cold read 2.05 mV and 5.23 mV. Before the fix of
+D6 the reviewer's own runs of this case stayed with both outputs at vdd at tt
+and ss_cold.

@@ -137,3 +137,177 @@ Findings
        at tt). ``tests/test_model.py`` checks that the term gives its second
        harmonic to 0.1 dB. The planted fault ``input_switch_narrow`` narrows
        Ms tenfold and fails ``model_sfdr``.
+
+Differential mode
+-----------------
+
+The plan of the differential mode was reviewed in the same way before its first
+cut, by one reviewer who saw the specification, both plans and the
+single-ended netlists. Its five findings went into the plan. The figures in
+the last column come from the clean-clone CI run of commit 47f3aaa, with the
+op-amp and the final clock drivers as schematics and the drawn leaves from
+their extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - With current-source loads each side's Cc draws at most I5/2, so with
+       the single-ended I5 (243 uA at ss_cold) each side slews at 32 V/us and
+       the 1.6 V differential step settles in about 46 ns.
+     - high
+     - I5 is 600 uA (30 bias units), and the pair keeps gm1 near the
+       single-ended one at more overdrive (125 um at 300 uA).
+     - ``diff_settling`` at every corner prints the slewing time of each
+       step, 10.0 ns at ff_cold to 16.2 ns at ss_cold from the clock edge.
+       Worst settling 31.1 ns at ss_cold.
+   * - D2
+     - Sense capacitors on the op-amp's own outputs leave the
+       switched-capacitor loop closed when the outputs are broken in phase,
+       and the first-stage common-mode loop (0.33 to 1 Mohm elements, 0.2 pF
+       on the mid-point) has 35 to 52 deg and no row.
+     - high
+     - Sense pins joined to voutp and voutn in the core, 0.5 pF across each
+       500 kohm element, and the mid-point and the load gates on their own
+       pins.
+     - ``diff_pm_hold`` and ``diff_pm_track`` break both outputs in phase
+       (118.7 and 113.9 deg worst). ``diff_stage1`` breaks the first-stage
+       loop (120.8 deg worst at tt, ss_cold and ff_cold, *open* at ss_hot,
+       where the design notes give the cause). ``diff_cm_step`` gives 34.1 ns
+       worst at ss_hot.
+   * - D3
+     - The control node has no DC path while the clock is held, so ``.op``
+       puts it at a rail and every clock-held figure is read from a dead
+       op-amp.
+     - high
+     - The control node is on a pin. The clock-held testbenches tie it
+       through 1 Gohm (an inductor stopped the transients) to the refresh's
+       steady state, trimmed to a short clocked run, and check it.
+     - ``diff_pm_hold``, ``diff_stage1``, ``diff_pm_track`` and
+       ``diff_noise`` print each operating point with its trim and fail when
+       the output common mode is more than 10 mV from the clocked run's.
+   * - D4
+     - Two halves, the common-mode feedback's switches and equal routes add
+       about 0.2 pF to each phase net, and clk to the last phase grows from
+       1.85 ns to about 2.1 ns at ss_hot.
+     - high
+     - One inverter for each phase net, fed from the generator's
+       complementary phase. It does not meet the row, because the drawn
+       generator alone takes 1.88 ns to its phi1 at ss_hot.
+     - The phase rows at the differential top (``diff_function``): gap
+       0.379 ns at ff_cold and skew 0.080 ns are met, the delay reads
+       2.093 ns at ss_hot and is *open* on the pending list.
+   * - D5
+     - An input at 2.55 V lifts the boosted gate, and the protection device
+       of the bootstrapped switch reaches about 3.37 V against its 3.3 V
+       rating at ff_cold.
+     - high
+     - Each input stays within 0.85 to 2.45 V, so the span shrinks to
+       3.0 Vpp at the ends of the common-mode range.
+     - ``make diff_stress`` at ff_cold (circuits of commit 47f3aaa) with each input at
+       2.45 V and the common mode at 1.75 V: 3.23 V on the protection device.
+
+Review of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut changed the plan in seven places: pins for the first-stage
+loop's break, one final inverter for each phase net, the output capacitor
+across the outputs, a short controlled half of each second-stage source, a
+narrower input pair and a 28-finger M6, two sets of refresh capacitors, and
+the testbench ties. One reviewer who had no part in it saw only the
+specification, the plan, those changes and the netlists, and worked cases on
+the schematic with the kit's corner models. Its findings follow, with what was
+done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D6
+     - A 10 us supply ramp with vcm and the inputs present (tt and ss_cold),
+       an input common mode dipping to 1.05 V for 300 ns at ss_hot, or an
+       operating point from the wrong side leaves both outputs at vdd for
+       good: the pair is cut off, n1 sits at its clamp, and the fixed half of
+       M7 holds the outputs up while the feedback can only turn off M8. x then
+       sits up to 0.44 V above vdd in every hold.
+     - high
+     - The gates of M7 move to cmfb, so the whole source is under
+       common-mode control (the reviewer's fix, run again here).
+     - ``diff_recovery`` at every corner starts with both outputs, both x
+       nodes and cmfb at vdd (rows ``diff_recovery_error`` and
+       ``diff_recovery_common_mode``). It failed before the fix (0.80 V of
+       error at tt). ``make diff_powerup`` runs the 10 us ramp at the four
+       corners outside CI.
+   * - D7
+     - The start-up rows check the bias, which settles normally with a dead
+       core, and the clocked benches start from a steered operating point,
+       so no row would see D6.
+     - medium
+     - The recovery bench of D6, with no tie or fixture.
+     - As D6.
+   * - D8
+     - The noise budget's 65 uV for track is kT/C alone. The op-amp's noise
+       sampled in track adds to it, and the total is 181 uV, not 160 uV.
+     - medium
+     - None needed. ``diff_noise`` already integrates .noise across both Cs
+       in track and at the outputs in hold.
+     - ``diff_output_noise``, 181.4 uV at tt and 110 C against 200 uV.
+   * - D9
+     - The output common-mode error was -13 mV at ss, 0 C and +17 mV at ff,
+       110 C, two to three times the plan's estimate, because the short M8
+       tracks the 1 um bias unit poorly.
+     - medium
+     - The fix of D6 halves it, since M7 then shares the control.
+     - ``diff_output_common_mode`` at every corner (5.6 mV worst at ss_cold
+       in the runs after the fix).
+   * - D10
+     - Through the 1 Gohm tie the clock-held output common mode was 12 mV
+       from the clocked run's at 27 C and 1 mV at 110 C. The cause is the
+       1 Tohm shunt that the simulator options put on every node, not the
+       refresh switches' charge, so a trim fitted to the clocked run makes the
+       10 mV check pass by construction.
+     - low
+     - The configuration keeps the single-ended options. The trim stays,
+       is printed, and the post refuses one above 20 mV, so a dead or
+       latched op-amp still fails.
+     - ``tests/test_differential.py`` (trim bound), and every clock-held
+       bench at every corner.
+   * - D11
+     - At ss_hot the first-stage loop's break reads about -70 at 10 kHz: with
+       the loop open, the common-mode path through x and the pair's tail is
+       positive feedback with gain above one. A reading of 180 deg plus the
+       phase at crossover would report 120 deg and pass.
+     - low
+     - The loop reader refuses a loop gain that is not positive at the
+       lowest frequency. Holding x's common mode in that bench gave readings
+       above 300 deg, so the bench was left as it is.
+     - ``diff_stage1_margin``, *open* at ss_hot on the pending list.
+   * - D12
+     - The differential hold margin is 64.7 deg at ff, 110 C and 65.5 deg at
+       ss_hot, 5 deg above the row before extraction.
+     - low
+     - None yet. Rz*gm6 is the knob once the op-amp is drawn.
+     - ``diff_phase_margin_hold`` and its mismatch row at every corner.
+   * - D13
+     - At ff_cold the gaps between phi1 and phi2 are 0.347 and 0.323 ns at
+       vdd/2, but only 0.24 and 0.21 ns between 10 % points.
+     - low
+     - The row is meant at vdd/2, as in the single-ended design, and says so.
+     - ``diff_clock_phase_order``, 0.379 ns at ff_cold.
+
+The reviewer found no fault in the headroom at ss_cold (0.32 V across M5 with
+x at 1.75 V), the track and common-mode loop margins, settling, the
+common-mode step at ss_cold, power, SFDR and the device ratings in normal
+operation. It did not run mismatch, supply rejection or slow ramps at ff and
+ss_hot.

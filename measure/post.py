@@ -571,15 +571,19 @@ def diff_psrr(folder):
     print(f"rejection_db = {rejection:.3f}")
 
 
-def diff_recovery(folder):
-    time, voutp, voutn, vinp, vinn, vcm = read_waveforms(folder, "diff_recovery.txt", 5)
-    reads = FIRST_READ + PERIOD * np.arange(0, 10)
+def diff_recovery(folder, name="diff_recovery.txt"):
+    time, voutp, voutn, vinp, vinn, vcm = read_waveforms(folder, name, 5)
+    reads = FIRST_READ + PERIOD * np.arange(0, 10) + PERIOD * np.floor((time[-1] - 1.06e-6) / PERIOD + 1e-6)
     errors = held_errors(time, voutp - voutn, vinp - vinn, reads)
     shifts = sample_at(time, (voutp + voutn) / 2 - vcm, reads)
     for read, error, shift in zip(reads, errors, shifts):
         print(f"held at {read * 1e9:.0f} ns: differential error {error * 1e3:+.3f} mV, common mode {shift * 1e3:+.3f} mV from vcm")
     print(f"recovery_error_mv = {abs(errors[-1]) * 1e3:.4f}")
     print(f"recovery_cm_mv = {abs(shifts[-1]) * 1e3:.4f}")
+
+
+def diff_powerup(folder):
+    diff_recovery(folder, "diff_powerup.txt")
 
 
 def diff_stress(folder):
@@ -612,6 +616,7 @@ BENCHES = {
     "diff_psrr": diff_psrr,
     "diff_stress": diff_stress,
     "diff_recovery": diff_recovery,
+    "diff_powerup": diff_powerup,
 }
 
 

@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.sampling import as_record
 
 
 def settle_time(time, value, start, final, tolerance):
@@ -75,10 +76,7 @@ def slew_time(time, value, start, end, skip=0.0):
     read. Each slope is taken over one interval of the record and placed at
     its middle.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise MeasureError("time and value must be equal one-dimensional records")
+    time, value = as_record(time, value)
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"window {start:g} to {end:g} s lies outside the record")
     inside = (time >= start) & (time <= end)

@@ -429,22 +429,19 @@ def test_loops_refuse_a_count_mismatch_or_a_missed_point(tmp_path, monkeypatch):
     assert main(["post", "diff_pm_hold"]) == 0
     log = tmp_path / "run.log"
     text = log.read_text()
-    log.write_text(text + "operating point level2: vout 0.8 target 0.8\n")
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("cm1: vout 1.652", "cm1: vout 1.662"))
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("level1: vout 0.0", "level1: vout 0.012"))
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("level1", "levelb"))
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("level", "point"))
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("target 1.65", ""))
-    assert main(["post", "diff_pm_hold"]) == 1
-    log.write_text(text.replace("target 1.65", "target 1.65 trim 0.012"))
-    assert main(["post", "diff_pm_hold"]) == 0
-    log.write_text(text.replace("target 1.65", "target 1.65 trim -0.025"))
-    assert main(["post", "diff_pm_hold"]) == 1
+    edits = [
+        (text + "operating point level2: vout 0.8 target 0.8\n", 1),
+        (text.replace("cm1: vout 1.652", "cm1: vout 1.662"), 1),
+        (text.replace("level1: vout 0.0", "level1: vout 0.012"), 1),
+        (text.replace("level1", "levelb"), 1),
+        (text.replace("level", "point"), 1),
+        (text.replace("target 1.65", ""), 1),
+        (text.replace("target 1.65", "target 1.65 trim 0.012"), 0),
+        (text.replace("target 1.65", "target 1.65 trim -0.025"), 1),
+    ]
+    for edited, code in edits:
+        log.write_text(edited)
+        assert main(["post", "diff_pm_hold"]) == code
     log.write_text(text)
     (tmp_path / "cm_current.txt").unlink()
     assert main(["post", "diff_pm_hold"]) == 1
@@ -637,3 +634,18 @@ def test_recovery_fails_on_a_missing_or_short_record(tmp_path, monkeypatch):
     time = np.arange(0, 500 * NS, 0.5 * NS)
     save(tmp_path / "diff_recovery.txt", time, time, time, time, time, time)
     assert main(["post", "diff_recovery"]) == 1
+
+
+def test_powerup_reads_the_holds_after_the_ramp(tmp_path, monkeypatch, capsys):
+    print("running the power-up post on a record that is wrong until the 10 us ramp ends")
+    time = np.arange(0, 11060 * NS, 1 * NS)
+    ramped = time >= 10000 * NS
+    vout = np.where(ramped, 0.8 + 0.7e-3, 0.0)
+    common = np.where(ramped, VCM - 3e-3, 3.3)
+    ones = np.ones_like(time)
+    save(tmp_path / "diff_powerup.txt", time, common + vout / 2, common - vout / 2,
+         (VCM + 0.4) * ones, (VCM - 0.4) * ones, VCM * ones)
+    found, text = post(tmp_path, "diff_powerup", monkeypatch, capsys)
+    assert found["recovery_error_mv"] == pytest.approx(0.7, abs=0.01)
+    assert found["recovery_cm_mv"] == pytest.approx(3.0, abs=0.01)
+    assert "held at 10148 ns" in text

@@ -25,8 +25,9 @@ right-half-plane zero stays in the left half plane at every corner.
 
 Every figure below comes from the `signoff run signoff/daetrackhold.toml` of a
 clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 143179b. The
-later commits change only the documents and the datasheet's plots, so the
-circuits, layout and testbenches are the same.
+later commits add the differential mode and change no single-ended circuit,
+layout or testbench, and the clean-clone CI run of commit 47f3aaa gave the
+same worst figure for every row of this configuration.
 Every bench of that configuration simulates the extraction of the drawn
 track-and-hold (`layout/daetrackhold_core.py`, capacitance only), so each
 transistor figure is from the extracted layout. Each is the worst over the
@@ -86,51 +87,71 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-That clean-clone CI run took 962 s (16 minutes) of wall time on 8 cores and
-ended with SIGNOFF PASS on all seven configurations, with all five planted
-faults caught. `signoff/daetrackhold.toml` ran on every core while the six
-configurations of the drawn blocks ran one after another beside it on two
-cores each. The wall and CPU (user plus system) times are bash's, for each
-`signoff run`.
+The clean-clone CI run of commit 47f3aaa took 1223 s (20 minutes) of wall
+time on 8 cores, with SIGNOFF PASS on the seven configurations of the
+single-ended design and all five planted faults caught, and SIGNOFF OPEN on
+the differential configuration, whose two open rows stand in the pending
+list. `signoff/daetrackhold.toml` ran on every core and
+`signoff/daetrackhold_diff.toml` beside it at niceness 10, while the
+configurations of the drawn blocks ran one after another on two cores each.
+The wall and CPU (user plus system) times are bash's, for each `signoff run`.
 
 | configuration | wall s | CPU s |
 | --- | --- | --- |
-| daetrackhold | 912 | 3503 |
-| bias | 101 | 145 |
-| daetrackhold_core | 78 | 112 |
-| clock_gen | 43 | 62 |
-| bootstrap_switch | 26 | 38 |
-| opamp | 21 | 30 |
-| sampling_switches | 12 | 13 |
+| daetrackhold | 1021 | 3725 |
+| daetrackhold_diff | 1168 | 4429 |
+| bias | 124 | 165 |
+| daetrackhold_core | 89 | 114 |
+| clock_gen | 50 | 65 |
+| bootstrap_switch | 32 | 42 |
+| opamp | 23 | 32 |
+| sampling_switches | 13 | 15 |
 
-Of the 912 s, the rows took 635 s and the two planted faults 276 s. The
-bench times below are read by `python3 -m measure.runtime` from the times at
-which each run's files were written. The wall time of a bench spans its first
-run's start to its last run's end. Each deck runs one ngspice thread, so the
-summed run time of a bench is close to its CPU time. The model bench is one
-command that runs up to three decks at once, so its run time is its wall time,
-not its CPU time.
+The bench times below are read by `python3 -m measure.runtime` from the times
+at which each run's files were written. The wall time of a bench spans its
+first run's start to its last run's end. Each deck runs one ngspice thread,
+so the summed run time of a bench is close to its CPU time when the cores are
+not shared. Here the two large configurations shared them, so the summed run
+times of both are longer than their CPU times, and the niced differential
+runs that started early waited longest. The model bench is one command that
+runs up to three decks at once, so its run time is its wall time.
 
 | bench or fault | runs | wall s | summed run s |
 | --- | --- | --- | --- |
-| sfdr | 4 | 337 | 1308 |
-| offset (30 mismatch seeds) | 30 | 137 | 628 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 108 | 407 |
-| model | 1 | 275 | 275 |
-| fault input_switch_narrow (model bench) | 1 | 269 | 269 |
-| function | 4 | 59 | 225 |
-| pm_track | 4 | 42 | 133 |
-| startup (three ramps) | 12 | 41 | 110 |
-| settling | 4 | 29 | 99 |
-| power | 1 | 37 | 37 |
-| noise | 1 | 30 | 30 |
+| sfdr | 4 | 398 | 1558 |
+| offset (30 mismatch seeds) | 30 | 156 | 707 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 128 | 476 |
+| fault input_switch_narrow (model bench) | 1 | 299 | 299 |
+| function | 4 | 78 | 297 |
+| model | 1 | 288 | 288 |
+| pm_track | 4 | 47 | 153 |
+| settling | 4 | 41 | 125 |
+| startup (three ramps) | 12 | 49 | 111 |
+| power | 1 | 42 | 42 |
+| noise | 1 | 31 | 31 |
 | kit_rules | 4 | 4 | 6 |
-| fault bias_tie_missing (kit_rules) | 4 | 1 | 4 |
-| all | 114 | | 3532 |
+| fault bias_tie_missing (kit_rules) | 4 | 1 | 5 |
+| diff_sfdr | 4 | 797 | 3126 |
+| diff_function | 4 | 474 | 1881 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 287 | 1134 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 234 | 894 |
+| diff_offset (30 mismatch seeds) | 30 | 133 | 865 |
+| diff_recovery | 4 | 64 | 207 |
+| diff_cm_step | 4 | 51 | 170 |
+| diff_settling | 4 | 39 | 125 |
+| diff_stage1 | 4 | 28 | 95 |
+| diff_pm_track | 4 | 41 | 84 |
+| diff_startup (three ramps) | 12 | 36 | 83 |
+| diff_power | 1 | 61 | 61 |
+| diff_noise | 1 | 23 | 23 |
+| opamp_fd | 4 | 3 | 6 |
 
-Each long bench takes its largest time step from a step study whose table
-is in the design notes (run time). The start-up faults run in the bias
-block's own configuration, on a bench of the bias block alone.
+Each long single-ended bench takes its largest time step from a step study
+whose table is in the design notes (run time). The differential sfdr bench
+keeps the single-ended 0.25 ns. In `signoff sim` runs of an earlier state of
+the first cut, 0.5 and 1 ns made its runs only 13 to 17 % faster and moved its
+SFDR at ss_hot from 82.9 to 82.2 and 80.0 dB. The start-up faults
+run in the bias block's own configuration, on a bench of the bias block alone.
 
 ### Drawn blocks
 
@@ -170,6 +191,7 @@ all the set-up on a fresh machine and run the work:
 | `make test` | the test command: the measurement tests (pytest), then `signoff run` on every configuration in `signoff/` |
 
 `make BENCH` runs one bench at one corner (`make sfdr CORNER=ss_cold`),
+`make diff_typical` runs every differential bench at one corner,
 `make layout` draws every block and the assembly into `build/gds/`, and
 `make model` builds the real-number model into `build/model/`.
 
@@ -187,6 +209,8 @@ Each runs one bench at one corner on one core, at most `SWEEP_JOBS` at once
 | `make steps` | the long benches at tt and their worst corner at several largest time steps, timed (`sweeps/steps.list`) |
 | `make zero_compare` | Rz*gm6, the zero, settling and the hold-loop margin with XMZ and with a fixed rppd nulling resistor, at the four corners and at ff_wcs and ss_bcs, with the 1 pF load and with 2 pF, on the schematic, into `build/sweeps/zero_compare/table.csv` |
 | `make psrr` | a 20 mV vdd ripple at 1.09 and 4.06 MHz under the sfdr record at tt and ss_hot, on the extracted layout |
+| `make diff_powerup` | the differential track-and-hold from a 10 us supply ramp with vcm, the inputs and the clock present from 0 V, at the four corners, checking the tenth hold after the ramp |
+| `make diff_stress` | the differential track-and-hold at ff_cold with each input at its 2.45 V limit and the input common mode at each end of its range, listing every device above 3.3 V |
 
 `make plots` draws the datasheet's plots (`doc/plot_*.png`) from the results
 of a `signoff run signoff/daetrackhold.toml` (in `build/signoff/daetrackhold`,
@@ -194,10 +218,12 @@ or the folder given as `RUN=...`) and from the table of `make zero_compare`.
 It fails when any of its inputs is missing. `make zero_plot` redraws only the
 nulling-element plot from that table and needs no sign-off run.
 
-`make test` runs `signoff run signoff/daetrackhold.toml` on every core and,
-beside it, the configurations of the drawn blocks one after another on two
-cores each (`scripts/signoff_all.sh`). It then prints each configuration's log,
-wall and CPU time, and the time of each bench of the main configuration. Each
+`make test` runs `signoff run signoff/daetrackhold.toml` on every core, the
+differential configuration `signoff/daetrackhold_diff.toml` beside it at
+niceness 10, so that it fills the cores that the main one leaves idle, and the
+configurations of the drawn blocks one after another on two cores each
+(`scripts/signoff_all.sh`). It then prints each configuration's log, wall and
+CPU time, and the time of each bench of the two large configurations. Each
 configuration must end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
@@ -287,16 +313,136 @@ track-and-hold, then compares the model's SFDR on the 64-sample record with the
 transistors' own record at that corner and gives the model's SNDR over 4096
 samples. The design notes describe the fit and its results.
 
+## Differential mode
+
+`daetrackhold_diff` is the fully differential version of the track-and-hold,
+for differential SARs that sample each output on its own 1 pF capacitor. Each
+half is the single-ended sampling network: a bootstrapped switch, a 2.5 pF Cs
+with its bottom-plate and feedback switches, and one side of a fully
+differential op-amp (`ip/opamp_fd.spice`) that closes the flip-around loop.
+The second harmonic of each half's switch is common to both halves, so it
+cancels in the difference, and the differential SFDR is far above that of
+either output alone.
+
+The op-amp keeps the single-ended design's compensation: each half's Cc is in
+series with a triode Mz, and one replica of the second stage biases both Mz
+gates. Its first stage is a PMOS pair with current-source loads, whose common
+mode is held by two 500 kohm elements from n1p and n1n to the load gates. The
+output common mode is held at vcm by switched-capacitor feedback onto the
+gates of both second-stage sources (M7 and M8), refreshed from vcm and the
+bias line in both phases. With part of each source fixed, an input common mode
+near vdd or a slow supply ramp could cut off the input pair and hold both
+outputs at vdd for good, so none of it is fixed. The clock generator is the
+drawn single-ended one, followed by one inverter for each phase net
+(`ip/clock_drivers.spice`) that drives both halves.
+
+```
+                 bootstrap_switch      sampling_switches (half p)
+ vinp --50R--[ Ms + Cb ]-- topp --[ Cs ]-- xp ------(-)        (+)--- voutp --[ 1 pF ]
+                               +---[ TG phi2 ]---------|  opamp_fd  |---+
+                                          +-[TG phi1e]-|  + CMFB    |---+
+ vinn --50R--[ Ms + Cb ]-- topn --[ Cs ]-- xn ------(+)        (-)--- voutn --[ 1 pF ]
+                 (half n, its switches to voutn)            vcm -> CMFB reference
+ clk --[ clock_gen ]--[ clock_drivers ]--> phi1 phi1e phi2 and complements, to both halves
+ [ bias ]--> vbp
+```
+
+| port | direction | description |
+| --- | --- | --- |
+| vinp, vinn | input | signal in antiphase from 50 ohm each, each input within 0.85 to 2.45 V, 3.2 Vpp differential at the 1.65 V common mode |
+| vcm | input | common mode, 1.65 V, also the output common-mode reference |
+| clk | input | 10 MHz, high for track, as in the single-ended design |
+| voutp, voutn | output | held differential sample, each for a 1 pF SAR capacitor |
+| vdd, vss | supply | 3.0 to 3.6 V, ground |
+
+The input common mode may move by 0.1 V around vcm. At the ends of that range
+each input must still stay within 0.85 to 2.45 V, so the differential span
+shrinks to 3.0 Vpp. The timing and the output-valid window are those of the
+single-ended design.
+
+The core `daetrackhold_diff_core` brings the op-amp outputs (ampp, ampn), the
+common-mode control node (cmfb) and the first-stage sense mid-point and load
+gates (cmmid, cmgate) out on their own pins, and the top level joins them. The
+loop-gain testbenches break the loops there. Because cmfb has no DC path while
+the clock is held, those testbenches tie it through 1 Gohm to the refresh's
+steady state, trimmed to the common mode of a short clocked run, and check
+their operating point against that run. The trim is printed, and a trim
+above 20 mV fails the run. `diff_recovery` starts with both outputs, both x
+nodes and cmfb at vdd, with no tie, and must hold the right sample by the
+tenth hold.
+
+### Differential results
+
+These figures come from `signoff run signoff/daetrackhold_diff.toml` in the
+clean-clone CI run of commit 47f3aaa. The op-amp `opamp_fd` and the final clock
+drivers are simulated from their schematics, since they are not drawn yet, and
+the bias, the clock generator, both bootstrapped switches and both sampling
+switches from the extractions of their drawn layouts. The differential core's
+own wires are estimates in its schematic. Each figure is the worst over the
+corners that its row names (tt, ss_hot, ss_cold, ff_cold). The rows are the
+project's own, from the differential plan.
+
+| figure | limit | worst | where |
+| --- | --- | --- | --- |
+| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.74 mV | tt |
+| differential held error, eight levels | at most 20 mV | 4.11 mV | ff_cold |
+| output common mode from vcm at the read instants | at most 25 mV | 5.60 mV | ss_cold |
+| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 82.9 dB | ss_hot |
+| differential SFDR at typical (stretch) | at least 80 dB | 100.0 dB | tt |
+| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 31.1 ns | ss_cold |
+| output common mode within 1 mV after a 0.1 V input common-mode step | at most 40 ns | 34.1 ns | ss_hot |
+| differential output change for that step, at 1.4 V | at most 1 mV | 0.013 mV | ss_hot |
+| differential hold-loop margin | at least 60 deg | 65.5 deg | ss_hot |
+| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 64.8 deg | ss_hot |
+| output common-mode loop margin in hold | at least 60 deg | 118.7 deg | ff_cold |
+| first-stage common-mode loop margin | at least 60 deg | 120.8 deg, none read at ss_hot | ff_cold |
+| differential track-loop margin | at least 45 deg | 48.8 deg | ss_hot |
+| output common-mode loop margin in track | at least 45 deg | 113.9 deg | ss_hot |
+| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.30 and +0.32 mV | tt |
+| differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.5 uV | tt, 110 C |
+| supply power | at most 7.2 mW | 6.92 mW | tt |
+| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 57.1 dB | ss_hot, 1.09 MHz |
+| bias start-up time, three ramps | at most 5 us | 3.78 us | ss_hot, ramp 0 |
+| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
+| start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
+| clock phase gap at the final drivers | at least 0.3 ns | 0.379 ns | ff_cold |
+| clk to the last phase | at most 2 ns | 2.093 ns, missed | ss_hot |
+| complement skew at the final drivers | at most 0.2 ns | 0.080 ns | ss_hot |
+| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.05 mV | ff_cold |
+| output common mode, same hold | at most 25 mV | 15.7 mV | ss_cold |
+| open-loop differential gain over the output span (`opamp_fd` alone) | at least 66 dB | 69.2 dB | ss_hot |
+
+Two rows are open and stand in `signoff/pending`, so the configuration ends
+in `SIGNOFF OPEN`. clk to the last phase misses its 2 ns at ss_hot by 93 ps,
+because the drawn clock generator alone needs 1.88 ns there. The first-stage
+common-mode loop gives no margin at ss_hot, where the input pair's tail device
+is at the edge of saturation and a positive common-mode path through the tail
+shows at the loop's break. The design notes keep both analyses and the
+attempts. Each output alone reads 65.1 dB of SFDR at tt (its second
+harmonic), against 100.0 dB for the difference. The supply rejection run holds
+0.8 V of differential input, so the two halves sit at different levels and
+the ripple moves them by different amounts. That difference is the spur
+above. The run has no mismatch, which would add to it.
+
+`make diff_typical` runs every differential bench at one corner
+(`CORNER=...`), and `make diff_stress` runs the device-stress case of the
+design review at ff_cold: each input at its 2.45 V limit with the input common
+mode at 1.75 V, then at 1.55 V. On the circuits of commit 47f3aaa it put the
+bootstrapped switches' protection devices at 3.23 V against their 3.3 V
+rating. Every device that carries the full 3.6 V supply reads above 3.3 V, and
+the largest figure (3.77 V) is the clock generator's keeper overshoot that
+`stress_overshoot` lists for the single-ended design.
+
 ## Layout of the repository
 
 | folder | content |
 | --- | --- |
-| ip/ | one block a file, the core `daetrackhold_core.spice` and the top level `daetrackhold.spice` |
+| ip/ | one block a file, the cores `daetrackhold_core.spice` and `daetrackhold_diff_core.spice`, and the top levels `daetrackhold.spice` and `daetrackhold_diff.spice` |
 | layout/ | one KLayout script a block, the assembly, and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
 | model/ | real-number model, its Verilator testbench, and the fit of the model bench |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations and the runners of the make targets outside CI |
 | scripts/ | the sign-off run of every configuration |
 | tests/ | tests of the measurements, the model and the plots, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
