@@ -22,10 +22,10 @@ XRSP n1p cmmid vss rhigh w=0.5u l=170u b=0             ; matches XRSN
 XCSN n1n cmmid cap_cmim w=18.2u l=18.2u                ; 0.5 pF, keeps this loop's pole above the crossover
 XCSP n1p cmmid cap_cmim w=18.2u l=18.2u                ; matches XCSN
 
-* second stages, half of each source under common-mode control
+* second stages, both source halves under common-mode control
 XM6P outp n1p vss vss sg13_hv_nmos w=74.76u l=1u ng=28 ; 28 XM11 fingers, 560 uA at Vgs3 and 600 uA at its higher Vds
 XM6N outn n1n vss vss sg13_hv_nmos w=74.76u l=1u ng=28 ; matches XM6P
-* Put both source halves under common-mode control. With a fixed half, an input common mode
+* Keep no half of the source fixed. With a fixed half, an input common mode
 * near vdd cuts off the pair, n1 falls to its clamp and the fixed half holds both outputs at vdd.
 XM7P outp cmfb vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; 15 bias units, 300 uA at vbpf
 XM7N outn cmfb vdd vdd sg13_hv_pmos w=300u l=1u ng=30  ; matches XM7P
