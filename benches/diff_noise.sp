@@ -25,9 +25,9 @@ Rinn inn_source vinn 50
 
 * Hold each x at vcm plus its half of the output difference for the operating points
 * This closes the hold-phase DC loop. Tying each x to its own output would also close a
-* common-mode loop through the input pair, which has a second operating point with the pair
-* cut off and both outputs near vdd. Every fixture here is noiseless and open at every
-* frequency that carries noise.
+* common-mode loop through the input pair, in which the solver found a second operating point
+* with the pair cut off and both outputs near vdd while part of each second-stage source was
+* fixed. Every fixture here is noiseless and open at every frequency that carries noise.
 Bxp xfixp 0 V = v(vcm) + (v(voutp) - v(voutn)) / 2
 Bxn xfixn 0 V = v(vcm) - (v(voutp) - v(voutn)) / 2
 Lxp xdut.xcore.xp xfixp 1e3

@@ -19,9 +19,9 @@ Vinn inn_source 0 DC {vcm_level} AC 0
 Rinn inn_source vinn 50
 
 * Hold each x at vcm plus its half of the output difference for the operating point
-* With each x joined to its output in track, the clock-held operating point has a second
-* solution with the input pair cut off and both outputs near vdd. The inductors are open
-* wherever the margins are read.
+* With each x joined to its output in track, the solver found a second clock-held operating
+* point with the input pair cut off and both outputs near vdd while part of each second-stage
+* source was fixed. The inductors are open wherever the margins are read.
 Bxp xfixp 0 V = v(vcm) + (v(voutp) - v(voutn)) / 2
 Bxn xfixn 0 V = v(vcm) - (v(voutp) - v(voutn)) / 2
 Lxp xdut.xp xfixp 1e3

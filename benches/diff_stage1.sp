@@ -30,8 +30,9 @@ Iinject1 0 cmgate DC 0 AC 0
 
 * Close the differential DC loop from x to vout at the held level, with x at vcm for the common mode
 * Tying each x to its own output would also close a common-mode loop through the input pair,
-* which has a second operating point with the pair cut off and both outputs near vdd. The
-* resistors lie far above the impedance at x wherever the margins are read.
+* in which the solver found a second operating point with the pair cut off and both outputs
+* near vdd while part of each second-stage source was fixed. The resistors lie far above the
+* impedance at x wherever the margins are read.
 Vlevel level 0 0
 Bfixp fixp 0 V = v(vcm) + (v(voutp) - v(voutn) - v(level)) / 2
 Bfixn fixn 0 V = v(vcm) - (v(voutp) - v(voutn) - v(level)) / 2
