@@ -573,7 +573,8 @@ def diff_psrr(folder):
 
 def diff_recovery(folder, name="diff_recovery.txt"):
     time, voutp, voutn, vinp, vinn, vcm = read_waveforms(folder, name, 5)
-    reads = FIRST_READ + PERIOD * np.arange(0, 10) + PERIOD * np.floor((time[-1] - 1.06e-6) / PERIOD + 1e-6)
+    last = np.floor((time[-1] - FIRST_READ) / PERIOD)
+    reads = FIRST_READ + PERIOD * np.arange(last - 9, last + 1)
     errors = held_errors(time, voutp - voutn, vinp - vinn, reads)
     shifts = sample_at(time, (voutp + voutn) / 2 - vcm, reads)
     for read, error, shift in zip(reads, errors, shifts):

@@ -92,9 +92,10 @@ def slew_time(time, value, start, end, skip=0.0):
         raise MeasureError(f"the waveform is flat from {start:g} to {end:g} s")
     slope = np.abs(np.diff(values) / np.diff(times))
     middle = (times[1:] + times[:-1]) / 2
-    after = np.nonzero(middle >= times[moved[0]] + skip)[0]
+    first = times[moved[0]] + skip
+    after = np.nonzero(middle >= first)[0]
     if after.size < 2:
-        raise MeasureError(f"fewer than two slopes after {start + skip:g} s")
+        raise MeasureError(f"fewer than two slopes after {first:g} s")
     peak = int(after[0] + np.argmax(slope[after]))
     if slope[peak] == 0:
         raise MeasureError(f"the waveform is flat from {start:g} to {end:g} s")
