@@ -1210,6 +1210,18 @@ README.
        steps.
      - The keeper nodes start in their hold state (``.ic``), and the short
        transients use a 1 ns print step.
+   * - The slewing time read 1.6 ns at tt and then 2.45 ns at ss_hot, far
+       shorter than the 8 ns ramp of the differential output.
+     - The feedback switches' connection kick is steeper than slewing and
+       was taken as the peak slope. A fixed 2 ns skip from the clk edge did
+       not clear it at ss_hot, where the phases arrive 2.1 ns after clk.
+     - The peak slope is searched from 1.5 ns after the output first moves
+       by 5 % of its step. The slewing times now read 10.0 to 16.2 ns.
+   * - The whole hold-loop bench gave no figure at ss_hot, so its
+       differential and common-mode rows went unmeasured there too.
+     - Its post stopped at the first-stage loop, whose reading is refused
+       at ss_hot.
+     - The first-stage loop has its own bench, ``diff_stage1``.
    * - The noise bench wrote the wrong plots.
      - The extra operating points shifted ngspice's plot numbers.
      - It writes ``setplot previous`` after each noise analysis.
