@@ -95,9 +95,9 @@ list. `signoff/daetrackhold.toml` ran on every core and
 `signoff/daetrackhold_diff.toml` beside it at niceness 10, while the
 configurations of the drawn blocks ran one after another on two cores each.
 The wall and CPU (user plus system) times are bash's, for each `signoff run`.
-The clean-clone run of commit 3abaabb gave the same worst figure for every row
-of every configuration and took 1321 s, so the wall time moves by about 100 s
-from run to run.
+The clean-clone runs of commits 3abaabb and 7769b35 gave the same worst figure
+for every row of every configuration and took 1321 s and 1368 s, so the wall
+time moves by about 150 s from run to run.
 
 | configuration | wall s | CPU s |
 | --- | --- | --- |
