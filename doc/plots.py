@@ -13,23 +13,15 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.loop import phase_margin
+from measure.loop import loop_gains, phase_margin
 from measure.netlist import logical_lines, mos_devices, schematic_names
-from measure.noise import contributions, integrate_density
-from measure.post import (
-    FIRST_READ,
-    NOISE_LOW_HZ,
-    PERIOD,
-    SETTLE_TOLERANCE,
-    SETTLING_STEPS,
-    STARTUP_TOLERANCE,
-    loop_gains,
-    read_waveforms,
-)
+from measure.noise import NOISE_LOW_HZ, contributions, integrate_density
 from measure.sampling import sample_at
-from measure.settling import settle_time
+from measure.schedule import FIRST_READ, PERIOD
+from measure.settling import SETTLE_TOLERANCE, SETTLING_STEPS, settle_time
 from measure.spectrum import coherent_spectrum, sfdr_db
-from measure.table import read_operating_points, read_raw, read_table, spice_number
+from measure.startup import STARTUP_TOLERANCE
+from measure.table import read_operating_points, read_raw, read_table, read_waveforms, spice_number
 from measure.zero_compare import read_table as read_zero_table
 
 GENERATOR = "doc/plots.py"

@@ -86,3 +86,22 @@ def phase_timing(time, clk, phases, level, limit):
         "delay": max(delays, key=lambda item: item[2]),
         "skew": max(skews, key=lambda item: item[2]),
     }
+
+
+CLOCK_WINDOW = 25e-9
+
+
+def clock(vectors, prefix="xdut.xcore.", record="function.raw"):
+    """Phase order, delay and complement skew at the phase nets."""
+    names = ["time", "v(clk)", "v(vdd)"] + [f"v({prefix}{phase})" for phase in PHASES]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"{record} lacks {', '.join(missing)}")
+    level = float(np.median(vectors["v(vdd)"])) / 2
+    phases = {phase: vectors[f"v({prefix}{phase})"] for phase in PHASES}
+    timing = phase_timing(vectors["time"], vectors["v(clk)"], phases, level, CLOCK_WINDOW)
+    for figure, (what, start, value) in timing.items():
+        print(f"clock {figure}: {what} {value * 1e9:.3f} ns, at the clk edge of {start * 1e9:.1f} ns")
+    print(f"clock_gap_ns = {timing['gap'][2] * 1e9:.4f}")
+    print(f"clock_delay_ns = {timing['delay'][2] * 1e9:.4f}")
+    print(f"clock_skew_ns = {timing['skew'][2] * 1e9:.4f}")

@@ -47,3 +47,23 @@ def recovery_holds(levels, low, high, tolerance=0.1):
         raise MeasureError("a held level is not finite")
     inside = (levels >= low - tolerance) & (levels <= high + tolerance)
     return [index for index in range(1, levels.size) if inside[index] and not inside[index - 1]]
+
+
+def node_vectors(vectors, nodes, name):
+    """Named node records of a raw file, with the supply."""
+    wanted = ["time", "v(vdd)"] + list(nodes.values())
+    missing = [key for key in wanted if key not in vectors]
+    if missing:
+        raise MeasureError(f"{name} lacks {', '.join(missing)}")
+    return {label: vectors[key] for label, key in nodes.items()}
+
+
+def excursion(vectors, nodes, record="function.raw"):
+    """Forward bias of the sampling network's junctions: top and x beyond the rails."""
+    nodes = node_vectors(vectors, nodes, record)
+    name, volts, when = worst_excursion(vectors["time"], nodes, vectors["v(vdd)"])
+    if volts > 0:
+        print(f"rail excursion: {name} {volts:.4f} V beyond a rail at {when * 1e9:.2f} ns")
+    else:
+        print(f"rail excursion: {name} stays {-volts:.4f} V inside the rails, closest at {when * 1e9:.2f} ns")
+    print(f"rail_excursion_v = {max(volts, 0.0):.4f}")

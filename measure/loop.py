@@ -1,10 +1,12 @@
 """Loop gain by double injection, and phase margin."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.table import read_table
 
 
 def tian_loop_gain(driver_v, load_v, source_i):
@@ -64,3 +66,38 @@ def phase_margin(frequency, loop_gain):
     crossover = 10 ** (logf[0] + share * (logf[1] - logf[0]))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return 180.0 + math.degrees(phase_at), crossover
+
+
+def blocks(table, name):
+    """Split appended AC sweeps where the frequency starts again."""
+    starts = [0] + list(np.nonzero(np.diff(table[:, 0]) < 0)[0] + 1) + [len(table)]
+    parts = [table[a:b] for a, b in zip(starts[:-1], starts[1:])]
+    if len({len(part) for part in parts}) != 1:
+        raise MeasureError(f"{name}: the appended sweeps differ in length")
+    return parts
+
+
+def loop_gains(folder, count, prefix="pm"):
+    """Frequency and loop gain of each double-injection pair in turn."""
+    voltage_name, current_name = f"{prefix}_voltage.txt", f"{prefix}_current.txt"
+    voltages = blocks(read_table(Path(folder) / voltage_name, 6), voltage_name)
+    currents = blocks(read_table(Path(folder) / current_name, 3), current_name)
+    if len(voltages) != count or len(currents) != count:
+        raise MeasureError(
+            f"{count} operating points but {len(voltages)} and {len(currents)} injection sweeps "
+            f"in {voltage_name} and {current_name}"
+        )
+    result = []
+    for voltage, current in zip(voltages, currents):
+        if voltage.shape[0] != current.shape[0] or not np.allclose(voltage[:, 0], current[:, 0]):
+            raise MeasureError("the two injections have different frequencies")
+        driver = voltage[:, 1] + 1j * voltage[:, 2]
+        load = voltage[:, 4] + 1j * voltage[:, 5]
+        source = current[:, 1] + 1j * current[:, 2]
+        result.append((voltage[:, 0], tian_loop_gain(driver, load, source)))
+    return result
+
+
+def loop_margins(folder, count, prefix="pm"):
+    """Phase margin and crossover of each double-injection pair in turn."""
+    return [phase_margin(frequency, gain) for frequency, gain in loop_gains(folder, count, prefix)]

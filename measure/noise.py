@@ -1,10 +1,13 @@
 """Noise integration for .noise results."""
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.table import check_operating_point, read_operating_points, read_raw
 
 BOLTZMANN = 1.380649e-23
 
@@ -75,3 +78,49 @@ def contributions(vectors, prefix="onoise_", low=None):
     ]
     result = [(name[len(prefix) :], integrate_density(vectors["frequency"], vectors[name], low)) for name in devices]
     return sorted(result, key=lambda item: item[1], reverse=True)
+
+
+SAMPLING_CAPACITANCE = 2.5e-12
+NOISE_LOW_HZ = 1e6
+NOISE_POINTS = ("hold", "track")
+
+
+def noise_totals(
+    folder, log="run.log", names=NOISE_POINTS, capacitance=SAMPLING_CAPACITANCE, reference_name="kT/Cs", temp=None
+):
+    """Integrated output noise of the track and hold phases in uV, printed with the largest devices.
+
+    The track phase must lie above the kT/C noise of `capacitance`, which is
+    named `reference_name` in the printout.
+    """
+    points = read_operating_points(Path(folder) / log)
+    for name in names:
+        if name not in points:
+            raise MeasureError(f"no {name} operating point printed")
+        check_operating_point(name, points[name])
+
+    totals = {}
+    for name in ("track", "hold"):
+        record = f"noise_{name}.raw"
+        vectors = read_raw(Path(folder) / record)
+        missing = [key for key in ("frequency", "onoise_spectrum") if key not in vectors]
+        if missing:
+            raise MeasureError(f"{record} lacks {', '.join(missing)}")
+        totals[name] = integrate_density(vectors["frequency"], vectors["onoise_spectrum"], NOISE_LOW_HZ) * 1e6
+        print(f"{name} phase: {totals[name]:.2f} uV rms from {NOISE_LOW_HZ:g} Hz, largest contributions:")
+        for device, rms in contributions(vectors, low=NOISE_LOW_HZ)[:8]:
+            print(f"  {device}: {rms * 1e6:.2f} uV")
+
+    if temp is None:
+        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    reference = ktc_uv(temp, capacitance)
+    print(f"{reference_name} at {temp:g} C: {reference:.2f} uV")
+    if totals["track"] < reference:
+        raise MeasureError(f"track-phase noise lies below {reference_name}, so a switch's thermal noise is missing")
+    return totals
+
+
+def noise_figures(totals):
+    print(f"track_uv = {totals['track']:.3f}")
+    print(f"hold_uv = {totals['hold']:.3f}")
+    print(f"noise_uv = {rss(totals['track'], totals['hold']):.3f}")

@@ -3,7 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.sampling import as_record
+from measure.sampling import as_record, sample_at
 
 
 def settle_time(time, value, start, final, tolerance):
@@ -109,3 +109,20 @@ def slew_time(time, value, start, end, skip=0.0):
     s0, s1 = slope[index - 1], slope[index]
     crossing = middle[index - 1] + (middle[index] - middle[index - 1]) * (s0 - half) / (s0 - s1)
     return crossing - start
+
+
+SETTLE_TOLERANCE = 0.4e-3
+# Edge and end of each hold step of the settling records
+SETTLING_STEPS = ((350.1e-9, 548e-9), (600.1e-9, 798e-9))
+
+
+def step_settling(time, vout, steps=SETTLING_STEPS, tolerance=SETTLE_TOLERANCE):
+    """Settling time of each hold step, printed, and the worst of them."""
+    times = []
+    for edge, end in steps:
+        window = (time >= edge - 1e-9) & (time <= end)
+        final = sample_at(time, vout, [end])[0]
+        settled = settle_time(time[window], vout[window], edge, final, tolerance)
+        print(f"step at {edge * 1e9:.1f} ns to {final:.4f} V: settled in {settled * 1e9:.2f} ns")
+        times.append(settled)
+    return worst(times)

@@ -1,8 +1,11 @@
 """Largest device voltages from an ngspice raw file."""
 
+from pathlib import Path
+
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.netlist import mos_devices
 
 
 def node_voltage(vectors, node):
@@ -31,3 +34,16 @@ def device_stress(vectors, devices):
         )
         result.append((path, worst, name))
     return sorted(result, key=lambda item: item[1], reverse=True)
+
+
+RATED_VOLTS = 3.3
+
+
+def stress(vectors, folder):
+    """Largest device voltage below xdut, with every device above the rating printed."""
+    devices = mos_devices([Path(folder) / "run.sp", Path(folder) / "cells.spice"], "xdut")
+    found = device_stress(vectors, devices)
+    for path, volts, pair in found:
+        if volts > RATED_VOLTS:
+            print(f"above rating: {path} v{pair} {volts:.3f} V")
+    print(f"stress_v = {found[0][1]:.4f}")

@@ -42,6 +42,15 @@ def read_table(path, columns):
     return np.array(rows)
 
 
+def read_waveforms(folder, name, count=2):
+    """Time and each vector of a wrdata file of `count` vectors, v(vout) v(vin) by default."""
+    table = read_table(Path(folder) / name, 2 * count)
+    times = table[:, 0::2]
+    if not np.array_equal(times, np.repeat(times[:, :1], count, axis=1)):
+        raise MeasureError(f"{name}: the time columns differ")
+    return (table[:, 0], *table[:, 1::2].T)
+
+
 def read_figures(path, names):
     """Read 'name = number' lines of a run log and return the named ones.
 
@@ -153,3 +162,28 @@ def read_operating_points(path):
     if not points:
         raise MeasureError(f"{path}: no operating point printed")
     return points
+
+
+OPERATING_POINT_TOLERANCE = 10e-3
+# Largest trim that a common-mode tie may need to reach the clocked run
+TRIM_LIMIT = 20e-3
+MIN_MS_VGS = 2.0
+
+
+def check_operating_point(name, values, min_ms_vgs=MIN_MS_VGS):
+    """Refuse a clock-held run whose fixtures missed their target."""
+    missing = [key for key in ("vout", "target") if key not in values]
+    if missing:
+        raise MeasureError(f"operating point {name}: no {' or '.join(missing)} printed")
+    error = values["vout"] - values["target"]
+    print(f"operating point {name}: vout {values['vout']:.4f} V, target {values['target']:.4f} V")
+    if abs(error) > OPERATING_POINT_TOLERANCE:
+        raise MeasureError(f"operating point {name}: vout is {error * 1e3:+.1f} mV from its target")
+    if "trim" in values:
+        print(f"operating point {name}: tie trimmed by {values['trim'] * 1e3:+.2f} mV")
+        if abs(values["trim"]) > TRIM_LIMIT:
+            raise MeasureError(f"operating point {name}: the tie needed {values['trim'] * 1e3:+.1f} mV of trim")
+    if "ms_vgs" in values:
+        print(f"operating point {name}: Ms Vgs {values['ms_vgs']:.3f} V")
+        if values["ms_vgs"] < min_ms_vgs:
+            raise MeasureError(f"operating point {name}: Ms has only {values['ms_vgs']:.3f} V of Vgs")

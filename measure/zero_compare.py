@@ -8,9 +8,8 @@ import sys
 from pathlib import Path
 
 from measure.errors import MeasureError
-from measure.post import check_operating_point
 from measure.settling import worst
-from measure.table import read_figures, read_operating_points
+from measure.table import check_operating_point, read_figures, read_operating_points
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_wcs", "ss_bcs")
 LOADS = {"1pf": 1.0, "2pf": 2.0}

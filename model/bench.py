@@ -13,11 +13,12 @@ from pathlib import Path
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.noise import rss
-from measure.post import FIRST_READ, HOLD_TO_READ, PERIOD, SETTLING_STEPS, noise_totals, read_waveforms, sfdr_samples
+from measure.noise import noise_totals, rss
 from measure.sampling import sample_at
+from measure.schedule import FIRST_READ, HOLD_TO_READ, PERIOD, sfdr_samples
+from measure.settling import SETTLING_STEPS
 from measure.spectrum import coherent_spectrum, sfdr_db, sndr_db
-from measure.table import read_table
+from measure.table import read_table, read_waveforms
 from model.fit import hold_coefficients, settling_coefficients, step_response, tracking_coefficients
 
 VCM = 1.65

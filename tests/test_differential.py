@@ -8,20 +8,15 @@ from raw_records import write_raw
 from test_clock import clock_set
 from test_post import write_injections
 
-from measure import MeasureError
+from measure import MeasureError, single_ended
+from measure.differential import CM_STEPS, main
 from measure.netlist import mos_devices
-from measure.noise import ktc_uv
-from measure.post import (
-    CM_STEPS,
-    SAMPLING_CAPACITANCE,
-    SETTLING_STEPS,
-    main,
-    read_waveforms,
-    sfdr_reads,
-)
+from measure.noise import SAMPLING_CAPACITANCE, ktc_uv
 from measure.psrr import ripple_rejection
-from measure.settling import slew_time
+from measure.schedule import sfdr_reads
+from measure.settling import SETTLING_STEPS, slew_time
 from measure.spectrum import spur_bin
+from measure.table import read_waveforms
 
 NS = 1e-9
 VCM = 1.65
@@ -53,10 +48,10 @@ def figures(text):
     return {key: float(value) for key, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
 
 
-def post(folder, bench, monkeypatch, capsys):
+def post(folder, bench, monkeypatch, capsys, run=main):
     """Figures of one bench's post, which must succeed."""
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = main(["post", bench])
+    code = run(["post", bench])
     printed = capsys.readouterr()
     assert code == 0, printed.err
     return figures(printed.out), printed.out
@@ -463,7 +458,7 @@ def test_noise_judges_track_against_both_capacitors_in_series(tmp_path, monkeypa
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert ktc_uv(27, SAMPLING_CAPACITANCE) < 50 < ktc_uv(27, SAMPLING_CAPACITANCE / 2)
     write_noise(tmp_path, 50.0, 30.0)
-    found, _ = post(tmp_path, "noise", monkeypatch, capsys)
+    found, _ = post(tmp_path, "noise", monkeypatch, capsys, single_ended.main)
     assert found["track_uv"] == pytest.approx(50.0, rel=1e-4)
     assert main(["post", "diff_noise"]) == 1
 

@@ -5,9 +5,10 @@ import pytest
 from raw_records import write_raw
 
 from measure import MeasureError
-from measure.excursion import extremes, rail_excursion, recovery_holds, worst_excursion
-from measure.post import PERIOD, FIRST_READ, HOLD_TO_READ, OVERRANGE_HOLDS, excursion, overrange, vbp_filter
+from measure.excursion import excursion, extremes, rail_excursion, recovery_holds, worst_excursion
+from measure.schedule import PERIOD, FIRST_READ, HOLD_TO_READ
 from measure.settling import tail_drift
+from measure.single_ended import OVERRANGE_HOLDS, SAMPLING_NODES, overrange, vbp_filter
 
 SUPPLY = 3.0
 
@@ -55,7 +56,7 @@ def test_excursion_refuses_missing_or_garbled_records():
     with pytest.raises(MeasureError, match="equal"):
         rail_excursion(time, np.zeros(10), SUPPLY)
     with pytest.raises(MeasureError, match="lacks v\\(xdut.xcore.x\\)"):
-        excursion({"time": time, "v(vdd)": time, "v(xdut.xcore.top)": time})
+        excursion({"time": time, "v(vdd)": time, "v(xdut.xcore.top)": time}, SAMPLING_NODES)
 
 
 def test_extremes_with_their_times():
@@ -68,10 +69,10 @@ def test_excursion_figure_is_never_negative(capsys):
     time = np.linspace(0, 1e-6, 101)
     vectors = {"time": time, "v(vdd)": np.full(101, SUPPLY), "v(xdut.xcore.top)": np.full(101, 0.85)}
     vectors["v(xdut.xcore.x)"] = np.full(101, 1.65)
-    excursion(vectors)
+    excursion(vectors, SAMPLING_NODES)
     assert figures(capsys.readouterr().out)["rail_excursion_v"] == 0.0
     vectors["v(xdut.xcore.x)"] = np.where(time > 0.5e-6, SUPPLY + 0.12, 1.65)
-    excursion(vectors)
+    excursion(vectors, SAMPLING_NODES)
     assert figures(capsys.readouterr().out)["rail_excursion_v"] == pytest.approx(0.12)
 
 

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.post import FIRST_READ, PERIOD, SETTLING_STEPS
+from measure.schedule import FIRST_READ, PERIOD
+from measure.settling import SETTLING_STEPS
 from test_excursion import write_raw
 from measure.zero_compare import CORNERS as ZERO_CORNERS
 from measure.zero_compare import ELEMENTS as ZERO_ELEMENTS

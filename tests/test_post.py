@@ -4,9 +4,12 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure.clock import clock
+from measure.loop import loop_margins
 from measure.noise import contributions
-from measure.post import check_operating_point, clock, loop_margins, main, startup
-from measure.table import read_operating_points, spice_number
+from measure.single_ended import main
+from measure.startup import startup
+from measure.table import check_operating_point, read_operating_points, spice_number
 
 
 def test_spice_number_reads_suffixes():

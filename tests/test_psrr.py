@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.post import main
+from measure.single_ended import main
 from measure.psrr import alias_bin, ripple_spurs, supply_ripple
 
 CASES = Path(__file__).parent / "cases" / "psrr"
