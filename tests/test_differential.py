@@ -580,6 +580,20 @@ def test_every_ac_bench_fails_on_an_empty_folder(tmp_path, monkeypatch, bench):
     assert main(["post", bench]) == 1
 
 
+def test_each_product_runs_only_its_own_benches(tmp_path, monkeypatch, capsys):
+    print("running each product's post command without a folder and on the other product's bench")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["post", "diff_sfdr"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "sfdr"]) == 2
+    assert "usage: python3 -m measure.differential {diff_function|" in capsys.readouterr().err
+    assert single_ended.main(["post", "diff_sfdr"]) == 2
+    assert "usage: python3 -m measure.single_ended {function|" in capsys.readouterr().err
+    assert main(["post", "startup"]) == 1
+    assert "startup.txt: no such data file" in capsys.readouterr().err
+
+
 # Device stress
 
 @pytest.mark.parametrize("spike, device", [("topn", "xsamplen"), ("topp", "xsamplep")])
