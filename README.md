@@ -443,7 +443,7 @@ the largest figure (3.77 V) is the clock generator's keeper overshoot that
 | ip/ | one block a file, the cores `daetrackhold_core.spice` and `daetrackhold_diff_core.spice`, and the top levels `daetrackhold.spice` and `daetrackhold_diff.spice` |
 | layout/ | one KLayout script a block, the assembly, and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
-| measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) |
+| measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) and the posts of each product's benches, `single_ended.py` and `differential.py` |
 | model/ | real-number model, its Verilator testbench, and the fit of the model bench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations and the runners of the make targets outside CI |
