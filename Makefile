@@ -82,8 +82,11 @@ test: pytest signoff
 pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
+# CPU seconds of each large configuration in a clean-clone run, which size their shares of the cores
+SIGNOFF_CPU := $(CONFIG)=3100 $(DIFF_CONFIG)=3800
+
 signoff: setup layout model
-	scripts/signoff_all.sh $(CONFIG) $(DIFF_CONFIG) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))
+	scripts/signoff_all.sh $(SIGNOFF_CPU) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))
 
 # Sweeps outside CI
 # Each runs one bench at one corner per core, SWEEP_JOBS at once, and leaves

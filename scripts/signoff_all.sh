@@ -1,44 +1,93 @@
 #!/usr/bin/env bash
 # Sign-off of every configuration
-# Usage: scripts/signoff_all.sh LARGE_CONFIG ... -- OTHER_CONFIG ...
+# Usage: scripts/signoff_all.sh LARGE_CONFIG=CPU_SECONDS ... -- OTHER_CONFIG ...
 set -uo pipefail
 large=()
+weights=()
 while [ $# -gt 0 ] && [ "$1" != "--" ]; do
-	large+=("$1")
+	large+=("${1%%=*}")
+	weights+=("${1#*=}")
 	shift
 done
 [ $# -gt 0 ] && shift
 others=("$@")
 if [ ${#large[@]} -eq 0 ]; then
-	echo "usage: scripts/signoff_all.sh LARGE_CONFIG ... -- OTHER_CONFIG ..." >&2
+	echo "usage: scripts/signoff_all.sh LARGE_CONFIG=CPU_SECONDS ... -- OTHER_CONFIG ..." >&2
 	exit 2
 fi
+for weight in "${weights[@]}"; do
+	[[ $weight =~ ^[0-9]+$ ]] && [ "$weight" -gt 0 ] || {
+		echo "signoff_all: CPU seconds must be a whole number above zero, not '$weight'" >&2
+		exit 2
+	}
+done
 mkdir -p build/logs
+cores=$(nproc)
 
-# Run one configuration, timed, at a given niceness
+# Run one configuration on a number of cores, timed
 run_config() {
-	local config=$1 cores=$2 niceness=${3:-0} name
+	local config=$1 jobs=$2 name
 	name=$(basename "$config" .toml)
 	rm -f "build/logs/signoff-$name".*
-	echo "== signoff run $config: started on $cores cores at niceness $niceness"
+	echo "== signoff run $config: started on $jobs cores"
 	local TIMEFORMAT="$name: %R s wall, %U s user, %S s system"
-	{ time nice -n "$niceness" signoff run "$config" -j "$cores" >"build/logs/signoff-$name.log" 2>&1; } 2>"build/logs/signoff-$name.time"
+	{ time signoff run "$config" -j "$jobs" >"build/logs/signoff-$name.log" 2>&1; } 2>"build/logs/signoff-$name.time"
 	echo "$?" >"build/logs/signoff-$name.status"
 	echo "== signoff run $config: finished"
 }
 
-# Run the large configurations side by side, each offered every core, and the others in turn beside them
-# The first one runs at normal priority and the later ones niced, so that they fill the cores
-# that its slow last runs and its fault phase leave idle instead of slowing its runs.
-niceness=0
-for config in "${large[@]}"; do
-	run_config "$config" "$(nproc)" "$niceness" &
-	niceness=10
-done
-for config in "${others[@]}"; do
-	run_config "$config" 2
-done
-wait
+# Run the other configurations one after another
+run_others() {
+	local jobs=$1 config
+	for config in "${others[@]}"; do
+		run_config "$config" "$jobs"
+	done
+}
+
+# Sample every simulator's CPU and waiting time while the configurations run
+python3 -m measure.cpu_sampler build/logs/cpu_samples.tsv &
+sampler=$!
+
+# Share the cores so that no run waits for a core held by another configuration
+# Each large configuration gets a share of the cores in proportion to its CPU time, so that they end
+# near together, and the small ones take one core in turn beside them. A list schedule of the runs'
+# CPU times on 8 cores ends about 2 minutes sooner this way than with the large ones one after the
+# other on every core, because each of those spends its last minutes on a few long runs (the sfdr
+# records, the model bench and its fault) while the other cores idle. Below one core for each lane,
+# everything runs one after another on every core.
+pids=()
+if [ "$cores" -lt $((${#large[@]} + 1)) ]; then
+	echo "== $cores cores: every configuration in turn on every core"
+	(
+		for config in "${large[@]}"; do
+			run_config "$config" "$cores"
+		done
+		run_others "$cores"
+	) &
+	pids+=($!)
+else
+	total=0
+	for weight in "${weights[@]}"; do
+		total=$((total + weight))
+	done
+	free=$((cores - 1))
+	left=$free
+	for index in "${!large[@]}"; do
+		share=$(((free * weights[index] + total / 2) / total))
+		[ "$share" -ge 1 ] || share=1
+		remaining=$((${#large[@]} - index - 1))
+		[ "$share" -le $((left - remaining)) ] || share=$((left - remaining))
+		[ "$index" -lt $((${#large[@]} - 1)) ] || share=$left
+		left=$((left - share))
+		run_config "${large[index]}" "$share" &
+		pids+=($!)
+	done
+	run_others 1 &
+	pids+=($!)
+fi
+wait "${pids[@]}"
+kill "$sampler"
+wait "$sampler"
 
 # Print each log and judge its verdict
 status=0
@@ -58,6 +107,6 @@ echo "== run times"
 cat build/logs/signoff-*.time
 for config in "${large[@]}"; do
 	echo "== bench times of $config"
-	python3 -m measure.runtime "build/signoff/$(basename "$config" .toml)" || status=1
+	python3 -m measure.runtime "$config" "build/signoff/$(basename "$config" .toml)" build/logs/cpu_samples.tsv || status=1
 done
 exit $status
