@@ -29,9 +29,10 @@ Rinn inn_source vinn 50
 Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
-* Transient at the single-ended offset bench's largest step
+* Transient to the end of the third hold, at the single-ended offset bench's largest step
+* The first hold is still settling from the start, and the next two are read.
 .param max_step=1n
-.tran 0.1n 660n 0 {max_step}
+.tran 0.1n 360n 0 {max_step}
 
 .control
 save v(voutp) v(voutn) v(vinp) v(vinn)

@@ -29,8 +29,8 @@ Rinn inn_source vinn 50
 Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
-* Transient at the single-ended sfdr record's largest step
-.param max_step=0.25n
+* Transient at the largest step that moves no corner's figure by more than a tenth of its margin
+.param max_step=0.5n
 .tran 0.1n 6.6u 0 {max_step}
 
 .control

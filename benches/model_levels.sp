@@ -29,7 +29,9 @@ Rin in_source vin 50
 
 .control
 save v(vout) v(vin)
-tran 0.1n 1.16u
+
+* Run at the function bench's largest step
+tran 0.1n 1.16u 0 0.25n
 wrdata levels.txt v(vout) v(vin)
 .endc
 .end

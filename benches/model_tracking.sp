@@ -26,7 +26,9 @@ Rin in_source vin 50
 
 .control
 save v(in_source) v(xdut.xcore.top) v(xdut.xcore.x)
-tran 0.05n 720n 200n
+
+* Take steps of 0.1 ns at most
+tran 0.05n 720n 200n 0.1n
 wrdata tracking.txt v(in_source) v(xdut.xcore.top) v(xdut.xcore.x)
 .endc
 .end

@@ -21,9 +21,10 @@ Rin in_source vin 50
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65
 
-* Transient at the largest step that leaves the figures unchanged
+* Transient to the end of the third hold, at the largest step that leaves the figures unchanged
+* The first hold is still settling from the start, and the next two are read.
 .param max_step=1n
-.tran 0.1n 660n 0 {max_step}
+.tran 0.1n 360n 0 {max_step}
 
 .control
 save v(vout) v(vin)

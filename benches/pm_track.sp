@@ -30,7 +30,7 @@ Vgate gate_fix 0 0
 
 .control
 * Find the boosted gate level in track
-tran 0.1n 380n
+tran 0.1n 380n 0 1n
 meas tran boost_level find v(xdut.xinput_boost) at=375n
 
 * Hold the clock in track

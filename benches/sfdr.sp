@@ -21,8 +21,8 @@ Rin in_source vin 50
 * The clock starts in hold, where x floats behind Cs, so the operating point holds it where track leaves it.
 .ic v(xdut.xcore.x)=1.65
 
-* Transient at the largest step that leaves the figures unchanged
-.param max_step=0.25n
+* Transient at the largest step that moves no corner's figure by more than a tenth of its margin
+.param max_step=1n
 .tran 0.1n 6.6u 0 {max_step}
 
 .control

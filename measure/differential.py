@@ -14,7 +14,16 @@ from measure.loop import loop_margins
 from measure.noise import SAMPLING_CAPACITANCE, noise_figures, noise_totals
 from measure.psrr import ripple_rejection
 from measure.sampling import largest_change, sample_at
-from measure.schedule import FIRST_READ, PERIOD, SFDR_CYCLES, held_errors, sfdr_reads, supply_samples, valid_windows
+from measure.schedule import (
+    FIRST_READ,
+    PERIOD,
+    SFDR_CYCLES,
+    held_errors,
+    offset_reads,
+    sfdr_reads,
+    supply_samples,
+    valid_windows,
+)
 from measure.settling import SETTLING_STEPS, slew_time, step_settling, worst
 from measure.spectrum import sfdr_db, sndr_db, spur_bin
 from measure.startup import startup
@@ -116,8 +125,7 @@ def diff_cm_step(folder):
 
 def diff_offset(folder):
     time, voutp, voutn, vinp, vinn = read_waveforms(folder, "diff_offset.txt", 4)
-    reads = FIRST_READ + PERIOD * np.arange(2, 6)
-    errors = held_errors(time, voutp - voutn, vinp - vinn, reads)
+    errors = held_errors(time, voutp - voutn, vinp - vinn, offset_reads())
     print(f"held differential errors {', '.join(f'{e * 1e3:+.3f}' for e in errors)} mV")
     print(f"offset_mv = {np.mean(errors) * 1e3:.4f}")
 

@@ -23,6 +23,11 @@ def held_errors(time, vout, vin, reads):
     return held - level
 
 
+def offset_reads():
+    """Read instants of the offset records, in the two holds after the first."""
+    return FIRST_READ + PERIOD * np.arange(1, 3)
+
+
 def valid_windows(reads):
     """Valid window of each hold, from 40 ns after clk falls until clk starts to rise."""
     rises = reads - FIRST_READ + CLOCK_RISE

@@ -19,6 +19,7 @@ from measure.schedule import (
     PERIOD,
     SFDR_CYCLES,
     held_errors,
+    offset_reads,
     sfdr_samples,
     supply_samples,
     valid_windows,
@@ -157,8 +158,7 @@ def vbp_filter(folder):
 
 def offset(folder):
     time, vout, vin = read_waveforms(folder, "offset.txt")
-    reads = FIRST_READ + PERIOD * np.arange(2, 6)
-    errors = held_errors(time, vout, vin, reads)
+    errors = held_errors(time, vout, vin, offset_reads())
     print(f"held errors {', '.join(f'{e * 1e3:+.3f}' for e in errors)} mV")
     print(f"offset_mv = {np.mean(errors) * 1e3:.4f}")
 

@@ -198,15 +198,32 @@ def test_function_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
 
 # Offset
 
-@pytest.mark.parametrize("swap, offset", [(False, 1.0), (True, -1001.0)])
-def test_offset_is_the_mean_differential_error(tmp_path, monkeypatch, capsys, swap, offset):
-    print(f"running the offset post, outputs swapped: {swap}")
-    time, voutp, voutn, vinp, vinn = held_run([0.5] * 4, [1.0, 3.0, -2.0, 2.0], [4.0] * 4)
+def offset_run(errors_mv, end=660e-9):
+    """Both inputs at vcm, and held differential outputs whose holds, counted from 0 at 148 ns, carry the errors."""
+    time = np.linspace(0, end, int(end / 0.2e-9) + 1)
+    held = steps(time, (105 + 100 * np.arange(len(errors_mv))) * NS, [0.0] + [error * 1e-3 for error in errors_mv])
+    return time, VCM + held / 2, VCM - held / 2, np.full_like(time, VCM), np.full_like(time, VCM)
+
+
+@pytest.mark.parametrize("swap, offset", [(False, 2.0), (True, -2.0)])
+def test_offset_is_the_mean_differential_error_of_the_two_holds_after_the_first(
+    tmp_path, monkeypatch, capsys, swap, offset
+):
+    print(f"running the offset post on holds of 9, +1, +3 and -5 mV, outputs swapped: {swap}")
+    time, voutp, voutn, vinp, vinn = offset_run([9.0, 1.0, 3.0, -5.0])
     if swap:
         voutp, voutn = voutn, voutp
     save(tmp_path / "diff_offset.txt", time, voutp, voutn, vinp, vinn)
     found, _ = post(tmp_path, "diff_offset", monkeypatch, capsys)
     assert found["offset_mv"] == pytest.approx(offset, abs=1e-4)
+
+
+def test_offset_refuses_a_record_that_ends_before_its_third_hold(tmp_path, monkeypatch, capsys):
+    print("running the offset post on a record cut at 340 ns")
+    save(tmp_path / "diff_offset.txt", *offset_run([9.0, 1.0, 3.0, -5.0], end=340e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "diff_offset"]) == 1
+    assert "outside the record" in capsys.readouterr().err
 
 
 # Spectrum

@@ -166,3 +166,23 @@ def test_clock_refuses_a_record_without_its_phases():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError, match="phi1e"):
         clock({"time": time, "v(clk)": time, "v(vdd)": time, "v(xdut.xcore.phi1)": time})
+
+
+def write_offset(folder, errors_mv, end=660e-9):
+    """An offset record at 1.65 V whose holds, counted from 0 at 148 ns, carry the given errors."""
+    time = np.linspace(0, end, int(end / 0.2e-9) + 1)
+    held = np.zeros_like(time)
+    for hold, error in enumerate(errors_mv):
+        held[time >= (105 + 100 * hold) * 1e-9] = error * 1e-3
+    np.savetxt(folder / "offset.txt", np.column_stack([time, 1.65 + held, time, np.full_like(time, 1.65)]))
+
+
+def test_offset_is_the_mean_of_the_two_holds_after_the_first(tmp_path, monkeypatch, capsys):
+    print("holds of 9, +1, +3 and -5 mV, then the same record cut at 340 ns")
+    write_offset(tmp_path, [9.0, 1.0, 3.0, -5.0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["post", "offset"]) == 0
+    assert "offset_mv = 2.0000" in capsys.readouterr().out
+    write_offset(tmp_path, [9.0, 1.0, 3.0, -5.0], end=340e-9)
+    assert main(["post", "offset"]) == 1
+    assert "outside the record" in capsys.readouterr().err
