@@ -1,9 +1,9 @@
 """Run times of a sign-off run, read from its run folders."""
 
 import sys
-import tomllib
 from pathlib import Path
 
+from measure.config import read_config
 from measure.cpu_sampler import read_table
 from measure.errors import MeasureError
 
@@ -58,13 +58,7 @@ def run_cpu(run, samples):
 
 def timeouts(config):
     """Time-out of each bench in seconds, and the default one, from a configuration."""
-    path = Path(config)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such configuration")
-    try:
-        settings = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    settings = read_config(config)
     patience = settings.get("patience", 1)
     default = DEFAULT_MINUTES * 60 * patience
     benches = {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) * 60 * patience
