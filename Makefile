@@ -82,8 +82,8 @@ test: pytest signoff
 pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
-# CPU seconds of each large configuration in a clean-clone run, which size their shares of the cores
-SIGNOFF_CPU := $(CONFIG)=3100 $(DIFF_CONFIG)=3800
+# CPU seconds of each large configuration in the clean-clone run of commit 822863c, which size their shares of the cores
+SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=3631
 
 signoff: setup layout model
 	scripts/signoff_all.sh $(SIGNOFF_CPU) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))
