@@ -129,7 +129,7 @@ Performance
 
 Every figure in the table below comes from the ``signoff run
 signoff/daetrackhold.toml`` of a clean-clone CI run (``bash .ci/run``) of
-commit 143179b, whose circuits, layout and testbenches are those of the
+commit 822863c, whose circuits, layout and testbenches are those of the
 commit that carries this datasheet. That configuration simulates every testbench
 on the extraction of the drawn track-and-hold (capacitance only), so the
 circuit figures are from the extracted layout. Each is the worst over the
@@ -158,12 +158,12 @@ The model rows come from the model bench of the same run.
      - extracted layout
    * - SFDR, 4.84 MHz, 1.6 Vpp, 64 samples
      - at least 64 dB
-     - 72.0 dB
+     - 72.2 dB
      - ss_cold
      - extracted layout
    * - SFDR at tt (stretch)
      - at least 70 dB
-     - 77.8 dB
+     - 77.7 dB
      - tt
      - extracted layout
    * - settling of a 0.8 V hold step to 0.4 mV
@@ -203,7 +203,7 @@ The model rows come from the model bench of the same run.
      - extracted layout
    * - hold offset with pedestal, mean minus 3 sigma of 30 seeds (the worse side), before trim
      - within 15 mV
-     - -0.41 mV
+     - -0.40 mV
      - tt
      - extracted layout
    * - output noise, .noise estimate plus kT/C
@@ -218,7 +218,7 @@ The model rows come from the model bench of the same run.
      - extracted layout
    * - model SFDR against the transistors
      - within 3 dB
-     - +0.55 dB
+     - +0.64 dB
      - tt
      - model against extracted layout
    * - model SNDR, 4096 samples (stretch)
@@ -324,8 +324,12 @@ Curves
 ------
 
 The plots below are drawn by ``doc/plots.py`` (``make plots``) from the files
-that the run above left in its ``build/signoff/daetrackhold``. Each names that
-folder and its corners in its footer, and each is from the extracted layout.
+that the clean-clone CI run of commit 143179b left in its
+``build/signoff/daetrackhold``. Each names that folder and its corners in its
+footer, and each is from the extracted layout. That run recorded the sfdr
+record at a largest step of 0.25 ns, where the table's run used 1 ns, so the
+spectrum's SFDR lies up to 0.2 dB from the table's. The other plots have the
+same figures in both runs.
 
 .. figure:: plot_spectrum.png
 

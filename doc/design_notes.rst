@@ -1055,7 +1055,7 @@ corner moved to ss_hot, and the clean-clone CI run of commit 461b99b read
 7.9149 mV there at 1 ns, 0.45 mV above the 0.1 ns run, because the slow
 corners' held error moves more with the step. Every corner of the function
 bench was then run at each step, and 0.25 ns is adopted. The figures of that
-CI run are otherwise unaffected, since no other bench's step changed. The sfdr record stays at 0.25 ns, because the
+CI run are otherwise unaffected, since no other bench's step changed. The sfdr record stayed at 0.25 ns then, because the
 0.5 ns run at tt moved SFDR by 0.116 dB. The 1 ns run at tt lay within 0.1 dB
 again, which shows that at this level the figure scatters with the step
 rather than drifting. The clock-phase figures of the function bench (gap,
@@ -1079,8 +1079,9 @@ decks' earlier steps. The agreement moved by the transistor record's own
 change (77.885 against 77.818 dB). The bench took 296 s of wall time and
 494 s of CPU time, against 457 s and 704 s.
 Its held-level and tracking decks (``benches/model_levels.sp`` and
-``benches/model_tracking.sp``) keep their steps, since they run beside the
-sfdr record and finish before it.
+``benches/model_tracking.sp``) kept their steps then, since they run beside
+the sfdr record and finish before it. Every step of the model bench was
+cut later for CPU time (sign-off on a slower machine, below).
 
 The start-up faults were aimed at the bias block's own configuration, whose
 bench ``bias_startup`` ramps the bias block alone with the op-amp's bias line
@@ -1096,6 +1097,320 @@ twelve start-up runs of the whole track-and-hold before.
 The fault ``input_switch_narrow`` stays on the model bench at tt, since it is
 the circuit fault that must move a figure of the model, and
 ``bias_tie_missing`` stays on the kit-rule script, which takes seconds.
+
+Sign-off on a slower machine
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - On another 8-core machine of this kind the clean-clone CI run of
+       commit dd7ca0a stopped after 2578 s with SIGNOFF FAIL on the
+       differential configuration, because three diff_sfdr runs were still
+       running at their 30-minute time-out.
+     - The differential configuration ran at niceness 10 beside the
+       single-ended one, each offered every core, so its runs waited behind
+       the single-ended runs. That machine also took about twice this one's
+       time for the same run (570 to 650 s for diff_sfdr alone).
+     - ``scripts/signoff_all.sh`` gives each large configuration its own
+       share of the cores, in proportion to its CPU time (3 and 4 of 8), and
+       the small configurations one core in turn, all at normal priority.
+       The costliest benches were cut (below), and diff_sfdr and the model
+       bench have 45 minutes each.
+
+The same commit ran here in a clean clone with an empty HOME in 1472 s, and
+passed. Its single-ended configuration took 4239 s of CPU time (user plus
+system) and the differential one 5072 s. The bench table of that run showed
+how the niced runs waited: its differential runs spanned 10,525 s in all for
+about 5072 s of CPU.
+
+The CPU time of each changed bench was measured on single runs at tt, each
+``signoff sim CONFIG BENCH --corner tt -j 1`` with its own ``--out``, three
+to eight at once on the 8 cores, so that no run shared a core. The same deck
+took up to 40 % more CPU time when other work shared the machine (pm_hold
+took 11.6 s with five other runs beside it and 16.4 s beside the baseline CI
+run), so each before and after pair below was run under a similar load. The ``trtol`` and ``noopiter`` decks were copies of
+the benches with the option added, which the repository does not keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 46 15 15
+
+   * - bench
+     - runs
+     - cut
+     - CPU s a run before
+     - after
+   * - sfdr
+     - 4
+     - largest step 1 ns instead of 0.25 ns
+     - 327
+     - 225
+   * - model, and its fault
+     - 2
+     - the sfdr record at 1 ns, the held-level run at 0.25 ns instead of
+       0.1 ns, the tracking run at 0.1 ns instead of 0.05 ns, the noise
+       run's track transient at 1 ns
+     - 574
+     - 346
+   * - offset
+     - 30
+     - a record of 360 ns instead of 660 ns, which reads the two holds after
+       the first instead of four holds after the first two
+     - 25.4
+     - 15.0
+   * - pm_hold
+     - 44
+     - gmin stepping from the start of every operating point
+       (``.options noopiter``)
+     - 12.5
+     - 9.5
+   * - pm_track
+     - 4
+     - track transient at a largest step of 1 ns instead of 0.1 ns
+     - 39.8
+     - 20.5
+   * - noise
+     - 1
+     - the same
+     - 39.0
+     - 23.8
+   * - diff_sfdr
+     - 4
+     - largest step 0.5 ns instead of 0.25 ns
+     - 310
+     - 264
+   * - diff_psrr
+     - 4
+     - twice the default truncation tolerance (``trtol=14``)
+     - 232
+     - 182
+   * - diff_offset
+     - 30
+     - as offset
+     - 24.4
+     - 14.7
+   * - diff_pm_hold
+     - 44
+     - gmin stepping from the start, and the common-mode target read in
+       the first clocked hold (150 ns) instead of the second (250 ns)
+     - 25.9
+     - 17.8
+
+Plain Newton failed at every operating point of the clock-held benches and
+gmin stepping followed, so ``noopiter`` saves the failed attempt:
+3468 against 2172 iterations for pm_hold at tt and 13,210 against 10,572 for
+diff_pm_hold. In diff_pm_hold the first clocked hold reads a common mode
+4.2 mV above the second (1.6558 against 1.6516 V at tt). The tie is trimmed
+onto it, and no margin moved by more than 0.005 deg. In the offset records the
+hold after the start reads -0.043 mV at tt and the following four -0.290,
+-0.288, -0.286 and -0.285 mV, so the first hold is still left out.
+
+These were tried and not kept:
+
+- diff_sfdr at 1 ns with ``trtol=14``: 186 to 208 s a run, but 79.675 dB at
+  ss_hot (82.860 before) and 85.019 dB at ss_cold (88.978), more than a tenth
+  of their margins (1.29 and 1.90 dB). At 1 ns alone it took 248 s at tt.
+  A likely reason is that the even harmonics cancel only as far as both
+  halves are solved alike, which a looser step control can upset. This was
+  not looked into further.
+- sfdr at 1 ns with ``trtol=14``: 195 s, 77.570 dB at tt. The model agreement
+  would have moved by 0.26 dB of the transistor record against its tenth of
+  0.245 dB.
+- For pm_hold, ``itl1=400`` took 6168 iterations, ``gminfactor=100`` 1947
+  (diff_pm_hold 10,208 against 8523 without it), and source
+  stepping alone (``gminsteps=0``) failed to find the operating point after
+  218,230 iterations.
+- ``trtol=14`` on the offset records and ``reltol=1e-3`` on the operating
+  points of pm_hold and diff_pm_hold saved no more than the scatter between
+  repeated runs of one deck. The offset record took 14.7 s with
+  ``trtol=14`` and 18.3 s without it in one batch, and 15.0 s without it in
+  another. pm_hold took 9.97 s with ``reltol=1e-3`` and 9.85 s without.
+- diff_recovery at 1 ns: 37 to 48 s a run against 48 s, too little to be
+  worth the change.
+
+The clean-clone CI run of commit 822863c (empty HOME, 1210 s) is compared with
+that of dd7ca0a, with ``python3 -m measure.compare_runs CONFIG BEFORE AFTER``
+on the two runs' ``spec/values.csv``, which lists every figure and a tenth of
+its margin before. Every figure not listed below is identical. No figure
+moved by more than a tenth of its margin. diff_clock_delay is unchanged at
+2.0927 ns and still misses its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 12 12 10 10
+
+   * - row
+     - where
+     - before
+     - after
+     - change
+     - tenth of margin
+   * - sfdr (dB)
+     - tt
+     - 77.834
+     - 77.711
+     - -0.123
+     - 1.383
+   * - sfdr (dB)
+     - ss_hot
+     - 72.032
+     - 72.681
+     - +0.649
+     - 0.803
+   * - sfdr (dB)
+     - ss_cold
+     - 71.954
+     - 72.180
+     - +0.226
+     - 0.795
+   * - sfdr (dB)
+     - ff_cold
+     - 83.655
+     - 83.433
+     - -0.222
+     - 1.966
+   * - sfdr_typical_stretch (dB)
+     - tt
+     - 77.834
+     - 77.711
+     - -0.123
+     - 0.783
+   * - hold_offset (mV)
+     - tt, mean - 3 sigma
+     - -0.4107
+     - -0.4012
+     - +0.0096
+     - 1.459
+   * - hold_offset (mV)
+     - tt, mean + 3 sigma
+     - -0.1198
+     - -0.1299
+     - -0.0101
+     - 1.488
+   * - model_sfdr_agreement (dB)
+     - tt
+     - 0.546
+     - 0.638
+     - +0.092
+     - 0.245
+   * - model_sndr_stretch (dB)
+     - tt
+     - 72.596
+     - 72.580
+     - -0.016
+     - 1.160
+   * - model_sfdr (dB)
+     - tt
+     - 78.380
+     - 78.349
+     - -0.031
+     - 1.438
+   * - diff_sfdr (dB)
+     - tt
+     - 100.008
+     - 100.089
+     - +0.081
+     - 3.001
+   * - diff_sfdr (dB)
+     - ss_hot
+     - 82.860
+     - 82.116
+     - -0.744
+     - 1.286
+   * - diff_sfdr (dB)
+     - ss_cold
+     - 88.978
+     - 88.184
+     - -0.794
+     - 1.898
+   * - diff_sfdr (dB)
+     - ff_cold
+     - 109.546
+     - 110.622
+     - +1.076
+     - 3.955
+   * - diff_sfdr_typical_stretch (dB)
+     - tt
+     - 100.008
+     - 100.089
+     - +0.081
+     - 2.001
+   * - diff_supply_rejection (dB)
+     - tt, 7 cycles
+     - 71.675
+     - 71.433
+     - -0.242
+     - 2.167
+   * - diff_supply_rejection (dB)
+     - tt, 26 cycles
+     - 62.835
+     - 62.713
+     - -0.122
+     - 1.284
+   * - diff_supply_rejection (dB)
+     - ss_hot, 7 cycles
+     - 57.100
+     - 56.777
+     - -0.323
+     - 0.710
+   * - diff_supply_rejection (dB)
+     - ss_hot, 26 cycles
+     - 57.873
+     - 57.383
+     - -0.490
+     - 0.787
+   * - diff_hold_offset (mV)
+     - tt, mean - 3 sigma
+     - -0.3022
+     - -0.3008
+     - +0.0015
+     - 0.470
+   * - diff_hold_offset (mV)
+     - tt, mean + 3 sigma
+     - 0.3243
+     - 0.3225
+     - -0.0018
+     - 0.468
+   * - diff_phase_margin_hold (deg)
+     - tt, ss_cold, ff_cold
+     - 68.399, 69.716, 68.518
+     - 68.400, 69.713, 68.522
+     - at most 0.004
+     - 0.840 or more
+   * - diff_phase_margin_hold_mismatch (deg)
+     - 40 seeds
+     -
+     -
+     - at most 0.004
+     - 0.479 or more
+   * - diff_cm_margin_hold (deg)
+     - tt, ss_cold, ff_cold
+     - 119.701, 120.261, 118.727
+     - 119.699, 120.256, 118.726
+     - at most 0.005
+     - 5.873 or more
+
+The single-ended pm_hold, pm_track and noise rows read the same figures to
+the last printed digit, and so did every seed of phase_margin_hold_mismatch.
+In the model bench the held-level run at 0.25 ns moved the fitted square and
+cube terms by 30 and 22 % (2.9e-5 to 3.8e-5 1/V and 8.1e-5 to 9.9e-5 1/V^2,
+about 6 uV of held level at the ends of the span), the tracking terms by
+less than 0.001 % and the noise by less than 1e-7 of itself. The model's
+SFDR moved by -0.031 dB.
+
+The two large configurations took 2850 s (single-ended) and 3631 s
+(differential) of CPU time in that run, 6481 s against 9311 s, or 69.6 %
+of dd7ca0a's. The CPU time of a whole configuration moves by several percent
+from run to run on this machine (the README's run of commit 47f3aaa, whose
+circuits and decks are those of dd7ca0a, took 8154 s), so
+the ratio is near the 70 % aim rather than safely below it. Every run's
+waiting time in a run queue was under 10 s, against the thousands of
+seconds that the niced configuration waited before.
 
 Supply rejection
 ----------------

@@ -24,10 +24,7 @@ right-half-plane zero stays in the left half plane at every corner.
 ## Results
 
 Every figure below comes from the `signoff run signoff/daetrackhold.toml` of a
-clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 143179b. The
-later commits add the differential mode and change no single-ended circuit,
-layout or testbench, and the clean-clone CI run of commit 47f3aaa gave the
-same worst figure for every row of this configuration.
+clean-clone CI run (`bash .ci/run` with an empty HOME) of commit 822863c.
 Every bench of that configuration simulates the extraction of the drawn
 track-and-hold (`layout/daetrackhold_core.py`, capacitance only), so each
 transistor figure is from the extracted layout. Each is the worst over the
@@ -37,8 +34,8 @@ corners that its row names (tt, ss_hot, ss_cold, ff_cold).
 | --- | --- | --- | --- | --- |
 | held error, eight levels (function, tt) | at most 20 mV | 1.79 mV | tt | extracted layout |
 | held error, eight levels (function) | at most 20 mV | 7.49 mV | ss_hot | extracted layout |
-| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 72.0 dB | ss_cold | extracted layout |
-| SFDR at typical (stretch) | at least 70 dB | 77.8 dB | tt | extracted layout |
+| SFDR, 4.84 MHz, 1.6 Vpp | at least 64 dB | 72.2 dB | ss_cold | extracted layout |
+| SFDR at typical (stretch) | at least 70 dB | 77.7 dB | tt | extracted layout |
 | settling of a 0.8 V hold step to 0.4 mV | at most 40 ns | 34.0 ns | ss_hot | extracted layout |
 | hold-loop phase margin | at least 60 deg | 68.2 deg | ff_cold | extracted layout |
 | hold-loop phase margin, 10 mismatch seeds | at least 60 deg | 67.0 deg | ff_cold | extracted layout |
@@ -46,12 +43,12 @@ corners that its row names (tt, ss_hot, ss_cold, ff_cold).
 | bias start-up time, three ramps | at most 5 us | 3.80 us | ss_hot, ramp 0 | extracted layout |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold | extracted layout |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot | extracted layout |
-| hold offset, mean minus and plus 3 sigma, 30 seeds | within 15 mV | -0.41 and -0.12 mV | tt | extracted layout |
+| hold offset, mean minus and plus 3 sigma, 30 seeds | within 15 mV | -0.40 and -0.13 mV | tt | extracted layout |
 | output noise, .noise estimate plus kT/C | at most 150 uV | 128.0 uV | tt, 110 C | extracted layout |
 | supply power | at most 3.6 mW | 3.46 mW | tt | extracted layout |
-| model SFDR minus transistor SFDR, 64 samples | within 3 dB | +0.55 dB | tt | model against extracted layout |
+| model SFDR minus transistor SFDR, 64 samples | within 3 dB | +0.64 dB | tt | model against extracted layout |
 | model SNDR, 4096 samples (stretch) | at least 61 dB | 72.6 dB | tt | model |
-| model SFDR, 64 samples | at least 64 dB | 78.4 dB | tt | model |
+| model SFDR, 64 samples | at least 64 dB | 78.3 dB | tt | model |
 | change of vout inside the valid window | at most 0.78 mV | 0.11 mV | ss_cold | extracted layout |
 | top and x beyond the rails | at most 0.3 V | 0 V | every corner | extracted layout |
 | clock phase gap | at least 0.3 ns | 0.354 ns | ff_cold | extracted layout |
@@ -65,7 +62,7 @@ corners that its row names (tt, ss_hot, ss_cold, ff_cold).
 
 The model rows come from the model bench of the same run. The model is fitted
 on the extracted layout at tt and compared with the extracted transistors' own
-64-sample record in that bench (77.8 dB). The rows from the model's own SFDR
+64-sample record in that bench (77.7 dB). The rows from the model's own SFDR
 down are the project's own, beside the specification's. The last five are
 measured on the drawn GDS files by `measure/kitrules.py`, while the kit's DRC
 deck stays the check. The output noise is an estimate from `.noise` of the
@@ -87,74 +84,86 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit 47f3aaa took 1223 s (20 minutes) of wall
+The clean-clone CI run of commit 822863c took 1210 s (20 minutes) of wall
 time on 8 cores, with SIGNOFF PASS on the seven configurations of the
 single-ended design and all five planted faults caught, and SIGNOFF OPEN on
 the differential configuration, whose two open rows stand in the pending
-list. `signoff/daetrackhold.toml` ran on every core and
-`signoff/daetrackhold_diff.toml` beside it at niceness 10, while the
-configurations of the drawn blocks ran one after another on two cores each.
-The wall and CPU (user plus system) times are bash's, for each `signoff run`.
-The clean-clone runs of commits 3abaabb and 7769b35 gave the same worst figure
-for every row of every configuration and took 1321 s and 1368 s, so the wall
-time moves by about 150 s from run to run.
+list. `scripts/signoff_all.sh` gives each large configuration its own share
+of the cores, in proportion to its CPU time, and runs the configurations of
+the drawn blocks one after another on the remaining core. No configuration
+is niced, so no run waits for a core that another configuration holds. The
+wall and CPU (user plus system) times are bash's, for each `signoff run`.
 
-| configuration | wall s | CPU s |
-| --- | --- | --- |
-| daetrackhold | 1021 | 3725 |
-| daetrackhold_diff | 1168 | 4429 |
-| bias | 124 | 165 |
-| daetrackhold_core | 89 | 114 |
-| clock_gen | 50 | 65 |
-| bootstrap_switch | 32 | 42 |
-| opamp | 23 | 32 |
-| sampling_switches | 13 | 15 |
-
-The bench times below are read by `python3 -m measure.runtime` from the times
-at which each run's files were written. The wall time of a bench spans its
-first run's start to its last run's end. Each deck runs one ngspice thread,
-so the summed run time of a bench is close to its CPU time when the cores are
-not shared. Here the two large configurations shared them, so the summed run
-times of both are longer than their CPU times, and the niced differential
-runs that started early waited longest. The model bench is one command that
-runs up to three decks at once, so its run time is its wall time.
-
-| bench or fault | runs | wall s | summed run s |
+| configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| sfdr | 4 | 398 | 1558 |
-| offset (30 mismatch seeds) | 30 | 156 | 707 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 128 | 476 |
-| fault input_switch_narrow (model bench) | 1 | 299 | 299 |
-| function | 4 | 78 | 297 |
-| model | 1 | 288 | 288 |
-| pm_track | 4 | 47 | 153 |
-| settling | 4 | 41 | 125 |
-| startup (three ramps) | 12 | 49 | 111 |
-| power | 1 | 42 | 42 |
-| noise | 1 | 31 | 31 |
-| kit_rules | 4 | 4 | 6 |
-| fault bias_tie_missing (kit_rules) | 4 | 1 | 5 |
-| diff_sfdr | 4 | 797 | 3126 |
-| diff_function | 4 | 474 | 1881 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 287 | 1134 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 234 | 894 |
-| diff_offset (30 mismatch seeds) | 30 | 133 | 865 |
-| diff_recovery | 4 | 64 | 207 |
-| diff_cm_step | 4 | 51 | 170 |
-| diff_settling | 4 | 39 | 125 |
-| diff_stage1 | 4 | 28 | 95 |
-| diff_pm_track | 4 | 41 | 84 |
-| diff_startup (three ramps) | 12 | 36 | 83 |
-| diff_power | 1 | 61 | 61 |
-| diff_noise | 1 | 23 | 23 |
-| opamp_fd | 4 | 3 | 6 |
+| daetrackhold | 3 | 1153 | 2850 |
+| daetrackhold_diff | 4 | 920 | 3631 |
+| bias | 1 | 163 | 159 |
+| daetrackhold_core | 1 | 87 | 87 |
+| clock_gen | 1 | 74 | 74 |
+| bootstrap_switch | 1 | 43 | 42 |
+| opamp | 1 | 34 | 34 |
+| sampling_switches | 1 | 15 | 15 |
+
+The two large configurations took 6481 s of CPU time together, 69.6 % of the
+9311 s of the clean-clone run of commit dd7ca0a on this machine, in which the
+differential configuration ran niced beside the single-ended one. The CPU
+time of a configuration moves by several percent from run to run. The design
+notes (run time) list each cut, its CPU time a run, and every figure that it
+moved, none by more than a tenth of its margin.
+
+The bench times below are printed by `python3 -m measure.runtime`. The wall
+time of a bench spans its first run's start to its last run's end, and the
+run time sums the runs' spans, both from the times at which each run's files
+were written. The CPU time and the time that a run waited for a core come
+from `/proc/PID/schedstat` of each ngspice process, which
+`measure/cpu_sampler.py` reads every second while the configurations run, so
+the last second of each run and runs of less than a second are not counted
+(the kit-rule script runs no simulator). The model bench runs up to three
+decks at once, so its CPU time is above its run time.
+
+| bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
+| --- | --- | --- | --- | --- | --- | --- |
+| sfdr | 4 | 240 | 1800 | 899 | 892 | 3 |
+| offset (30 mismatch seeds) | 30 | 13 | 1800 | 367 | 344 | 1 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 307 | 276 | 1 |
+| fault input_switch_narrow (model bench) | 1 | 227 | 2700 | 227 | 357 | 0 |
+| model | 1 | 223 | 2700 | 223 | 341 | 6 |
+| function | 4 | 53 | 1800 | 203 | 197 | 1 |
+| startup (three ramps) | 12 | 19 | 1800 | 104 | 97 | 0 |
+| settling | 4 | 25 | 1800 | 99 | 96 | 0 |
+| pm_track | 4 | 21 | 1800 | 73 | 70 | 0 |
+| power | 1 | 40 | 1800 | 40 | 38 | 1 |
+| noise | 1 | 20 | 1800 | 20 | 16 | 0 |
+| fault bias_tie_missing (kit_rules) | 4 | 3 | 1800 | 9 | not read | |
+| kit_rules | 4 | 2 | 1800 | 6 | not read | |
+| diff_sfdr | 4 | 264 | 2700 | 1003 | 997 | 2 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 195 | 1800 | 727 | 721 | 4 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 18 | 1800 | 631 | 594 | 7 |
+| diff_offset (30 mismatch seeds) | 30 | 14 | 1800 | 376 | 354 | 0 |
+| diff_function | 4 | 58 | 1800 | 215 | 210 | 0 |
+| diff_recovery | 4 | 51 | 1800 | 193 | 190 | 0 |
+| diff_cm_step | 4 | 33 | 1800 | 128 | 125 | 0 |
+| diff_settling | 4 | 23 | 1800 | 86 | 84 | 0 |
+| diff_startup (three ramps) | 12 | 15 | 1800 | 78 | 71 | 0 |
+| diff_stage1 | 4 | 18 | 1800 | 63 | 61 | 0 |
+| diff_pm_track | 4 | 16 | 1800 | 62 | 60 | 0 |
+| diff_power | 1 | 51 | 1800 | 51 | 50 | 0 |
+| diff_noise | 1 | 19 | 1800 | 19 | 15 | 0 |
+| opamp_fd | 4 | 3 | 1800 | 8 | 6 | 0 |
+
+Every bench's longest run is within a third of its time-out. diff_sfdr and
+the model bench have 45 minutes of their own, and the others signoff's
+default of 30 minutes. A machine of this kind has taken twice this machine's
+time for the same run, and there the longest run, a diff_sfdr record, would
+take about 9 minutes.
 
 Each long single-ended bench takes its largest time step from a step study
-whose table is in the design notes (run time). The differential sfdr bench
-keeps the single-ended 0.25 ns. In `signoff sim` runs of an earlier state of
-the first cut, 0.5 and 1 ns made its runs only 13 to 17 % faster and moved its
-SFDR at ss_hot from 82.9 to 82.2 and 80.0 dB. The start-up faults
-run in the bias block's own configuration, on a bench of the bias block alone.
+whose table is in the design notes (run time). The sfdr records run at a
+largest step of 1 ns (single-ended) and 0.5 ns (differential), and the
+differential supply-rejection record at twice ngspice's default truncation
+tolerance. The start-up faults run in the bias block's own configuration, on
+a bench of the bias block alone.
 
 ### Drawn blocks
 
@@ -221,13 +230,14 @@ or the folder given as `RUN=...`) and from the table of `make zero_compare`.
 It fails when any of its inputs is missing. `make zero_plot` redraws only the
 nulling-element plot from that table and needs no sign-off run.
 
-`make test` runs `signoff run signoff/daetrackhold.toml` on every core, the
-differential configuration `signoff/daetrackhold_diff.toml` beside it at
-niceness 10, so that it fills the cores that the main one leaves idle, and the
-configurations of the drawn blocks one after another on two cores each
-(`scripts/signoff_all.sh`). It then prints each configuration's log, wall and
-CPU time, and the time of each bench of the two large configurations. Each
-configuration must end in `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`make test` runs `signoff run signoff/daetrackhold.toml` and the differential
+configuration `signoff/daetrackhold_diff.toml` side by side, each on its own
+share of the cores, and the configurations of the drawn blocks one after
+another on one more core (`scripts/signoff_all.sh`). With fewer than three
+cores every configuration runs in turn on every core. It then prints each
+configuration's log, wall and CPU time, and the times of each bench of the
+two large configurations. Each configuration must end in `SIGNOFF PASS` or
+`SIGNOFF OPEN`.
 
 `bash .ci/run` is what CI runs: it installs the system packages, prints the
 pending list and calls `make test`.
@@ -377,7 +387,7 @@ tenth hold.
 ### Differential results
 
 These figures come from `signoff run signoff/daetrackhold_diff.toml` in the
-clean-clone CI run of commit 47f3aaa. The op-amp `opamp_fd` and the final clock
+clean-clone CI run of commit 822863c. The op-amp `opamp_fd` and the final clock
 drivers are simulated from their schematics, since they are not drawn yet, and
 the bias, the clock generator, both bootstrapped switches and both sampling
 switches from the extractions of their drawn layouts. The differential core's
@@ -390,8 +400,8 @@ project's own, from the differential plan.
 | differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.74 mV | tt |
 | differential held error, eight levels | at most 20 mV | 4.11 mV | ff_cold |
 | output common mode from vcm at the read instants | at most 25 mV | 5.60 mV | ss_cold |
-| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 82.9 dB | ss_hot |
-| differential SFDR at typical (stretch) | at least 80 dB | 100.0 dB | tt |
+| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 82.1 dB | ss_hot |
+| differential SFDR at typical (stretch) | at least 80 dB | 100.1 dB | tt |
 | settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 31.1 ns | ss_cold |
 | output common mode within 1 mV after a 0.1 V input common-mode step | at most 40 ns | 34.1 ns | ss_hot |
 | differential output change for that step, at 1.4 V | at most 1 mV | 0.013 mV | ss_hot |
@@ -404,7 +414,7 @@ project's own, from the differential plan.
 | differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.30 and +0.32 mV | tt |
 | differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.5 uV | tt, 110 C |
 | supply power | at most 7.2 mW | 6.92 mW | tt |
-| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 57.1 dB | ss_hot, 1.09 MHz |
+| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 56.8 dB | ss_hot, 1.09 MHz |
 | bias start-up time, three ramps | at most 5 us | 3.78 us | ss_hot, ramp 0 |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
@@ -422,7 +432,7 @@ common-mode loop gives no margin at ss_hot, where the input pair's tail device
 is at the edge of saturation and a positive common-mode path through the tail
 shows at the loop's break. The design notes keep both analyses and the
 attempts. Each output alone reads 65.1 dB of SFDR at tt (its second
-harmonic), against 100.0 dB for the difference. The supply rejection run holds
+harmonic), against 100.1 dB for the difference. The supply rejection run holds
 0.8 V of differential input, so the two halves sit at different levels and
 the ripple moves them by different amounts. That difference is the spur
 above. The run has no mismatch, which would add to it.
@@ -443,7 +453,7 @@ the largest figure (3.77 V) is the clock generator's keeper overshoot that
 | ip/ | one block a file, the cores `daetrackhold_core.spice` and `daetrackhold_diff_core.spice`, and the top levels `daetrackhold.spice` and `daetrackhold_diff.spice` |
 | layout/ | one KLayout script a block, the assembly, and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
-| measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration) and the posts of each product's benches, `single_ended.py` and `differential.py` |
+| measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration), the posts of each product's benches, `single_ended.py` and `differential.py`, and the sign-off's run times (`runtime.py`, `cpu_sampler.py`) and the comparison of two runs' figures (`compare_runs.py`) |
 | model/ | real-number model, its Verilator testbench, and the fit of the model bench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations and the runners of the make targets outside CI |
