@@ -34,7 +34,7 @@ Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
 * Transient at the offset bench's largest step, since the input is constant
 * The ripple keeps every node moving, so truncation error sets the step all through the record. Twice the
-* default truncation tolerance takes a quarter of the time and moves the rejection by at most 0.5 dB.
+* default truncation tolerance saves about a fifth of the time and moves the rejection by at most 0.5 dB.
 .param max_step=1n
 .options trtol=14
 .tran 0.1n 6.6u 0 {max_step}

@@ -88,9 +88,14 @@ fi
 wait "${pids[@]}"
 kill "$sampler"
 wait "$sampler"
+sampled=$?
 
 # Print each log and judge its verdict
 status=0
+if [ "$sampled" != 0 ]; then
+	echo "== the CPU sampler stopped with status $sampled, so the CPU times below are incomplete"
+	status=1
+fi
 for config in "${large[@]}" "${others[@]}"; do
 	name=$(basename "$config" .toml)
 	echo "== signoff run $config"
