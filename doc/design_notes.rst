@@ -1405,7 +1405,9 @@ SFDR moved by -0.031 dB.
 
 The two large configurations took 2850 s (single-ended) and 3631 s
 (differential) of CPU time in that run, 6481 s against 9311 s, or 69.6 %
-of dd7ca0a's. The CPU time of a whole configuration moves by several percent
+of dd7ca0a's. The clean-clone run of commit e23ff48, whose benches are
+those of 822863c, gave every figure the same and took 2792 and 3620 s,
+6412 s or 68.9 %. The CPU time of a whole configuration moves by several percent
 from run to run on this machine (the README's run of commit 47f3aaa, whose
 circuits and decks are those of dd7ca0a, took 8154 s), so
 the ratio is near the 70 % aim rather than safely below it. Every run's

@@ -84,33 +84,35 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit 822863c took 1210 s (20 minutes) of wall
+The clean-clone CI run of commit e23ff48 took 1181 s (20 minutes) of wall
 time on 8 cores, with SIGNOFF PASS on the seven configurations of the
 single-ended design and all five planted faults caught, and SIGNOFF OPEN on
 the differential configuration, whose two open rows stand in the pending
-list. `scripts/signoff_all.sh` gives each large configuration its own share
-of the cores, in proportion to its CPU time, and runs the configurations of
-the drawn blocks one after another on the remaining core. No configuration
-is niced, so no run waits for a core that another configuration holds. The
-wall and CPU (user plus system) times are bash's, for each `signoff run`.
+list. Every figure was the same as in the run of commit 822863c above.
+`scripts/signoff_all.sh` gives each large configuration its own share of the
+cores, in proportion to its CPU time, and runs the configurations of the
+drawn blocks one after another on the remaining core. No configuration is
+niced, so no run waits for a core that another configuration holds. The wall
+and CPU (user plus system) times are bash's, for each `signoff run`.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| daetrackhold | 3 | 1153 | 2850 |
-| daetrackhold_diff | 4 | 920 | 3631 |
-| bias | 1 | 163 | 159 |
-| daetrackhold_core | 1 | 87 | 87 |
-| clock_gen | 1 | 74 | 74 |
-| bootstrap_switch | 1 | 43 | 42 |
-| opamp | 1 | 34 | 34 |
+| daetrackhold | 3 | 1120 | 2792 |
+| daetrackhold_diff | 4 | 914 | 3620 |
+| bias | 1 | 160 | 157 |
+| daetrackhold_core | 1 | 85 | 84 |
+| clock_gen | 1 | 72 | 72 |
+| bootstrap_switch | 1 | 47 | 47 |
+| opamp | 1 | 34 | 35 |
 | sampling_switches | 1 | 15 | 15 |
 
-The two large configurations took 6481 s of CPU time together, 69.6 % of the
+The two large configurations took 6412 s of CPU time together, 68.9 % of the
 9311 s of the clean-clone run of commit dd7ca0a on this machine, in which the
-differential configuration ran niced beside the single-ended one. The CPU
-time of a configuration moves by several percent from run to run. The design
-notes (run time) list each cut, its CPU time a run, and every figure that it
-moved, none by more than a tenth of its margin.
+differential configuration ran niced beside the single-ended one. The run of
+commit 822863c, with the same benches, took 6481 s (69.6 %), so the CPU time
+moves by about 1 % from run to run. The design notes (run time) list each
+cut, its CPU time a run, and every figure that it moved, none by more than a
+tenth of its margin.
 
 The bench times below are printed by `python3 -m measure.runtime`. The wall
 time of a bench spans its first run's start to its last run's end, and the
@@ -124,33 +126,33 @@ decks at once, so its CPU time is above its run time.
 
 | bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
 | --- | --- | --- | --- | --- | --- | --- |
-| sfdr | 4 | 240 | 1800 | 899 | 892 | 3 |
-| offset (30 mismatch seeds) | 30 | 13 | 1800 | 367 | 344 | 1 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 307 | 276 | 1 |
-| fault input_switch_narrow (model bench) | 1 | 227 | 2700 | 227 | 357 | 0 |
-| model | 1 | 223 | 2700 | 223 | 341 | 6 |
-| function | 4 | 53 | 1800 | 203 | 197 | 1 |
-| startup (three ramps) | 12 | 19 | 1800 | 104 | 97 | 0 |
-| settling | 4 | 25 | 1800 | 99 | 96 | 0 |
-| pm_track | 4 | 21 | 1800 | 73 | 70 | 0 |
-| power | 1 | 40 | 1800 | 40 | 38 | 1 |
-| noise | 1 | 20 | 1800 | 20 | 16 | 0 |
-| fault bias_tie_missing (kit_rules) | 4 | 3 | 1800 | 9 | not read | |
+| sfdr | 4 | 233 | 1800 | 885 | 879 | 3 |
+| offset (30 mismatch seeds) | 30 | 15 | 1800 | 375 | 353 | 1 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 10 | 1800 | 292 | 262 | 1 |
+| model | 1 | 230 | 2700 | 230 | 364 | 6 |
+| fault input_switch_narrow (model bench) | 1 | 209 | 2700 | 209 | 338 | 0 |
+| function | 4 | 49 | 1800 | 190 | 186 | 0 |
+| startup (three ramps) | 12 | 18 | 1800 | 96 | 87 | 0 |
+| settling | 4 | 28 | 1800 | 96 | 93 | 0 |
+| pm_track | 4 | 15 | 1800 | 58 | 55 | 0 |
+| power | 1 | 45 | 1800 | 45 | 42 | 1 |
+| noise | 1 | 21 | 1800 | 21 | 16 | 1 |
+| fault bias_tie_missing (kit_rules) | 4 | 2 | 1800 | 7 | not read | |
 | kit_rules | 4 | 2 | 1800 | 6 | not read | |
-| diff_sfdr | 4 | 264 | 2700 | 1003 | 997 | 2 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 195 | 1800 | 727 | 721 | 4 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 18 | 1800 | 631 | 594 | 7 |
-| diff_offset (30 mismatch seeds) | 30 | 14 | 1800 | 376 | 354 | 0 |
-| diff_function | 4 | 58 | 1800 | 215 | 210 | 0 |
-| diff_recovery | 4 | 51 | 1800 | 193 | 190 | 0 |
-| diff_cm_step | 4 | 33 | 1800 | 128 | 125 | 0 |
-| diff_settling | 4 | 23 | 1800 | 86 | 84 | 0 |
-| diff_startup (three ramps) | 12 | 15 | 1800 | 78 | 71 | 0 |
-| diff_stage1 | 4 | 18 | 1800 | 63 | 61 | 0 |
-| diff_pm_track | 4 | 16 | 1800 | 62 | 60 | 0 |
-| diff_power | 1 | 51 | 1800 | 51 | 50 | 0 |
-| diff_noise | 1 | 19 | 1800 | 19 | 15 | 0 |
-| opamp_fd | 4 | 3 | 1800 | 8 | 6 | 0 |
+| diff_sfdr | 4 | 264 | 2700 | 1024 | 1017 | 4 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 185 | 1800 | 698 | 691 | 3 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 19 | 1800 | 661 | 625 | 7 |
+| diff_offset (30 mismatch seeds) | 30 | 19 | 1800 | 411 | 391 | 0 |
+| diff_function | 4 | 49 | 1800 | 186 | 182 | 0 |
+| diff_recovery | 4 | 48 | 1800 | 182 | 178 | 0 |
+| diff_cm_step | 4 | 33 | 1800 | 127 | 124 | 0 |
+| diff_settling | 4 | 21 | 1800 | 79 | 78 | 0 |
+| diff_startup (three ramps) | 12 | 10 | 1800 | 69 | 60 | 0 |
+| diff_stage1 | 4 | 19 | 1800 | 64 | 62 | 0 |
+| diff_pm_track | 4 | 15 | 1800 | 61 | 57 | 0 |
+| diff_power | 1 | 42 | 1800 | 42 | 42 | 0 |
+| diff_noise | 1 | 19 | 1800 | 19 | 17 | 0 |
+| opamp_fd | 4 | 2 | 1800 | 7 | 4 | 0 |
 
 Every bench's longest run is within a third of its time-out. diff_sfdr and
 the model bench have 45 minutes of their own, and the others signoff's
