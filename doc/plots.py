@@ -17,7 +17,7 @@ from measure.loop import loop_gains, phase_margin
 from measure.netlist import logical_lines, mos_devices, schematic_names
 from measure.noise import NOISE_LOW_HZ, contributions, integrate_density
 from measure.sampling import sample_at
-from measure.schedule import FIRST_READ, PERIOD
+from measure.schedule import PERIOD, SFDR_CYCLES, sfdr_samples
 from measure.settling import SETTLE_TOLERANCE, SETTLING_STEPS, settle_time
 from measure.spectrum import coherent_spectrum, sfdr_db
 from measure.startup import STARTUP_TOLERANCE
@@ -26,8 +26,6 @@ from measure.zero_compare import read_table as read_zero_table
 
 GENERATOR = "doc/plots.py"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SFDR_CYCLES = 31
-SFDR_SAMPLES = 64
 SETTLE_LIMIT_NS = 40
 MARGIN_LIMIT_DEG = 60
 NOISE_DEVICES = 8
@@ -53,13 +51,6 @@ def save(figure, path, text):
     size = Path(path).stat().st_size
     print(f"plots: wrote {path} ({size // 1024} kB). {text}")
     return path
-
-
-def held_samples(folder):
-    """The 64 held samples of an sfdr run, read as its post reads them."""
-    time, vout, _ = read_waveforms(folder, "sfdr.txt")
-    reads = FIRST_READ + PERIOD * np.arange(1, SFDR_SAMPLES + 1)
-    return sample_at(time, vout, reads)
 
 
 def spectrum_dbc(samples):
@@ -321,7 +312,7 @@ def note(results, where, netlist):
 def plot_spectrum(results, out):
     worst, _, netlist = results.worst("sfdr", lowest=True)
     places = list(dict.fromkeys(["tt", worst]))
-    spectra = [(where, spectrum_dbc(held_samples(results.run("sfdr", where)))) for where in places]
+    spectra = [(where, spectrum_dbc(sfdr_samples(results.run("sfdr", where)))) for where in places]
     for where, (_, _, sfdr) in spectra:
         print(f"plots: sfdr at {where}: {sfdr:.2f} dB")
     return save(spectrum_figure(spectra), out / "plot_spectrum.png", note(results, places, netlist))

@@ -31,7 +31,7 @@ def test_spectrum_reads_tone_and_aliased_third_harmonic(tmp_path):
     fin = 31 / 64 / PERIOD
     vout = 1.65 + 0.8 * np.sin(2 * np.pi * fin * time) + 0.8e-3 * np.sin(2 * np.pi * 3 * fin * time)
     write_waveforms(tmp_path / "sfdr.txt", time, vout)
-    samples = plots.held_samples(tmp_path)
+    samples = plots.sfdr_samples(tmp_path)
     assert samples.size == 64
     frequency, relative, sfdr = plots.spectrum_dbc(samples)
     assert sfdr == pytest.approx(60.0, abs=0.05)
@@ -47,7 +47,7 @@ def test_spectrum_refuses_a_short_record(tmp_path):
     time = np.arange(0, 3e-6, 0.1e-9)
     write_waveforms(tmp_path / "sfdr.txt", time, np.sin(time * 1e7))
     with pytest.raises(MeasureError, match="outside the record"):
-        plots.held_samples(tmp_path)
+        plots.sfdr_samples(tmp_path)
 
 
 def settling_record(tau_up, tau_down):
