@@ -1407,10 +1407,13 @@ The two large configurations took 2850 s (single-ended) and 3631 s
 (differential) of CPU time in that run, 6481 s against 9311 s, or 69.6 %
 of dd7ca0a's. The clean-clone run of commit e23ff48, whose benches are
 those of 822863c, gave every figure the same and took 2792 and 3620 s,
-6412 s or 68.9 %. The CPU time of a whole configuration moves by several percent
-from run to run on this machine (the README's run of commit 47f3aaa, whose
-circuits and decks are those of dd7ca0a, took 8154 s), so
-the ratio is near the 70 % aim rather than safely below it. Every run's
+6412 s or 68.9 %. Two more clean-clone runs of the same benches (commits
+2f1e979 and 1a59e3f) took 6231 s (66.9 %) and 7012 s (75.3 %) with the same
+figures. The CPU time of the same work moves by about 12 % from run to run on
+this machine (the README's run of commit 47f3aaa, whose circuits and decks
+are those of dd7ca0a, took 8154 s against this page's 9311 s), so the ratio
+lies around the 70 % aim rather than safely below it, and the aim was missed
+in one of the four runs. Every run's
 waiting time in a run queue was under 10 s, against the thousands of
 seconds that the niced configuration waited before.
 

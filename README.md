@@ -108,9 +108,11 @@ and CPU (user plus system) times are bash's, for each `signoff run`.
 
 The two large configurations took 6412 s of CPU time together, 68.9 % of the
 9311 s of the clean-clone run of commit dd7ca0a on this machine, in which the
-differential configuration ran niced beside the single-ended one. The run of
-commit 822863c, with the same benches, took 6481 s (69.6 %), so the CPU time
-moves by about 1 % from run to run. The design notes (run time) list each
+differential configuration ran niced beside the single-ended one. Four clean-clone runs
+with these benches (commits 822863c, e23ff48, 2f1e979 and 1a59e3f) gave the
+same figures and took 6231 to 7012 s (66.9 to 75.3 %), so the CPU time of the
+same work moves by about 12 % from run to run on this machine, and the 70 %
+aim is met in three of the four runs only. The design notes (run time) list each
 cut, its CPU time a run, and every figure that it moved, none by more than a
 tenth of its margin.
 
