@@ -31,8 +31,8 @@ Iinject1 0 cmgate DC 0 AC 0
 * Close the differential DC loop from x to vout at the held level, with x at vcm for the common mode
 * Tying each x to its own output would also close a common-mode loop through the input pair,
 * in which the solver found a second operating point with the pair cut off and both outputs
-* near vdd while part of each second-stage source was fixed. The resistors lie far above the
-* impedance at x wherever the margins are read.
+* near vdd while part of each second-stage source was fixed. The ties stay weak in the
+* clocked run and are made stiff before the loop is read.
 Vlevel level 0 0
 Bfixp fixp 0 V = v(vcm) + (v(voutp) - v(voutn) - v(level)) / 2
 Bfixn fixn 0 V = v(vcm) - (v(voutp) - v(voutn) - v(level)) / 2
@@ -58,6 +58,12 @@ meas tran cm_run_n find v(voutn) at=248n
 let cm_target = (cm_run + cm_run_n) / 2
 set cm_level = "$&cm_target"
 alter @vclk[pulse] = [ 0 0 0 200p 200p 49.8n 100n ]
+
+* Hold x at every frequency
+* Through the weak ties, the outputs reach the tail through Cs and x, and the break would read
+* that outer path with its own loop. The outer path has its own row in the hold-loop bench.
+alter rfixp = 2
+alter rfixn = 2
 
 * Trim the tie onto the clocked common mode
 op
