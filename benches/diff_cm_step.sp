@@ -14,13 +14,17 @@ Rcm cm_source vcm 50
 Vclk clk_source 0 PULSE(0 {vdd} 50n 200p 200p 49.8n {fs_period})
 Rclk clk_source clk 50
 
-* Input common mode up 0.1 V at 420 ns and back at 620 ns, each 20 ns into a hold
-* The differential level of 1.4 V keeps each input within 0.85 to 2.45 V at the raised common mode.
-Vinp inp_source 0 PWL(0 {1.65 + level / 2} 420n {1.65 + level / 2} 420.2n {1.65 + step + level / 2}
-+ 620n {1.65 + step + level / 2} 620.2n {1.65 + level / 2})
+* Input common mode up 0.1 V at 420 ns and back at 620 ns, down 0.1 V at 820 ns and back at 1020 ns
+* Each step comes 20 ns into a hold. The differential level of 1.4 V keeps each input within
+* 0.85 to 2.45 V at either end of the common-mode range.
+.param high={1.65 + step} low={1.65 - step}
+Vinp inp_source 0 PWL(0 {1.65 + level / 2} 420n {1.65 + level / 2} 420.2n {high + level / 2}
++ 620n {high + level / 2} 620.2n {1.65 + level / 2} 820n {1.65 + level / 2} 820.2n {low + level / 2}
++ 1020n {low + level / 2} 1020.2n {1.65 + level / 2})
 Rinp inp_source vinp 50
-Vinn inn_source 0 PWL(0 {1.65 - level / 2} 420n {1.65 - level / 2} 420.2n {1.65 + step - level / 2}
-+ 620n {1.65 + step - level / 2} 620.2n {1.65 - level / 2})
+Vinn inn_source 0 PWL(0 {1.65 - level / 2} 420n {1.65 - level / 2} 420.2n {high - level / 2}
++ 620n {high - level / 2} 620.2n {1.65 - level / 2} 820n {1.65 - level / 2} 820.2n {low - level / 2}
++ 1020n {low - level / 2} 1020.2n {1.65 - level / 2})
 Rinn inn_source vinn 50
 
 * Start both x nodes at common mode
@@ -34,7 +38,7 @@ Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
 * Transient at the single-ended settling bench's largest step
 .param max_step=0.25n
-.tran 0.1n 760n 0 {max_step}
+.tran 0.1n 1160n 0 {max_step}
 
 .control
 save v(voutp) v(voutn) v(vcm)

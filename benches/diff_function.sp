@@ -14,14 +14,24 @@ Rcm cm_source vcm 50
 Vclk clk_source 0 PULSE(0 {vdd} 50n 200p 200p 49.8n {fs_period})
 Rclk clk_source clk 50
 
+* Input common mode and span
+* The span shrinks where the input common mode would take an input outside 0.85 to 2.45 V.
+.param input_cm=1.65
+.param span={min(1.6, 2 * min(input_cm - 0.85, 2.45 - input_cm))}
+.param step1={span / 7} step3={3 * span / 7} step5={5 * span / 7}
+
 * Input levels in antiphase, each changed 20 ns into the hold before it is tracked
-Vinp inp_source 0 PWL(0 1.65 220n 1.65 220.2n 0.85 320n 0.85 320.2n 2.45
-+ 420n 2.45 420.2n 1.3071 520n 1.3071 520.2n 1.9929 620n 1.9929 620.2n 1.0786
-+ 720n 1.0786 720.2n 2.2214 820n 2.2214 820.2n 1.5357 920n 1.5357 920.2n 1.7643)
+Vinp inp_source 0 PWL(0 {input_cm} 220n {input_cm} 220.2n {input_cm - span / 2}
++ 320n {input_cm - span / 2} 320.2n {input_cm + span / 2}
++ 420n {input_cm + span / 2} 420.2n {input_cm - step3 / 2} 520n {input_cm - step3 / 2} 520.2n {input_cm + step3 / 2}
++ 620n {input_cm + step3 / 2} 620.2n {input_cm - step5 / 2} 720n {input_cm - step5 / 2} 720.2n {input_cm + step5 / 2}
++ 820n {input_cm + step5 / 2} 820.2n {input_cm - step1 / 2} 920n {input_cm - step1 / 2} 920.2n {input_cm + step1 / 2})
 Rinp inp_source vinp 50
-Vinn inn_source 0 PWL(0 1.65 220n 1.65 220.2n 2.45 320n 2.45 320.2n 0.85
-+ 420n 0.85 420.2n 1.9929 520n 1.9929 520.2n 1.3071 620n 1.3071 620.2n 2.2214
-+ 720n 2.2214 720.2n 1.0786 820n 1.0786 820.2n 1.7643 920n 1.7643 920.2n 1.5357)
+Vinn inn_source 0 PWL(0 {input_cm} 220n {input_cm} 220.2n {input_cm + span / 2}
++ 320n {input_cm + span / 2} 320.2n {input_cm - span / 2}
++ 420n {input_cm - span / 2} 420.2n {input_cm + step3 / 2} 520n {input_cm + step3 / 2} 520.2n {input_cm - step3 / 2}
++ 620n {input_cm - step3 / 2} 620.2n {input_cm + step5 / 2} 720n {input_cm + step5 / 2} 720.2n {input_cm - step5 / 2}
++ 820n {input_cm - step5 / 2} 820.2n {input_cm + step1 / 2} 920n {input_cm + step1 / 2} 920.2n {input_cm - step1 / 2})
 Rinn inn_source vinn 50
 
 * Start both x nodes at common mode

@@ -36,8 +36,9 @@ Iinjectn 0 voutn DC 0 AC 0
 * near vdd while part of each second-stage source was fixed. The resistors lie far above the
 * impedance at x wherever the margins are read.
 Vlevel level 0 0
-Bfixp fixp 0 V = v(vcm) + (v(voutp) - v(voutn) - v(level)) / 2
-Bfixn fixn 0 V = v(vcm) - (v(voutp) - v(voutn) - v(level)) / 2
+Vshift shift 0 0
+Bfixp fixp 0 V = v(vcm) + v(shift) + (v(voutp) - v(voutn) - v(level)) / 2
+Bfixn fixn 0 V = v(vcm) + v(shift) - (v(voutp) - v(voutn) - v(level)) / 2
 Rfixp xdut.xp fixp 1e9 noisy=0
 Rfixn xdut.xn fixn 1e9 noisy=0
 
@@ -91,8 +92,10 @@ while const.index < 3
   op
   let vout_op = v(voutp) - v(voutn)
   let cm_op = (v(voutp) + v(voutn)) / 2
+  let headroom = abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vdss])
+  let rout = 1 / @n.xdut.xamp.xm5.nsg13_hv_pmos[gds]
   echo "operating point level$&number: vout $&vout_op target $&level"
-  echo "operating point cm$&number: vout $&cm_op target $cm_level trim $trim"
+  echo "operating point cm$&number: vout $&cm_op target $cm_level trim $trim tail_headroom $&headroom tail_rout $&rout"
 
   * Differential loop, voltage injection in antiphase
   alter @vbreakp[acmag] = 1
@@ -134,5 +137,17 @@ while const.index < 3
 
   let const.index = const.index + 1
 end
+
+* Read the tail's headroom with the input common mode at its low end
+* x then sits 0.1 V above vcm in hold, the pair's source highest.
+alter vinp dc = 1.55
+alter vinn dc = 1.55
+alter vlevel dc = 0
+alter vshift dc = 0.1
+op
+let cm_op = (v(voutp) + v(voutn)) / 2
+let headroom = abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vdss])
+let rout = 1 / @n.xdut.xamp.xm5.nsg13_hv_pmos[gds]
+echo "operating point low_cm: vout $&cm_op target $cm_level trim $trim tail_headroom $&headroom tail_rout $&rout"
 .endc
 .end

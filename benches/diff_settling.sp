@@ -14,11 +14,18 @@ Rcm cm_source vcm 50
 Vclk clk_source 0 PULSE(0 {vdd} 50n 200p 200p 49.8n {fs_period})
 Rclk clk_source clk 50
 
-* Hold steps to +1.6 V and to -1.6 V, each from zero in track
+* Input common mode and span
+* The span shrinks where the input common mode would take an input outside 0.85 to 2.45 V.
+.param input_cm=1.65
+.param span={min(1.6, 2 * min(input_cm - 0.85, 2.45 - input_cm))}
+
+* Hold steps to the top and to the bottom of the span, each from zero in track
 * The inputs move only at the start of a track phase, so no step couples into a hold being measured.
-Vinp inp_source 0 PWL(0 1.65 301n 1.65 301.2n 2.45 551n 2.45 551.2n 0.85)
+Vinp inp_source 0 PWL(0 {input_cm} 301n {input_cm} 301.2n {input_cm + span / 2}
++ 551n {input_cm + span / 2} 551.2n {input_cm - span / 2})
 Rinp inp_source vinp 50
-Vinn inn_source 0 PWL(0 1.65 301n 1.65 301.2n 0.85 551n 0.85 551.2n 2.45)
+Vinn inn_source 0 PWL(0 {input_cm} 301n {input_cm} 301.2n {input_cm - span / 2}
++ 551n {input_cm - span / 2} 551.2n {input_cm + span / 2})
 Rinn inn_source vinn 50
 
 * Start both x nodes at common mode

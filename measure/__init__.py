@@ -2,7 +2,7 @@
 
 from measure.errors import MeasureError
 from measure.table import read_table, read_figures, read_raw
-from measure.spectrum import coherent_spectrum, sfdr_db, sndr_db
+from measure.spectrum import coherent_spectrum, harmonic_db, sfdr_db, sndr_db
 from measure.settling import settle_time, worst
 from measure.noise import integrate_density, ktc_uv, rss
 from measure.sampling import sample_at
@@ -14,6 +14,7 @@ __all__ = [
     "read_figures",
     "read_raw",
     "coherent_spectrum",
+    "harmonic_db",
     "sfdr_db",
     "sndr_db",
     "settle_time",

@@ -25,7 +25,7 @@ from measure.schedule import (
     valid_windows,
 )
 from measure.settling import SETTLING_STEPS, slew_time, step_settling, worst
-from measure.spectrum import sfdr_db, sndr_db, spur_bin
+from measure.spectrum import harmonic_db, sfdr_db, sndr_db, spur_bin
 from measure.startup import startup
 from measure.stress import stress
 from measure.table import check_operating_point, read_operating_points, read_raw, read_waveforms
@@ -80,6 +80,8 @@ def diff_sfdr(folder):
     for name, record in (("differential", samples), ("voutp", positive), ("voutn", negative)):
         print(f"{name}: largest spur in bin {spur_bin(record, SFDR_CYCLES)}")
     print(f"sfdr_db = {sfdr_db(samples, SFDR_CYCLES):.3f}")
+    print(f"hd2_dbc = {harmonic_db(samples, SFDR_CYCLES, 2):.3f}")
+    print(f"hd3_dbc = {harmonic_db(samples, SFDR_CYCLES, 3):.3f}")
     print(f"sndr_db = {sndr_db(samples, SFDR_CYCLES):.3f}")
     print(f"sfdr_p_db = {sfdr_db(positive, SFDR_CYCLES):.3f}")
     print(f"sfdr_n_db = {sfdr_db(negative, SFDR_CYCLES):.3f}")
@@ -101,7 +103,9 @@ def diff_settling(folder):
     print(f"slew_ns = {worst(slews) * 1e9:.3f}")
 
 
-CM_STEPS = ((500.1e-9, 548e-9), (700.1e-9, 748e-9))
+# Holds that carry the input common-mode steps: up, back down, down, back up
+CM_STEPS = ((500.1e-9, 548e-9), (700.1e-9, 748e-9), (900.1e-9, 948e-9), (1100.1e-9, 1148e-9))
+CM_STEP_NAMES = ("up", "back from up", "down", "back from down")
 CM_TOLERANCE = 1e-3
 
 
@@ -110,12 +114,12 @@ def diff_cm_step(folder):
     vout, common = voutp - voutn, (voutp + voutn) / 2
     settled = step_settling(time, common, CM_STEPS, CM_TOLERANCE)
 
-    # Compare the holds that carry each step with the hold before them
-    reads = FIRST_READ + PERIOD * np.arange(3, 7)
+    # Compare the holds that carry each step with the hold before the first
+    reads = FIRST_READ + PERIOD * np.arange(3, 3 + 2 * len(CM_STEPS))
     held = sample_at(time, vout, reads)
-    changes = held[[1, 3]] - held[0]
-    for read, change in zip(reads[[1, 3]], changes):
-        print(f"held at {read * 1e9:.0f} ns: differential output {change * 1e3:+.3f} mV from the hold before the step")
+    changes = held[1::2] - held[0]
+    for name, read, change in zip(CM_STEP_NAMES, reads[1::2], changes):
+        print(f"held at {read * 1e9:.0f} ns, step {name}: differential output {change * 1e3:+.3f} mV from the hold before the steps")
     shift = worst_shift(time, common, vcm, reads)
 
     print(f"cm_settle_ns = {settled * 1e9:.3f}")
@@ -160,8 +164,26 @@ STAGE1_LOOPS = {"stage1": "stage1_margin_deg"}
 TRACK_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
 
 
+def tail_headroom(folder):
+    """Smallest Vsd - Vdsat of the pair's tail over the common-mode operating points, printed."""
+    points = read_operating_points(Path(folder) / "run.log")
+    names = sorted(name for name in points if not name.startswith("level"))
+    if not names:
+        raise MeasureError("no common-mode operating point printed")
+    headrooms = []
+    for name in names:
+        if "tail_headroom" not in points[name]:
+            raise MeasureError(f"operating point {name}: no tail_headroom printed")
+        headrooms.append(points[name]["tail_headroom"])
+        print(f"operating point {name}: tail Vsd - Vdsat {headrooms[-1] * 1e3:+.1f} mV")
+        if "tail_rout" in points[name]:
+            print(f"operating point {name}: tail output resistance {points[name]['tail_rout'] / 1e3:.1f} kohm")
+    print(f"tail_headroom_mv = {worst(headrooms, larger_is_worse=False) * 1e3:.2f}")
+
+
 def diff_pm_hold(folder):
     diff_loops(folder, HOLD_LOOPS)
+    tail_headroom(folder)
 
 
 def diff_stage1(folder):

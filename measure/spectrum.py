@@ -74,3 +74,22 @@ def spur_bin(samples, cycles):
     if rest.max() <= 0:
         raise MeasureError("record has no spur at all; it is not a measured signal")
     return int(np.argmax(rest))
+
+
+def harmonic_bin(count, cycles, order):
+    """Bin in which a harmonic falls after aliasing in a record of count samples."""
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is below 2")
+    folded = (order * cycles) % count
+    return count - folded if folded > count // 2 else folded
+
+
+def harmonic_db(samples, cycles, order):
+    """Power of one harmonic against the tone, in dBc."""
+    signal, rest = _split(samples, cycles)
+    index = harmonic_bin(np.asarray(samples).size, cycles, order)
+    if index in (0, cycles):
+        raise MeasureError(f"harmonic {order} falls on DC or the tone")
+    if rest[index] <= 0:
+        raise MeasureError(f"no power in the bin of harmonic {order}")
+    return 10 * math.log10(rest[index] / signal)

@@ -261,6 +261,8 @@ def test_sfdr_cancels_the_even_spur(tmp_path, monkeypatch, capsys, swap):
         positive, negative = negative, positive
     assert found["sfdr_p_db"] == pytest.approx(positive, abs=0.01)
     assert found["sfdr_n_db"] == pytest.approx(negative, abs=0.01)
+    assert found["hd3_dbc"] == pytest.approx(20 * math.log10(80e-6 / 1.0), abs=0.01)
+    assert found["hd2_dbc"] < -150
     assert "differential: largest spur in bin 29" in text
     assert "voutp: largest spur in bin 2" in text
 
@@ -338,11 +340,10 @@ def test_settling_reads_the_worst_step(tmp_path, monkeypatch, capsys, sizes):
 # Common-mode step
 
 def write_cm_step(folder, changes_mv, taus, shifts_mv):
-    time = np.arange(0, 800 * NS, 0.1 * NS)
+    time = np.arange(0, 1200 * NS, 0.1 * NS)
     vcm = 1.6
-    (first, _), (second, _) = CM_STEPS
-    edges = [first, second]
-    vout = 0.4 + steps(time, edges, [0.0, changes_mv[0] * 1e-3, changes_mv[1] * 1e-3])
+    edges = [edge for edge, _ in CM_STEPS]
+    vout = 0.4 + steps(time, edges, [0.0] + [change * 1e-3 for change in changes_mv])
     common = vcm + steps(time, edges, [shift * 1e-3 for shift in shifts_mv])
     for edge, end, tau in zip(edges, edges[1:] + [time[-1] + NS], taus):
         common += np.where((time >= edge) & (time < end), 50e-3 * np.exp(-(time - edge) / tau), 0.0)
@@ -358,12 +359,12 @@ def cm_settling(tau):
 @pytest.mark.parametrize(
     "changes_mv, taus, shifts_mv, shift",
     [
-        ((0.3, -0.5), (4 * NS, 6 * NS), (2.0, 5.0, -3.0), 5.0),
-        ((0.5, 0.3), (6 * NS, 4 * NS), (2.0, 5.0, -6.0), 6.0),
+        ((0.3, -0.5, 0.1, 0.2), (4 * NS, 6 * NS, 3 * NS, 2 * NS), (2.0, 5.0, -3.0, 1.0, 0.5), 5.0),
+        ((0.2, 0.3, -0.1, 0.5), (2 * NS, 3 * NS, 6 * NS, 4 * NS), (2.0, 1.0, 0.5, -6.0, 3.0), 6.0),
     ],
 )
 def test_cm_step_reads_settling_and_shifts(tmp_path, monkeypatch, capsys, changes_mv, taus, shifts_mv, shift):
-    print(f"running the common-mode step post with tails of {taus[0] / NS:g} and {taus[1] / NS:g} ns")
+    print(f"running the common-mode step post with tails of {', '.join(f'{tau / NS:g}' for tau in taus)} ns")
     write_cm_step(tmp_path, changes_mv, taus, shifts_mv)
     found, _ = post(tmp_path, "diff_cm_step", monkeypatch, capsys)
     assert found["cm_settle_ns"] == pytest.approx(cm_settling(6 * NS) / NS, abs=0.02)
@@ -374,7 +375,7 @@ def test_cm_step_reads_settling_and_shifts(tmp_path, monkeypatch, capsys, change
 def test_cm_step_fails_without_vcm(tmp_path, monkeypatch):
     print("running the common-mode step post on a record without vcm")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time = np.arange(0, 800 * NS, 0.1 * NS)
+    time = np.arange(0, 1200 * NS, 0.1 * NS)
     save(tmp_path / "diff_cm_step.txt", time, time, time)
     assert main(["post", "diff_cm_step"]) == 1
 
@@ -386,8 +387,12 @@ STAGE1_POLES = {"stage1": (300e6, 250e6, 30e6)}
 LEVEL_POINTS = ("vout -0.8 target -0.8002", "vout 0.0 target 0.0", "vout 0.8 target 0.7991")
 
 
-def write_loops(folder, poles, levels):
-    """Injection files of each kind, with run.log holding the level and common-mode operating points."""
+def write_loops(folder, poles, levels, headrooms=None):
+    """Injection files of each kind, with run.log holding the level and common-mode operating points.
+
+    With headrooms, each common-mode point carries the tail's Vsd - Vdsat, and the last value
+    goes to the point at the low end of the input common mode.
+    """
     frequency = np.logspace(3, 10, 561)
     worst = {}
     for kind, kind_poles in poles.items():
@@ -398,20 +403,46 @@ def write_loops(folder, poles, levels):
             margins.append(180 + np.degrees(np.angle(loop[index])))
         worst[kind] = min(margins)
     lines = [f"operating point level{k}: {LEVEL_POINTS[k]}" for k in range(levels)]
-    lines += [f"operating point cm{k}: vout 1.652 target 1.65" for k in range(levels)]
+    if headrooms is None:
+        lines += [f"operating point cm{k}: vout 1.652 target 1.65" for k in range(levels)]
+    else:
+        lines += [f"operating point cm{k}: vout 1.652 target 1.65 tail_headroom {headrooms[k]}" for k in range(levels)]
+        lines.append(f"operating point low_cm: vout 1.652 target 1.65 tail_headroom {headrooms[levels]}")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return worst
 
 
-def test_hold_loops_take_the_worst_level_of_each_kind(tmp_path, monkeypatch, capsys):
-    print("running the hold loop post on three levels")
-    worst = write_loops(tmp_path, HOLD_POLES, 3)
+@pytest.mark.parametrize(
+    "headrooms, smallest",
+    [((0.12, 0.08, 0.15, 0.05), 50.0), ((0.04, 0.09, 0.15, 0.11), 40.0), ((0.12, 0.08, 0.15, -0.03), -30.0)],
+)
+def test_hold_loops_take_the_worst_level_of_each_kind(tmp_path, monkeypatch, capsys, headrooms, smallest):
+    print(f"running the hold loop post on three levels with tail headrooms {headrooms}")
+    worst = write_loops(tmp_path, HOLD_POLES, 3, headrooms)
     found, text = post(tmp_path, "diff_pm_hold", monkeypatch, capsys)
     assert found["phase_margin_deg"] == pytest.approx(worst["diff"], abs=0.5)
     assert found["cm_margin_deg"] == pytest.approx(worst["cm"], abs=0.5)
+    assert found["tail_headroom_mv"] == pytest.approx(smallest, abs=0.01)
     assert "stage1_margin_deg" not in found
     assert len({round(value) for value in worst.values()}) == 2
     assert "loop cm at level0" in text
+    assert "operating point low_cm: tail Vsd - Vdsat" in text
+
+
+def test_hold_loops_refuse_a_missing_or_garbled_headroom(tmp_path, monkeypatch):
+    print("running the hold loop post without the tail headroom and with a garbled one")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_loops(tmp_path, HOLD_POLES, 3, (0.12, 0.08, 0.15, 0.05))
+    log = tmp_path / "run.log"
+    text = log.read_text()
+    for edited in (
+        text.replace("tail_headroom 0.08", ""),
+        text.replace("tail_headroom 0.05", ""),
+        text.replace("tail_headroom 0.05", "tail_headroom 0.0x5"),
+        text.replace("tail_headroom 0.05", "tail_headroom"),
+    ):
+        log.write_text(edited)
+        assert main(["post", "diff_pm_hold"]) == 1
 
 
 def test_first_stage_loop_takes_the_worst_level(tmp_path, monkeypatch, capsys):
@@ -437,7 +468,7 @@ def test_track_loops_read_one_level(tmp_path, monkeypatch, capsys):
 def test_loops_refuse_a_count_mismatch_or_a_missed_point(tmp_path, monkeypatch):
     print("running the hold loop post on broken runs")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_loops(tmp_path, {kind: poles[:2] for kind, poles in HOLD_POLES.items()}, 2)
+    write_loops(tmp_path, {kind: poles[:2] for kind, poles in HOLD_POLES.items()}, 2, (0.1, 0.1, 0.1))
     assert main(["post", "diff_pm_hold"]) == 0
     log = tmp_path / "run.log"
     text = log.read_text()

@@ -8,6 +8,7 @@ import pytest
 from measure import (
     MeasureError,
     coherent_spectrum,
+    harmonic_db,
     integrate_density,
     ktc_uv,
     read_figures,
@@ -52,6 +53,26 @@ def test_sfdr_takes_the_largest_spur_in_either_order():
     low_second = tone(64, 31, [(2, 0.08e-3), (3, 0.8e-3)])
     assert sfdr_db(low_third, 31) == pytest.approx(60.0, abs=0.01)
     assert sfdr_db(low_second, 31) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("second, third", [(0.8e-3, 0.08e-3), (0.08e-3, 0.8e-3)])
+def test_harmonics_read_at_their_aliases(second, third):
+    print(f"reading a 2nd harmonic of {second * 1e3:g} mV and a 3rd of {third * 1e3:g} mV")
+    record = tone(64, 31, [(2, second), (3, third)])
+    assert harmonic_db(record, 31, 2) == pytest.approx(20 * math.log10(second / 0.8), abs=0.01)
+    assert harmonic_db(record, 31, 3) == pytest.approx(20 * math.log10(third / 0.8), abs=0.01)
+
+
+def test_harmonics_refuse_a_missing_tone_or_order():
+    print("refusing a record with no tone, a garbled sample or a harmonic below 2")
+    with pytest.raises(MeasureError, match="signal bin"):
+        harmonic_db(np.full(64, 0.4), 31, 2)
+    garbled = tone(64, 31, [(2, 0.8e-3)])
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        harmonic_db(garbled, 31, 3)
+    with pytest.raises(MeasureError, match="below 2"):
+        harmonic_db(tone(64, 31), 31, 1)
 
 
 def test_sndr_sums_every_spur():
