@@ -6,8 +6,21 @@ XRF vbp vbpf vss rppd w=1u l=38.5u b=0                 ; 10 kohm, as in the sing
 XCF1 vbpf vdd cap_cmim w=75u l=75u                     ; 8.4 pF
 XCF2 vbpf vdd cap_cmim w=75u l=75u                     ; 8.4 pF
 
+* tail bias
+* The tail runs at a third of the bias unit's current density, so its own diode sets its gate.
+* With the input common mode 0.1 V under vcm at ss_hot, 3.0 V, it has 0.31 V across it.
+XM19 tailg gatez tailc vss sg13_hv_nmos w=2u l=1u ng=1  ; copies XM10, holds XM18's drain at the replica's level
+XM18 tailc replica vss vss sg13_hv_nmos w=2.67u l=1u ng=1 ; copies XM11, 20 uA
+XM17 tailg tailg vdd vdd sg13_hv_pmos w=60u l=1u ng=6  ; three bias-unit widths at 20 uA
+
+* tail gate bypass
+* Each phase edge moves the tail node and kicks the gate through XM5's overlap. Alone, the
+* diode took about 40 ns to recover and left the output common mode up to 17 mV off at the read.
+XCT1 tailg vdd cap_cmim w=75u l=75u                    ; 8.4 pF, the kicks average out over a period
+XCT2 tailg vdd cap_cmim w=75u l=75u                    ; 8.4 pF
+
 * input pair, n-well on the tail for headroom
-XM5 tail vbpf vdd vdd sg13_hv_pmos w=600u l=1u ng=60   ; 30 bias units, 600 uA, so each Cc slews at I5/2
+XM5 tail tailg vdd vdd sg13_hv_pmos w=1800u l=1u ng=180 ; 30 XM17 units, 600 uA, so each Cc slews at I5/2; Vdsat near 0.17 V at ss_hot
 XM1 n1n inn tail tail sg13_hv_pmos w=125u l=0.5u ng=25 ; 300 uA, gm near the single-ended pair's at more overdrive
 XM2 n1p inp tail tail sg13_hv_pmos w=125u l=0.5u ng=25 ; matches XM1
 
