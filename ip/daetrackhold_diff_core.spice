@@ -1,8 +1,7 @@
 * Differential track-and-hold core
 * Blocks, with the op-amp outputs, the control node and the first-stage sense on their own pins
 .subckt daetrackhold_diff_core vinp vinn vcm clk voutp voutn ampp ampn cmfb cmmid cmgate vdd vss
-Xclock clk gen1 gen1b gen1e gen1eb gen2 gen2b vdd vss clock_gen
-Xdrivers gen1 gen1b gen1e gen1eb gen2 gen2b phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss clock_drivers
+Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd vss clock_gen_diff
 Xinputp vinp topp phi1 phi1b vdd vss bootstrap_switch
 Xinputn vinn topn phi1 phi1b vdd vss bootstrap_switch
 Xsamplep topp xp voutp phi1e phi1eb phi2 phi2b vdd vss sampling_switches
@@ -23,12 +22,6 @@ Cw_vcm vcm vss 40f         ; common-mode route to the op-amp's refresh switches
 Cw_vbp vbp vss 20f
 Cw_cmfb cmfb vss 10f
 Cw_clk clk vss 20f
-Cw_gen1 gen1 vss 10f       ; generator to the drivers beside it
-Cw_gen1b gen1b vss 10f
-Cw_gen1e gen1e vss 10f
-Cw_gen1eb gen1eb vss 10f
-Cw_gen2 gen2 vss 10f
-Cw_gen2b gen2b vss 10f
 Cw_phi1 phi1 vss 60f       ; equal routes to both halves
 Cw_phi1b phi1b vss 60f
 Cw_phi1e phi1e vss 60f

@@ -349,9 +349,10 @@ output common mode is held at vcm by switched-capacitor feedback onto the
 gates of both second-stage sources (M7 and M8), refreshed from vcm and the
 bias line in both phases. With part of each source fixed, an input common mode
 near vdd or a slow supply ramp could cut off the input pair and hold both
-outputs at vdd for good, so none of it is fixed. The clock generator is the
-drawn single-ended one, followed by one inverter for each phase net
-(`ip/clock_drivers.spice`) that drives both halves.
+outputs at vdd for good, so none of it is fixed. The clock generator
+(`ip/clock_gen_diff.spice`) is the single-ended circuit with its input stage,
+delay pair, gates and output inverters widened, so that its output inverters
+drive the phase nets of both halves directly.
 
 ```
                  bootstrap_switch      sampling_switches (half p)
@@ -360,7 +361,7 @@ drawn single-ended one, followed by one inverter for each phase net
                                           +-[TG phi1e]-|  + CMFB    |---+
  vinn --50R--[ Ms + Cb ]-- topn --[ Cs ]-- xn ------(+)        (-)--- voutn --[ 1 pF ]
                  (half n, its switches to voutn)            vcm -> CMFB reference
- clk --[ clock_gen ]--[ clock_drivers ]--> phi1 phi1e phi2 and complements, to both halves
+ clk --[ clock_gen_diff ]--> phi1 phi1e phi2 and complements, to both halves
  [ bias ]--> vbp
 ```
 
@@ -392,12 +393,12 @@ tenth hold.
 
 These figures come from `signoff run signoff/daetrackhold_diff.toml` in the
 clean-clone CI run of commit 822863c. The op-amp `opamp_fd` and the final clock
-drivers are simulated from their schematics, since they are not drawn yet, and
-the bias, the clock generator, both bootstrapped switches and both sampling
-switches from the extractions of their drawn layouts. The differential core's
-own wires are estimates in its schematic. Each figure is the worst over the
-corners that its row names (tt, ss_hot, ss_cold, ff_cold). The rows are the
-project's own, from the differential plan.
+drivers of that commit are simulated from their schematics, since they are not
+drawn yet, and the bias, the clock generator, both bootstrapped switches and
+both sampling switches from the extractions of their drawn layouts. The
+differential core's own wires are estimates in its schematic. Each figure is
+the worst over the corners that its row names (tt, ss_hot, ss_cold, ff_cold).
+The rows are the project's own, from the differential plan.
 
 | figure | limit | worst | where |
 | --- | --- | --- | --- |
@@ -422,16 +423,21 @@ project's own, from the differential plan.
 | bias start-up time, three ramps | at most 5 us | 3.78 us | ss_hot, ramp 0 |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
-| clock phase gap at the final drivers | at least 0.3 ns | 0.379 ns | ff_cold |
+| clock phase gap at the phase nets | at least 0.3 ns | 0.379 ns | ff_cold |
 | clk to the last phase | at most 2 ns | 2.093 ns, missed | ss_hot |
-| complement skew at the final drivers | at most 0.2 ns | 0.080 ns | ss_hot |
+| complement skew at the phase nets | at most 0.2 ns | 0.080 ns | ss_hot |
 | differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.05 mV | ff_cold |
 | output common mode, same hold | at most 25 mV | 15.7 mV | ss_cold |
 | open-loop differential gain over the output span (`opamp_fd` alone) | at least 66 dB | 69.2 dB | ss_hot |
 
-Two rows are open and stand in `signoff/pending`, so the configuration ends
-in `SIGNOFF OPEN`. clk to the last phase misses its 2 ns at ss_hot by 93 ps,
-because the drawn clock generator alone needs 1.88 ns there. The first-stage
+Two rows were open in that run and stand in `signoff/pending`, so the
+configuration ended in `SIGNOFF OPEN`. clk to the last phase missed its 2 ns at
+ss_hot by 93 ps, because the final drivers added a seventh stage behind a
+generator that alone needed 1.88 ns there. The differential clock generator has
+since replaced both. On its schematic, `signoff sim` of `diff_function` reads
+1.60 ns from clk to the last phase at ss_hot, a smallest phase gap of 0.330 ns
+at ff_cold and at most 0.073 ns of complement skew, and the held error and the
+output common mode move by 0.1 mV or less. The first-stage
 common-mode loop gives no margin at ss_hot, where the input pair's tail device
 is at the edge of saturation and a positive common-mode path through the tail
 shows at the loop's break. The design notes keep both analyses and the
