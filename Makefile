@@ -82,8 +82,9 @@ test: pytest signoff
 pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
-# CPU seconds of each large configuration in the clean-clone run of commit 822863c, which size their shares of the cores
-SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=3631
+# CPU seconds of each large configuration, which size their shares of the cores: the single-ended
+# one from the clean-clone run of commit 822863c, the differential one from signoff run of commit 611ffcb
+SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=4422
 
 signoff: setup layout model
 	scripts/signoff_all.sh $(SIGNOFF_CPU) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))

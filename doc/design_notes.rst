@@ -1460,10 +1460,12 @@ Differential mode
 
 The figures below come from ``signoff sim`` runs of the differential
 configuration (``signoff/daetrackhold_diff.toml``) made while the first cut was
-built. They simulate the schematics of ``opamp_fd`` and ``clock_drivers`` with
-the drawn leaves (bias, clock generator, bootstrapped switches and sampling
-switches) from their extractions. The figures of the final design are in the
-README.
+built. They simulate the schematics of ``opamp_fd`` and of the final clock
+drivers of that cut with the drawn leaves (bias, clock generator, bootstrapped
+switches and sampling switches) from their extractions. The repairs that
+followed the second review (tail headroom and the differential clock
+generator) have subsections of their own below. The figures of the current
+design are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -1563,13 +1565,13 @@ README.
      - The drawn clock generator reaches its own phi1 1.88 ns after clk at
        ss_hot even with the light load of the final drivers, and one
        inverter adds the rest.
-     - Not met. Six attempts at ss_hot, with the gap at ff_cold beside them:
-       phi1 and phi2 inverters of 12/30 um 2.130 ns (0.417 ns), 24/60 um
-       2.337 ns (0.464 ns), 6/15 um 2.100 ns (0.354 ns), 4/10 um 2.162 ns
-       (0.318 ns), 8/20 um 2.093 ns (0.379 ns), and phi1 and phi2 straight
-       from the generator with no driver 2.225 ns (0.390 ns). The 8/20 um
-       inverters are kept. A clock generator with a shorter internal chain
-       is the remaining fix. The row is on the pending list.
+     - Six attempts at ss_hot did not meet it, with the gap at ff_cold
+       beside them: phi1 and phi2 inverters of 12/30 um 2.130 ns
+       (0.417 ns), 24/60 um 2.337 ns (0.464 ns), 6/15 um 2.100 ns
+       (0.354 ns), 4/10 um 2.162 ns (0.318 ns), 8/20 um 2.093 ns
+       (0.379 ns), and phi1 and phi2 straight from the generator with no
+       driver 2.225 ns (0.390 ns). The differential clock generator below
+       replaces the generator and the drivers.
    * - At ss_hot the first-stage loop bench reads a return ratio of -70 at
        1 kHz, so no margin is read.
      - At 3.0 V the tail device XM5 is at the edge of saturation (0.41 V
@@ -1579,8 +1581,18 @@ README.
        The break between the sense mid-point and the load gates sees that
        positive path together with its own loop. A 250 um pair did not
        change the sign.
-     - Open, on the pending list. The transient benches at ss_hot settle
-       (common-mode step 38.5 ns, settling 28.5 ns).
+     - The reading was the bench's, not the loop's (design review, D14).
+       The ties from the fixtures to x were 1 Gohm, so the path from the
+       outputs through Cs, x, the pair's source, the tail, n1 and M6 back to
+       the outputs stayed closed behind the break, and the bench read the
+       first-stage loop divided by one less that path's gain. At ss_hot that
+       gain passed one. After the clocked run the bench now takes the ties to
+       2 ohm, which holds x's common mode at every frequency, and the outer
+       path keeps its own row with the first stage closed
+       (``diff_cm_margin_hold``). With the weak ties, holding x's common mode
+       below 100 kHz only had given readings above 300 deg. The margin is
+       now 126 to 129 deg at every corner, with a loop gain of 77 to 85 at
+       1 kHz, before and after the tail change below.
 
 The stress run of the review's case D5 (``make diff_stress`` on commit
 59cbce3, ff_cold, each input at 2.45 V in turn with the input common mode at
@@ -1598,3 +1610,313 @@ mode 3.06, 2.59 and 2.42 mV from vcm. At ff_cold that step stopped the run at
 takes 0.5 ns, with which ff_cold read 2.05 mV and 5.23 mV. Before the fix of
 D6 the reviewer's own runs of this case stayed with both outputs at vdd at tt
 and ss_cold.
+Tail headroom
+~~~~~~~~~~~~~
+
+With the input common mode 0.1 V below vcm, each x sits 0.1 V above vcm in
+hold, and the pair's source rises with it (design review, D15). Before any
+change the testbenches were extended to show it: ``diff_function`` and
+``diff_settling`` run a second time with the input common mode at 1.55 V and
+the span cut to 1.4 V (rows ``diff_function_low_cm`` and
+``diff_settling_low_cm``), ``diff_cm_step`` steps the input common mode down
+as well as up, and ``diff_pm_hold`` prints the tail's Vsd - Vdsat and output
+resistance at each operating point, with a fourth point at the low input
+common mode (figure ``tail_headroom_mv``). Vdsat is the kit model's own
+(``vdss``). The first table holds the figures of the first-cut op-amp, from
+``signoff sim`` runs of each bench at each corner on the circuits of commit
+8485591 with these testbenches (schematic op-amp, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - first-cut op-amp
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tail Vsd - Vdsat, input common mode 1.65 / 1.55 V (mV)
+     - 583 / 484
+     - 159 / 66
+     - 251 / 152
+     - 926 / 828
+   * - tail output resistance at 1.55 V (kohm)
+     - 102
+     - 8.5
+     - 33.7
+     - 133
+   * - held error at 1.55 V (mV)
+     - 3.27
+     - 2.93
+     - 2.90
+     - 3.59
+   * - settling at 1.55 V (ns)
+     - 22.7
+     - 27.2
+     - 29.6
+     - 17.9
+   * - common-mode step, worst of up, back, down, back (ns)
+     - 33.6
+     - 37.3 (down)
+     - 33.8
+     - 33.5
+
+By the model's Vdsat (0.25 V at ss_hot, against the review's square-law
+0.36 V) the tail stayed in saturation, with 66 mV to spare at ss_hot, and
+every row was met. The output resistance tells the rest: 8.5 kohm at ss_hot
+with 0.31 V across the tail, against 102 kohm at tt, so the tail sat in the
+knee of its curve, where its current and the pair's common-mode rejection
+move with x. The pair therefore has the low-saturation tail that the review
+proposed: XM5 three times as wide at its 1 um length (1800 um, Vdsat 0.17 V
+at ss_hot by the model), with its gate on a diode of its own (XM17, 60 um)
+that a cascoded copy of the replica stack (XM18, XM19) feeds with 20 uA. The
+wider pair, a move of x's common mode and an NMOS pair were not tried, since
+the review had rejected them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - With the new tail alone, the common-mode step took 43.1 to 46.0 ns at
+       every corner and the output common mode read up to 17.2 mV from vcm
+       at the low input common mode (``signoff sim`` at each corner).
+     - Every phase edge moves the tail node, and the 1800 um device couples
+       that step into its gate through its overlap. The diode alone holds
+       the gate with about 6.7 kohm against 6 pF, so the tail current took
+       about 40 ns to recover.
+     - 16.8 pF from the tail gate to vdd (two 8.4 pF units, as on the bias
+       line), so the kicks of the two phases average out over a period.
+       8.4 pF gave 37.3 ns and 38.8 ns at ss_hot and tt, 16.8 pF 34.2 ns
+       and 35.3 ns.
+
+The second table holds the figures of the new tail from ``signoff run`` of
+the differential configuration on the circuits of commit db961aa (schematic
+op-amp and final clock drivers, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - low-saturation tail
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - tail Vsd - Vdsat, input common mode 1.65 / 1.55 V (mV)
+     - 637 / 538
+     - 223 / 129
+     - 299 / 200
+     - 979 / 881
+   * - tail output resistance at 1.55 V (kohm)
+     - 99.7
+     - 23.5
+     - 56.7
+     - 113
+   * - held error at 1.55 V (mV)
+     - 3.26
+     - 2.92
+     - 2.90
+     - 3.59
+   * - settling at 1.55 V (ns)
+     - 22.8
+     - 27.3
+     - 29.7
+     - 17.9
+   * - common-mode step, worst of the four (ns)
+     - 35.3
+     - 34.2
+     - 32.3
+     - 37.5 (up)
+   * - output common-mode loop margin in hold (deg)
+     - 118.5
+     - 118.8
+     - 118.9
+     - 117.5
+
+The larger tail capacitance took 1 to 1.5 deg off the output common-mode loop
+in hold. Power at tt rose from 6.92 to 7.01 mW against 7.2 mW. The diode
+branch accounts for 66 uW of the rise, and the rest was not broken down. Supply rejection at ss_hot moved from 56.8 to
+60.1 dB at 1.09 MHz and from 57.4 to 53.8 dB at 4.06 MHz, against 50 dB (the
+earlier figures from the clean-clone CI run of commit 1a59e3f). The
+first-stage loop reads 126 to 128 deg.
+
+Differential clock generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut reached its phase nets through the drawn generator's own output
+inverters and then one driver for each net, seven stages from clk, and read
+2.093 ns from clk to the last phase at ss_hot (design review, D16). The
+differential top now has a generator of its own, ``clock_gen_diff``, whose
+output inverters drive the phase nets of both halves directly. It is the
+single-ended circuit with some stages widened, in a file of its own, because
+LVS judges a cell at its own sizes: ``signoff extract`` of the single-ended
+configuration on a copy of ``clock_gen`` whose output widths were
+subcircuit parameters matched the drawn generator with today's sizes as the
+defaults, and failed as soon as one default changed (XINVP1_N at 7 um against
+5 um drawn). A parametrised cell would also have been simulated from the
+single-ended extraction wherever the differential configuration names
+``clock_gen``, whatever widths an instance passed.
+
+The generator is simulated from its schematic until it is drawn, and the
+schematic is much faster than a drawing. The single-ended generator alone
+reads 1.795 ns at ss_hot on its schematic and 2.278 ns on its extraction
+(``signoff sim signoff/clock_gen.toml clock_gen``). Each attempt was therefore
+read twice with ``diff_function``: on the schematic, and as a drawn estimate,
+the single-ended generator's extracted netlist with only the resized devices
+changed, which leaves out the longer wires of a differential drawing. A
+chain fast enough for the drawn estimate leaves thin phase gaps on the
+schematic, so both were balanced. Each cell gives clk to the last phase at
+ss_hot and the smallest phase gap at ff_cold, in ns. Widths are NMOS/PMOS, and
+each attempt changes the one named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 20 20
+
+   * - #
+     - change
+     - schematic
+     - drawn estimate
+   * - 1
+     - output inverters only: phi1 8/20, phi1e 18/45, phi2 8/20 um
+     - 1.839 / 0.353
+     - 2.209 / 0.435
+   * - 2
+     - 1 with phi1 and phi2 at 12/30 um
+     - 1.934 / 0.371
+     - 2.229 / 0.453
+   * - 3
+     - 1 with phi1 and phi2 at 6/15 um
+     - 1.847 / 0.353
+     - 2.271 / 0.446
+   * - 4
+     - 1 with phi1e at 24/60 um
+     - 1.910 / 0.363
+     - 2.264 / 0.432
+   * - 5
+     - 1 with the input stage at 9/22.5 um
+     - 1.769 / 0.356
+     - 2.140 / 0.439
+   * - 6
+     - 5 with the delay pair at 2.1/5.25 um
+     - 1.677 / 0.299
+     - 1.990 / 0.400
+   * - 7
+     - 5 with NAND 3.6 um (release 12 um), NOR 4.8/9 um
+     - 1.699 / 0.289
+     - 1.943 / 0.328
+   * - 8
+     - 5 with the delay pair at 2.1/5.25 um, NAND 3.2 um (release 11 um), NOR 4.4/8 um
+     - 1.591 / 0.308
+     - 1.815 / 0.364
+   * - 9
+     - 8 with NAND 3.0 um (release 10 um), NOR 4.0/7.5 um
+     - 1.606 / 0.306
+     - 1.849 / 0.381
+   * - 10
+     - 8 with the input stage at 12/30 um
+     - 1.552 / 0.312
+     - 1.780 / 0.368
+   * - 11
+     - 10 with the delay pair at 1.75/4.4 um
+     - 1.598 / 0.315
+     - 1.843 / 0.363
+   * - 12
+     - 8 with the delay pair at 1.75/4.4 um
+     - 1.637 / 0.311
+     - 1.878 / 0.360
+   * - 13
+     - 11 with phi1e at 24/60 um
+     - 1.635 / 0.313
+     - 1.871 / 0.362
+   * - 14
+     - 11 with XNAND1_PA at 14 um
+     - 1.630 / 0.322
+     - 1.865 / 0.377
+   * - 15
+     - 11 with XINVP1_N at 10 um
+     - 1.627 / 0.329
+     - 1.869 / 0.380
+   * - 16
+     - 14 and 15 together
+     - 1.659 / 0.330
+     - 1.892 / 0.393
+   * - 17
+     - 15 with the XNAND1 series pair at 3.6 um
+     - 1.593 / 0.324
+     - 1.826 / 0.375
+   * - 18
+     - 15 with XINVP2B_P at 24 um (kept)
+     - 1.605 / 0.330
+     - 1.838 / 0.381
+
+Attempts 6 and 7 closed the gap at ff_cold below 0.3 ns on the schematic.
+Attempt 18 is kept: input stage 12/30 um, phi1e inverters 18/45 um, delay
+pair 1.75/4.4 um, NAND series pair 3.2 um with an 11 um release device, NOR
+4.4/8 um, phi1 10/20 um, phi1b 8/20 um, phi2 8/20 um and phi2b 8/24 um. The
+keeper overshoot at ff_cold rose from 3.719 V (attempt 1) to 3.760 V, within
+the 3.77 V that ``stress_overshoot`` already lists. The drawn estimate leaves
+about 0.16 ns at ss_hot for the wires of the differential drawing, and the
+finger counts differ from the single-ended generator's, so one width factor
+in the layout script will not reproduce them.
+
+The generator with the low-saturation tail gave these figures in ``signoff
+run`` of the differential configuration on commit 611ffcb (schematic op-amp
+and generator, extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - differential generator
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - clk to the last phase (ns)
+     - 1.092
+     - 1.605
+     - 1.238
+     - 0.864
+   * - smallest phase gap at vdd/2 (ns)
+     - 0.423
+     - 0.608
+     - 0.467
+     - 0.330
+   * - complement skew (ns)
+     - 0.057
+     - 0.073
+     - 0.070
+     - 0.047
+   * - held error, eight levels (mV)
+     - 3.64
+     - 3.59
+     - 3.38
+     - 4.02
+
+Power at tt fell from 7.01 to 6.94 mW with the final drivers gone.
+
+Mismatch and SFDR
+~~~~~~~~~~~~~~~~~
+
+The difference cancels the even harmonics only to the matching of the halves,
+so ``diff_sfdr_mismatch`` runs the SFDR record with three fixed mismatch seeds
+at ss_hot, the corner with the least SFDR, and the post prints the second and
+third harmonics beside it. In the run of commit 611ffcb the three seeds read
+82.1 to 83.5 dB against 81.5 dB without mismatch. The third harmonic sets
+every figure, and the second stays 105 dB or more below the tone. The run of
+commit db961aa, with the final drivers, read 77.9 to 81.0 dB.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``cmfb_sign_turned`` joins the output common-mode sense capacitors to the
+first stage's load gates in place of cmfb, in a copy of the op-amp. The output
+common mode then runs to a rail: at tt ``diff_function`` read 1631 mV from
+vcm against the 25 mV of ``diff_output_common_mode``, which catches it at
+every corner. The clock-held testbenches refuse such a run at their
+operating-point check, so the fault aims at the function testbench, which
+measures it.

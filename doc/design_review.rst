@@ -200,16 +200,18 @@ their extractions.
      - One inverter for each phase net, fed from the generator's
        complementary phase. It does not meet the row, because the drawn
        generator alone takes 1.88 ns to its phi1 at ss_hot.
-     - The phase rows at the differential top (``diff_function``): gap
-       0.379 ns at ff_cold and skew 0.080 ns are met, the delay reads
-       2.093 ns at ss_hot and is *open* on the pending list.
+     - The phase rows at the differential top (``diff_function``). With
+       these drivers the gap (0.379 ns at ff_cold) and the skew (0.080 ns)
+       were met and the delay read 2.093 ns at ss_hot. D16 below closes
+       the delay.
    * - D5
      - An input at 2.55 V lifts the boosted gate, and the protection device
        of the bootstrapped switch reaches about 3.37 V against its 3.3 V
        rating at ff_cold.
      - high
-     - Each input stays within 0.85 to 2.45 V, so the span shrinks to
-       3.0 Vpp at the ends of the common-mode range.
+     - Each input stays within 0.85 to 2.45 V, so the differential span
+       shrinks to 2.8 Vpp at the ends of the common-mode range (the plan's
+       3.0 Vpp would take one input to 0.80 V).
      - ``make diff_stress`` at ff_cold (circuits of commit 47f3aaa) with each input at
        2.45 V and the common mode at 1.75 V: 3.23 V on the protection device.
 
@@ -292,7 +294,8 @@ done.
      - The loop reader refuses a loop gain that is not positive at the
        lowest frequency. Holding x's common mode in that bench gave readings
        above 300 deg, so the bench was left as it is.
-     - ``diff_stage1_margin``, *open* at ss_hot on the pending list.
+     - ``diff_stage1_margin``, met at every corner since the bench change
+       of D14.
    * - D12
      - The differential hold margin is 64.7 deg at ff, 110 C and 65.5 deg at
        ss_hot, 5 deg above the row before extraction.
@@ -311,3 +314,70 @@ x at 1.75 V), the track and common-mode loop margins, settling, the
 common-mode step at ss_cold, power, SFDR and the device ratings in normal
 operation. It did not run mismatch, supply rejection or slow ramps at ff and
 ss_hot.
+
+Second review of the differential cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut with the fixes above was read again by one reviewer who saw the
+specification, both plans, the table above and the netlists, and who worked
+cases by hand with the kit's corner figures. Three findings were serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D14
+     - ``diff_stage1`` broke the first-stage loop at the load gates but tied
+       x only through 1 Gohm, so the path from the outputs through Cs, x,
+       the pair's source and the tail back through n1 and M6 stayed closed.
+       The bench read the loop divided by one less that path's gain, which
+       passed one at ss_hot and gave -90 at 1 kHz.
+     - high
+     - After the clocked run the bench takes the x ties to 2 ohm, so x's
+       common mode is held at every frequency. The outer path is read by
+       its own row with the first stage closed.
+     - ``diff_stage1_margin``, 126 to 129 deg at every corner with a loop
+       gain of 77 to 85 at 1 kHz (``signoff run`` of the differential
+       configuration on commit db961aa).
+   * - D15
+     - With the input common mode at 1.55 V, x sits at 1.75 V in hold and
+       the tail has 0.31 V across it at ss_hot, 3.0 V. The tail was sized at
+       the bias unit's density, and no bench moved the common mode down in
+       hold at that corner.
+     - high
+     - Testbenches first: held error and settling at an input common mode
+       of 1.55 V, the common-mode step down as well as up, and the tail's
+       Vsd - Vdsat and output resistance printed by the clock-held
+       operating-point check. On the first cut the tail kept 66 mV above
+       the model's Vdsat but only 8.5 kohm of output resistance at ss_hot.
+       Then a low-saturation tail: three times the width at 1 um, its gate
+       on a diode of its own fed by a copy of the replica's 20 uA, and
+       16.8 pF on that gate against the phase-edge kicks.
+     - ``diff_function_low_cm``, ``diff_settling_low_cm``, ``diff_cm_step``
+       and ``tail_headroom_mv`` at every corner. On commit db961aa the tail
+       keeps 129 mV and 23.5 kohm at ss_hot, and power is 7.01 mW at tt.
+       The figures before and after are in the design notes (tail
+       headroom).
+   * - D16
+     - The differential top reached its phase nets through the generator's
+       output inverters and then the final drivers, seven stages from clk,
+       and read 2.093 ns from clk to the last phase at ss_hot.
+     - high
+     - A generator of its own for the differential top
+       (``clock_gen_diff``), whose output inverters drive the phase nets
+       directly, with its input stage, delay pair and gates widened. The
+       final drivers are gone, and the single-ended generator is unchanged.
+     - ``diff_clock_delay``, ``diff_clock_phase_order`` and
+       ``diff_clock_complement_skew`` at every corner on the generator's
+       schematic. It is not drawn yet, which the pending list says.
+
+Of the lesser remarks, the one on mismatch led to ``diff_sfdr_mismatch``:
+the SFDR record with three fixed mismatch seeds at ss_hot, with the second and
+third harmonics printed. The one on the short warm-up of ``diff_sfdr`` (a
+slow common-mode settle could sit in its record) was not run.
+

@@ -345,6 +345,9 @@ The op-amp keeps the single-ended design's compensation: each half's Cc is in
 series with a triode Mz, and one replica of the second stage biases both Mz
 gates. Its first stage is a PMOS pair with current-source loads, whose common
 mode is held by two 500 kohm elements from n1p and n1n to the load gates. The
+pair's tail runs at a third of the bias unit's current density, so that it
+stays in saturation with x 0.1 V above vcm at 3.0 V and 110 C. Its gate sits
+on a diode of its own that a copy of the replica's current feeds. The
 output common mode is held at vcm by switched-capacitor feedback onto the
 gates of both second-stage sources (M7 and M8), refreshed from vcm and the
 bias line in both phases. With part of each source fixed, an input common mode
@@ -375,7 +378,7 @@ drive the phase nets of both halves directly.
 
 The input common mode may move by 0.1 V around vcm. At the ends of that range
 each input must still stay within 0.85 to 2.45 V, so the differential span
-shrinks to 3.0 Vpp. The timing and the output-valid window are those of the
+shrinks to 2.8 Vpp. The timing and the output-valid window are those of the
 single-ended design.
 
 The core `daetrackhold_diff_core` brings the op-amp outputs (ampp, ampn), the
@@ -391,58 +394,63 @@ tenth hold.
 
 ### Differential results
 
-These figures come from `signoff run signoff/daetrackhold_diff.toml` in the
-clean-clone CI run of commit 822863c. The op-amp `opamp_fd` and the final clock
-drivers of that commit are simulated from their schematics, since they are not
-drawn yet, and the bias, the clock generator, both bootstrapped switches and
-both sampling switches from the extractions of their drawn layouts. The
-differential core's own wires are estimates in its schematic. Each figure is
-the worst over the corners that its row names (tt, ss_hot, ss_cold, ff_cold).
-The rows are the project's own, from the differential plan.
+These figures come from `signoff run signoff/daetrackhold_diff.toml` on commit
+611ffcb. The op-amp `opamp_fd` and the differential clock generator
+`clock_gen_diff` are simulated from their schematics, since they are not drawn
+yet, and the bias, both bootstrapped switches and both sampling switches from
+the extractions of their drawn layouts. The differential core's own wires are
+estimates in its schematic. Each figure is the worst over the corners that its
+row names (tt, ss_hot, ss_cold, ff_cold). The rows are the project's own, from
+the differential plan.
 
 | figure | limit | worst | where |
 | --- | --- | --- | --- |
-| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.74 mV | tt |
-| differential held error, eight levels | at most 20 mV | 4.11 mV | ff_cold |
-| output common mode from vcm at the read instants | at most 25 mV | 5.60 mV | ss_cold |
-| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 82.1 dB | ss_hot |
-| differential SFDR at typical (stretch) | at least 80 dB | 100.1 dB | tt |
-| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 31.1 ns | ss_cold |
-| output common mode within 1 mV after a 0.1 V input common-mode step | at most 40 ns | 34.1 ns | ss_hot |
-| differential output change for that step, at 1.4 V | at most 1 mV | 0.013 mV | ss_hot |
+| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.64 mV | tt |
+| differential held error, eight levels | at most 20 mV | 4.02 mV | ff_cold |
+| differential held error, input common mode 1.55 V, eight levels from -1.4 to +1.4 V | at most 20 mV | 3.51 mV | ff_cold |
+| output common mode from vcm at the read instants | at most 25 mV | 5.54 mV | ss_cold |
+| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 81.5 dB | ss_hot |
+| differential SFDR, three mismatch seeds | at least 70 dB | 82.1 dB | ss_hot |
+| differential SFDR at typical (stretch) | at least 80 dB | 103.7 dB | tt |
+| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 30.7 ns | ss_cold |
+| settling of a 1.4 V step, input common mode 1.55 V | at most 40 ns | 29.3 ns | ss_cold |
+| output common mode within 1 mV after a 0.1 V input common-mode step up or down | at most 40 ns | 37.5 ns | ff_cold |
+| differential output change for that step, at 1.4 V | at most 1 mV | 0.022 mV | ss_hot |
 | differential hold-loop margin | at least 60 deg | 65.5 deg | ss_hot |
-| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 64.8 deg | ss_hot |
-| output common-mode loop margin in hold | at least 60 deg | 118.7 deg | ff_cold |
-| first-stage common-mode loop margin | at least 60 deg | 120.8 deg, none read at ss_hot | ff_cold |
-| differential track-loop margin | at least 45 deg | 48.8 deg | ss_hot |
-| output common-mode loop margin in track | at least 45 deg | 113.9 deg | ss_hot |
-| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.30 and +0.32 mV | tt |
+| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 64.9 deg | ss_hot |
+| output common-mode loop margin in hold | at least 60 deg | 117.5 deg | ff_cold |
+| first-stage common-mode loop margin | at least 60 deg | 126.1 deg | ff_cold |
+| differential track-loop margin | at least 45 deg | 48.7 deg | ss_hot |
+| output common-mode loop margin in track | at least 45 deg | 113.0 deg | ss_hot |
+| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.28 and +0.23 mV | tt |
 | differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.5 uV | tt, 110 C |
-| supply power | at most 7.2 mW | 6.92 mW | tt |
-| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 56.8 dB | ss_hot, 1.09 MHz |
-| bias start-up time, three ramps | at most 5 us | 3.78 us | ss_hot, ramp 0 |
+| supply power | at most 7.2 mW | 6.94 mW | tt |
+| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 53.4 dB | ss_hot, 4.06 MHz |
+| bias start-up time, three ramps | at most 5 us | 3.47 us | ss_hot, ramp 0 |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
-| clock phase gap at the phase nets | at least 0.3 ns | 0.379 ns | ff_cold |
-| clk to the last phase | at most 2 ns | 2.093 ns, missed | ss_hot |
-| complement skew at the phase nets | at most 0.2 ns | 0.080 ns | ss_hot |
-| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.05 mV | ff_cold |
-| output common mode, same hold | at most 25 mV | 15.7 mV | ss_cold |
+| clock phase gap at the phase nets | at least 0.3 ns | 0.330 ns | ff_cold |
+| clk to the last phase | at most 2 ns | 1.605 ns | ss_hot |
+| complement skew at the phase nets | at most 0.2 ns | 0.073 ns | ss_hot |
+| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.00 mV | ff_cold |
+| output common mode, same hold | at most 25 mV | 13.8 mV | ss_cold |
 | open-loop differential gain over the output span (`opamp_fd` alone) | at least 66 dB | 69.2 dB | ss_hot |
 
-Two rows were open in that run and stand in `signoff/pending`, so the
-configuration ended in `SIGNOFF OPEN`. clk to the last phase missed its 2 ns at
-ss_hot by 93 ps, because the final drivers added a seventh stage behind a
-generator that alone needed 1.88 ns there. The differential clock generator has
-since replaced both. On its schematic, `signoff sim` of `diff_function` reads
-1.60 ns from clk to the last phase at ss_hot, a smallest phase gap of 0.330 ns
-at ff_cold and at most 0.073 ns of complement skew, and the held error and the
-output common mode move by 0.1 mV or less. The first-stage
-common-mode loop gives no margin at ss_hot, where the input pair's tail device
-is at the edge of saturation and a positive common-mode path through the tail
-shows at the loop's break. The design notes keep both analyses and the
-attempts. Each output alone reads 65.1 dB of SFDR at tt (its second
-harmonic), against 100.1 dB for the difference. The supply rejection run holds
+Every row is met, and the configuration ends in `SIGNOFF PASS`, on the
+schematics of the op-amp and the clock generator. Neither is drawn yet, so
+the differential product is not signed off on its layout. `signoff/pending`
+keeps the drawings, the model and the datasheet section as open items. The
+clock generator is faster on its schematic than it will be drawn. With the
+single-ended generator's extracted wiring on its devices it reads 1.84 ns
+from clk to the last phase at ss_hot (design notes, differential clock
+generator).
+
+The pair's tail keeps 129 mV above its saturation voltage at ss_hot with the
+input common mode at 1.55 V (`tail_headroom_mv`), with 23.5 kohm of output
+resistance, where the first cut had 66 mV and 8.5 kohm. Each output alone reads 57.1 dB of
+SFDR at tt, set by its second harmonic, against 103.7 dB for the difference.
+That harmonic is in the output common mode, which the difference cancels. It
+was 65.1 dB before the low-saturation tail. The supply rejection run holds
 0.8 V of differential input, so the two halves sit at different levels and
 the ripple moves them by different amounts. That difference is the spur
 above. The run has no mismatch, which would add to it.
