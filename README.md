@@ -84,82 +84,84 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit e23ff48 took 1181 s (20 minutes) of wall
-time on 8 cores, with SIGNOFF PASS on the seven configurations of the
-single-ended design and all five planted faults caught, and SIGNOFF OPEN on
-the differential configuration, whose two open rows stand in the pending
-list. Every figure was the same as in the run of commit 822863c above.
-`scripts/signoff_all.sh` gives each large configuration its own share of the
-cores, in proportion to its CPU time, and runs the configurations of the
-drawn blocks one after another on the remaining core. No configuration is
-niced, so no run waits for a core that another configuration holds. The wall
-and CPU (user plus system) times are bash's, for each `signoff run`.
+The clean-clone CI run of commit 505025d took 1254 s (21 minutes) of wall
+time on 8 cores, with SIGNOFF PASS on all eight configurations and all six
+planted faults caught. Every single-ended figure was the same as in the run of
+commit 822863c above, and every differential figure the same as in the run of
+commit 611ffcb below. `scripts/signoff_all.sh` gives each large configuration
+its own share of the cores, in proportion to its CPU time, and runs the
+configurations of the drawn blocks one after another on the remaining core.
+No configuration is niced, so no run waits for a core that another
+configuration holds. The wall and CPU (user plus system) times are bash's, for
+each `signoff run`.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| daetrackhold | 3 | 1120 | 2792 |
-| daetrackhold_diff | 4 | 914 | 3620 |
-| bias | 1 | 160 | 157 |
-| daetrackhold_core | 1 | 85 | 84 |
-| clock_gen | 1 | 72 | 72 |
-| bootstrap_switch | 1 | 47 | 47 |
-| opamp | 1 | 34 | 35 |
-| sampling_switches | 1 | 15 | 15 |
+| daetrackhold | 3 | 1184 | 2958 |
+| daetrackhold_diff | 4 | 1120 | 4426 |
+| bias | 1 | 169 | 165 |
+| daetrackhold_core | 1 | 89 | 89 |
+| clock_gen | 1 | 78 | 78 |
+| bootstrap_switch | 1 | 45 | 45 |
+| opamp | 1 | 35 | 35 |
+| sampling_switches | 1 | 13 | 13 |
 
-The two large configurations took 6412 s of CPU time together, 68.9 % of the
-9311 s of the clean-clone run of commit dd7ca0a on this machine, in which the
-differential configuration ran niced beside the single-ended one. Four clean-clone runs
-with these benches (commits 822863c, e23ff48, 2f1e979 and 1a59e3f) gave the
-same figures and took 6231 to 7012 s (66.9 to 75.3 %), so the CPU time of the
-same work moves by about 12 % from run to run on this machine, and the 70 %
-aim is met in three of the four runs only. The design notes (run time) list each
-cut, its CPU time a run, and every figure that it moved, none by more than a
-tenth of its margin.
+The two large configurations took 7384 s of CPU time together. Four
+clean-clone runs of the single-ended benches as they are now (commits 822863c,
+e23ff48, 2f1e979 and 1a59e3f) took 6231 to 7012 s with the differential
+configuration of that time, 66.9 to 75.3 % of the 9311 s of the run of commit
+dd7ca0a, so the CPU time of the same work moves by about 12 % from run to run
+on this machine. The differential configuration has since gained the runs at
+the low end of the input common mode, three mismatch seeds of its SFDR record,
+a longer common-mode step and a planted fault, about 800 s of CPU time. The
+design notes (run time) list each cut, its CPU time a run, and every figure
+that it moved, none by more than a tenth of its margin.
 
-The bench times below are printed by `python3 -m measure.runtime`. The wall
-time of a bench spans its first run's start to its last run's end, and the
-run time sums the runs' spans, both from the times at which each run's files
-were written. The CPU time and the time that a run waited for a core come
-from `/proc/PID/schedstat` of each ngspice process, which
-`measure/cpu_sampler.py` reads every second while the configurations run, so
-the last second of each run and runs of less than a second are not counted
-(the kit-rule script runs no simulator). The model bench runs up to three
-decks at once, so its CPU time is above its run time.
+The bench times below, from the same run, are printed by `python3 -m
+measure.runtime`. The wall time of a bench spans its first run's start to its
+last run's end, and the run time sums the runs' spans, both from the times at
+which each run's files were written. The CPU time and the time that a run
+waited for a core come from `/proc/PID/schedstat` of each ngspice process,
+which `measure/cpu_sampler.py` reads every second while the configurations
+run, so the last second of each run and runs of less than a second are not
+counted (the kit-rule script runs no simulator). The model bench runs up to
+three decks at once, so its CPU time is above its run time.
 
 | bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
 | --- | --- | --- | --- | --- | --- | --- |
-| sfdr | 4 | 233 | 1800 | 885 | 879 | 3 |
-| offset (30 mismatch seeds) | 30 | 15 | 1800 | 375 | 353 | 1 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 10 | 1800 | 292 | 262 | 1 |
-| model | 1 | 230 | 2700 | 230 | 364 | 6 |
-| fault input_switch_narrow (model bench) | 1 | 209 | 2700 | 209 | 338 | 0 |
-| function | 4 | 49 | 1800 | 190 | 186 | 0 |
-| startup (three ramps) | 12 | 18 | 1800 | 96 | 87 | 0 |
-| settling | 4 | 28 | 1800 | 96 | 93 | 0 |
-| pm_track | 4 | 15 | 1800 | 58 | 55 | 0 |
-| power | 1 | 45 | 1800 | 45 | 42 | 1 |
-| noise | 1 | 21 | 1800 | 21 | 16 | 1 |
-| fault bias_tie_missing (kit_rules) | 4 | 2 | 1800 | 7 | not read | |
-| kit_rules | 4 | 2 | 1800 | 6 | not read | |
-| diff_sfdr | 4 | 264 | 2700 | 1024 | 1017 | 4 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 185 | 1800 | 698 | 691 | 3 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 19 | 1800 | 661 | 625 | 7 |
-| diff_offset (30 mismatch seeds) | 30 | 19 | 1800 | 411 | 391 | 0 |
-| diff_function | 4 | 49 | 1800 | 186 | 182 | 0 |
-| diff_recovery | 4 | 48 | 1800 | 182 | 178 | 0 |
-| diff_cm_step | 4 | 33 | 1800 | 127 | 124 | 0 |
-| diff_settling | 4 | 21 | 1800 | 79 | 78 | 0 |
-| diff_startup (three ramps) | 12 | 10 | 1800 | 69 | 60 | 0 |
-| diff_stage1 | 4 | 19 | 1800 | 64 | 62 | 0 |
-| diff_pm_track | 4 | 15 | 1800 | 61 | 57 | 0 |
-| diff_power | 1 | 42 | 1800 | 42 | 42 | 0 |
-| diff_noise | 1 | 19 | 1800 | 19 | 17 | 0 |
-| opamp_fd | 4 | 2 | 1800 | 7 | 4 | 0 |
+| sfdr | 4 | 248 | 1800 | 948 | 941 | 3 |
+| offset (30 mismatch seeds) | 30 | 15 | 1800 | 392 | 371 | 1 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 294 | 266 | 1 |
+| fault input_switch_narrow (model bench) | 1 | 238 | 2700 | 238 | 381 | 0 |
+| model | 1 | 221 | 2700 | 221 | 358 | 6 |
+| function | 4 | 57 | 1800 | 221 | 215 | 1 |
+| startup (three ramps) | 12 | 19 | 1800 | 99 | 90 | 0 |
+| settling | 4 | 25 | 1800 | 97 | 95 | 0 |
+| pm_track | 4 | 18 | 1800 | 67 | 65 | 0 |
+| power | 1 | 46 | 1800 | 46 | 44 | 2 |
+| noise | 1 | 23 | 1800 | 23 | 18 | 1 |
+| fault bias_tie_missing (kit_rules) | 4 | 2 | 1800 | 8 | not read | |
+| kit_rules | 4 | 2 | 1800 | 5 | not read | |
+| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 240 | 2700 | 1568 | 1556 | 5 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 163 | 1800 | 626 | 620 | 1 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 15 | 1800 | 559 | 530 | 0 |
+| diff_offset (30 mismatch seeds) | 30 | 16 | 1800 | 381 | 360 | 1 |
+| diff_function (input common mode 1.65 and 1.55 V) | 8 | 51 | 1800 | 367 | 359 | 0 |
+| diff_cm_step | 4 | 54 | 1800 | 205 | 199 | 2 |
+| fault cmfb_sign_turned (diff_function) | 4 | 50 | 1800 | 193 | 188 | 0 |
+| diff_recovery | 4 | 41 | 1800 | 163 | 160 | 0 |
+| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 23 | 1800 | 155 | 145 | 5 |
+| diff_pm_track | 4 | 15 | 1800 | 57 | 54 | 0 |
+| diff_startup (three ramps) | 12 | 8 | 1800 | 54 | 47 | 0 |
+| diff_stage1 | 4 | 13 | 1800 | 49 | 46 | 0 |
+| diff_power | 1 | 38 | 1800 | 38 | 38 | 0 |
+| diff_noise | 1 | 14 | 1800 | 14 | 12 | 0 |
+| opamp_fd | 4 | 1 | 1800 | 5 | 2 | 0 |
 
 Every bench's longest run is within a third of its time-out. diff_sfdr and
 the model bench have 45 minutes of their own, and the others signoff's
 default of 30 minutes. A machine of this kind has taken twice this machine's
-time for the same run, and there the longest run, a diff_sfdr record, would
+time for the same run, and there the longest run, an sfdr record, would
 take about 9 minutes.
 
 Each long single-ended bench takes its largest time step from a step study
@@ -395,7 +397,7 @@ tenth hold.
 ### Differential results
 
 These figures come from `signoff run signoff/daetrackhold_diff.toml` on commit
-611ffcb. The op-amp `opamp_fd` and the differential clock generator
+611ffcb, and the clean-clone CI run of commit 505025d gave the same. The op-amp `opamp_fd` and the differential clock generator
 `clock_gen_diff` are simulated from their schematics, since they are not drawn
 yet, and the bias, both bootstrapped switches and both sampling switches from
 the extractions of their drawn layouts. The differential core's own wires are
