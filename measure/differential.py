@@ -146,7 +146,7 @@ def level_names(points):
 
 
 def diff_loops(folder, kinds):
-    """Worst phase margin of each loop kind over the level operating points."""
+    """Worst phase margin of each loop kind over the level operating points, which are returned."""
     points = read_operating_points(Path(folder) / "run.log")
     for name in sorted(points):
         check_operating_point(name, points[name])
@@ -157,6 +157,7 @@ def diff_loops(folder, kinds):
             print(f"loop {kind} at {level}: margin {margin:.2f} deg at {crossover / 1e6:.1f} MHz")
             margins.append(margin)
         print(f"{figure} = {worst(margins, larger_is_worse=False):.3f}")
+    return points
 
 
 HOLD_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
@@ -164,9 +165,8 @@ STAGE1_LOOPS = {"stage1": "stage1_margin_deg"}
 TRACK_LOOPS = {"diff": "phase_margin_deg", "cm": "cm_margin_deg"}
 
 
-def tail_headroom(folder):
+def tail_headroom(points):
     """Smallest Vsd - Vdsat of the pair's tail over the common-mode operating points, printed."""
-    points = read_operating_points(Path(folder) / "run.log")
     names = sorted(name for name in points if not name.startswith("level"))
     if not names:
         raise MeasureError("no common-mode operating point printed")
@@ -182,8 +182,7 @@ def tail_headroom(folder):
 
 
 def diff_pm_hold(folder):
-    diff_loops(folder, HOLD_LOOPS)
-    tail_headroom(folder)
+    tail_headroom(diff_loops(folder, HOLD_LOOPS))
 
 
 def diff_stage1(folder):

@@ -5,18 +5,10 @@ import math
 import numpy as np
 
 from measure.errors import MeasureError
-from measure.spectrum import coherent_spectrum, power_spectrum
+from measure.spectrum import alias_bin, coherent_spectrum, power_spectrum
 
 # Share of the supply's AC power that a coherent ripple must put in its own bin
 RIPPLE_PURITY = 0.99
-
-
-def alias_bin(cycles, count):
-    """Bin that a tone of a whole number of cycles in the record falls in after sampling."""
-    if int(cycles) != cycles or cycles <= 0:
-        raise MeasureError(f"a ripple of {cycles} cycles is not a whole number of cycles in the record")
-    folded = int(cycles) % count
-    return min(folded, count - folded)
 
 
 def amplitude(power):

@@ -76,18 +76,20 @@ def spur_bin(samples, cycles):
     return int(np.argmax(rest))
 
 
-def harmonic_bin(count, cycles, order):
-    """Bin in which a harmonic falls after aliasing in a record of count samples."""
-    if order < 2:
-        raise MeasureError(f"harmonic order {order} is below 2")
-    folded = (order * cycles) % count
-    return count - folded if folded > count // 2 else folded
+def alias_bin(cycles, count):
+    """Bin that a tone of a whole number of cycles in the record falls in after sampling."""
+    if int(cycles) != cycles or cycles <= 0:
+        raise MeasureError(f"a tone of {cycles} cycles is not a whole number of cycles in the record")
+    folded = int(cycles) % count
+    return min(folded, count - folded)
 
 
 def harmonic_db(samples, cycles, order):
     """Power of one harmonic against the tone, in dBc."""
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is below 2")
     signal, rest = _split(samples, cycles)
-    index = harmonic_bin(np.asarray(samples).size, cycles, order)
+    index = alias_bin(order * cycles, np.asarray(samples).size)
     if index in (0, cycles):
         raise MeasureError(f"harmonic {order} falls on DC or the tone")
     if rest[index] <= 0:

@@ -9,7 +9,8 @@ import pytest
 
 from measure import MeasureError
 from measure.single_ended import main
-from measure.psrr import alias_bin, ripple_spurs, supply_ripple
+from measure.psrr import ripple_spurs, supply_ripple
+from measure.spectrum import alias_bin
 
 CASES = Path(__file__).parent / "cases" / "psrr"
 COUNT = 64
