@@ -93,7 +93,9 @@ its own share of the cores, in proportion to its CPU time, and runs the
 configurations of the drawn blocks one after another on the remaining core.
 No configuration is niced, so no run waits for a core that another
 configuration holds. The wall and CPU (user plus system) times are bash's, for
-each `signoff run`.
+each `signoff run`. The clean-clone run of commit 56684fe, which changed only
+how two posts call their helpers, took 1192 s of wall time and 2810 + 4289 s of
+CPU time for the two large configurations, with the same figures.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
