@@ -10,7 +10,7 @@ BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 DIFF_BENCHES := opamp_fd diff_function diff_sfdr diff_settling diff_cm_step diff_offset diff_power \
 	diff_pm_hold diff_stage1 diff_pm_track diff_noise diff_psrr diff_startup diff_recovery
 CORNER ?= tt
-LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches daetrackhold_core
+LAYOUT_CELLS := bias clock_gen opamp opamp_fd bootstrap_switch sampling_switches daetrackhold_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 MODEL_SOURCES := model/daetrackhold_model.sv model/daetrackhold_model_tb.sv
 MODEL := build/model/daetrackhold_model

@@ -2,6 +2,8 @@ Differential op-amp: open-loop gain and common-mode levels
 .param vcm_level=1.65
 
 * Device under test fed from the bias block, clocks in hold
+.include ip/bias.spice
+.include ip/sampling_switches.spice
 Xdut xn xp outp outn outp outn cmfb cmmid cmmid vcm 0 vdd vdd 0 vbp vdd 0 opamp_fd
 Xbias vbp vdd 0 bias
 
