@@ -10,8 +10,11 @@ BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 DIFF_BENCHES := opamp_fd diff_function diff_sfdr diff_settling diff_cm_step diff_offset diff_power \
 	diff_pm_hold diff_stage1 diff_pm_track diff_noise diff_psrr diff_startup diff_recovery
 CORNER ?= tt
-LAYOUT_CELLS := bias clock_gen opamp opamp_fd bootstrap_switch sampling_switches daetrackhold_core
+LEAVES := bias clock_gen opamp bootstrap_switch sampling_switches
+DIFF_LEAVES := bias clock_gen_diff opamp_fd bootstrap_switch sampling_switches
+LAYOUT_CELLS := $(sort $(LEAVES) $(DIFF_LEAVES)) daetrackhold_core daetrackhold_diff_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+MERGED := build/merged/daetrackhold_diff_core.spice
 MODEL_SOURCES := model/daetrackhold_model.sv model/daetrackhold_model_tb.sv
 MODEL := build/model/daetrackhold_model
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -50,7 +53,16 @@ build/gds/%.gds: layout/%.py layout/common.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $<; status=$$?; rm -rf $$tmp; exit $$status
 
 # Assemble the drawn blocks
-build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds,$(GDS))
+build/gds/daetrackhold_core.gds: layout/assembly.py $(LEAVES:%=build/gds/%.gds)
+build/gds/daetrackhold_diff_core.gds: layout/assembly.py $(DIFF_LEAVES:%=build/gds/%.gds)
+
+# Extract the differential track-and-hold and join each transistor's fingers for its benches
+# Magic writes every finger as a transistor of its own, which made a differential record three times slower.
+$(MERGED): build/gds/daetrackhold_diff_core.gds scripts/merge_fingers.py $(wildcard ip/*.spice)
+	signoff extract signoff/daetrackhold_diff_core.toml daetrackhold_diff_core
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/daetrackhold_diff_core.spice $@ \
+		--schematic ip --top daetrackhold_diff_core
 
 # Build the real-number model and its testbench
 model: $(MODEL)
@@ -69,7 +81,7 @@ typical: setup layout
 	done
 
 # Run every differential bench at one corner
-diff_typical: setup layout
+diff_typical: setup layout $(MERGED)
 	signoff sim $(DIFF_CONFIG) $(DIFF_BENCHES) --corner $(CORNER) -j $$(nproc)
 
 # Run one bench at one corner
@@ -86,7 +98,7 @@ pytest: setup model
 # one from the clean-clone run of commit 822863c, the differential one from signoff run of commit 611ffcb
 SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=4422
 
-signoff: setup layout model
+signoff: setup layout model $(MERGED)
 	scripts/signoff_all.sh $(SIGNOFF_CPU) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))
 
 # Sweeps outside CI
@@ -156,12 +168,12 @@ stress: setup
 	@grep -h "above rating\|stress_v" $(SWEEPS)/stress/function_*/spec/function/*/post.log
 
 # Power the differential track-and-hold up from a 10 us supply ramp with everything running
-diff_powerup: setup layout
+diff_powerup: setup layout $(MERGED)
 	sweeps/run.sh sweeps/diff_powerup.toml $(SWEEPS)/diff_powerup $(SWEEP_JOBS) "" \
 		$(foreach corner,$(CORNERS),diff_powerup:$(corner))
 
 # List the device stress of the differential track-and-hold with each input at its limit
-diff_stress: setup layout
+diff_stress: setup layout $(MERGED)
 	sweeps/run.sh sweeps/diff_stress.toml $(SWEEPS)/diff_stress $(SWEEP_JOBS) "" diff_stress:ff_cold
 	@grep -h "above rating\|stress_v" $(SWEEPS)/diff_stress/diff_stress_ff_cold/spec/diff_stress/*/post.log
 

@@ -20,8 +20,8 @@ Rinn inn_source vinn 50
 
 * Start the clock generator's gates in their hold state
 * A held keeper pair can settle midway in a hard operating point and flip at the first step.
-.ic v(xdut.xcore.xclock.start1_n)={vdd} v(xdut.xcore.xclock.start1_p)=0
-+ v(xdut.xcore.xclock.start2_n)=0 v(xdut.xcore.xclock.start2_p)={vdd}
+.ic v(xdut.xcore.xclock_start1_n)={vdd} v(xdut.xcore.xclock_start1_p)=0
++ v(xdut.xcore.xclock_start2_n)=0 v(xdut.xcore.xclock_start2_p)={vdd}
 
 * Hold each x at vcm plus its half of the output difference for the operating points
 * This closes the hold-phase DC loop. Tying each x to its own output would also close a
@@ -35,9 +35,9 @@ Lxn xdut.xcore.xn xfixn 1e3
 
 * Hold both boosted gates at their track level, discharged at first
 * The boosted node floats in track, so 1 Gohm sets it at the operating point and leaves the transient undisturbed.
-Rgatep xdut.xcore.xinputp.boost gatep_fix 1e9 noisy=0
+Rgatep xdut.xcore.xinputp_boost gatep_fix 1e9 noisy=0
 Vgatep gatep_fix 0 0
-Rgaten xdut.xcore.xinputn.boost gaten_fix 1e9 noisy=0
+Rgaten xdut.xcore.xinputn_boost gaten_fix 1e9 noisy=0
 Vgaten gaten_fix 0 0
 
 * Tie the control node to the refresh's steady state
@@ -45,7 +45,7 @@ Vgaten gaten_fix 0 0
 * Vtrim moves the tie onto the common mode of the clocked run. The 1 Tohm shunt that the
 * simulator options put on every node pulls the tied nodes and moves the held common mode by
 * up to about 12 mV. The post refuses a trim above 20 mV.
-Bcmfb cmfb_ideal 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_ideal 0 V = v(xdut.xcore.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Vtrim cmfb_target cmfb_ideal 0
 Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
@@ -56,8 +56,8 @@ Etrack track trackp xdut.xcore.xn xdut.xcore.topn 1
 .control
 * Find the boosted gate levels and the output common mode in both phases
 tran 1n 380n 0 1n
-meas tran boost_p find v(xdut.xcore.xinputp.boost) at=375n
-meas tran boost_n find v(xdut.xcore.xinputn.boost) at=375n
+meas tran boost_p find v(xdut.xcore.xinputp_boost) at=375n
+meas tran boost_n find v(xdut.xcore.xinputn_boost) at=375n
 meas tran hold_p find v(voutp) at=248n
 meas tran hold_n find v(voutn) at=248n
 meas tran track_p find v(voutp) at=375n
@@ -100,7 +100,7 @@ alter vtrim dc = $trim
 op
 let vout_op = v(voutp) - v(voutn)
 let cm_op = (v(voutp) + v(voutn)) / 2
-let ms_vgs = v(xdut.xcore.xinputp.boost) - v(vinp)
+let ms_vgs = v(xdut.xcore.xinputp_boost) - v(vinp)
 echo "operating point track: vout $&vout_op target 0 ms_vgs $&ms_vgs"
 echo "operating point track_cm: vout $&cm_op target $track_cm trim $trim"
 noise v(track) vinp dec 20 1 100G 1

@@ -21,8 +21,8 @@ Rinn inn_source vinn 50
 
 * Start the clock generator's gates in their hold state
 * A held keeper pair can settle midway in a hard operating point and flip at the first step.
-.ic v(xdut.xclock.start1_n)={vdd} v(xdut.xclock.start1_p)=0
-+ v(xdut.xclock.start2_n)=0 v(xdut.xclock.start2_p)={vdd}
+.ic v(xdut.xclock_start1_n)={vdd} v(xdut.xclock_start1_p)=0
++ v(xdut.xclock_start2_n)=0 v(xdut.xclock_start2_p)={vdd}
 
 * Breaks at both op-amp outputs
 Vbreakp voutp ampp DC 0 AC 0
@@ -47,7 +47,7 @@ Rfixn xdut.xn fixn 1e9 noisy=0
 * Vtrim moves the tie onto the common mode of the clocked run. The 1 Tohm shunt that the
 * simulator options put on every node pulls the tied nodes and moves the held common mode by
 * up to about 12 mV. The post refuses a trim above 20 mV.
-Bcmfb cmfb_ideal 0 V = v(xdut.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_ideal 0 V = v(xdut.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Vtrim cmfb_target cmfb_ideal 0
 Rcmfb cmfb_target cmfb 1e9 noisy=0
 
@@ -92,8 +92,8 @@ while const.index < 3
   op
   let vout_op = v(voutp) - v(voutn)
   let cm_op = (v(voutp) + v(voutn)) / 2
-  let headroom = abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vdss])
-  let rout = 1 / @n.xdut.xamp.xm5.nsg13_hv_pmos[gds]
+  let headroom = abs(@n.xdut.xamp_xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp_xm5.nsg13_hv_pmos[vdss])
+  let rout = 1 / @n.xdut.xamp_xm5.nsg13_hv_pmos[gds]
   echo "operating point level$&number: vout $&vout_op target $&level"
   echo "operating point cm$&number: vout $&cm_op target $cm_level trim $trim tail_headroom $&headroom tail_rout $&rout"
 
@@ -146,8 +146,8 @@ alter vlevel dc = 0
 alter vshift dc = 0.1
 op
 let cm_op = (v(voutp) + v(voutn)) / 2
-let headroom = abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp.xm5.nsg13_hv_pmos[vdss])
-let rout = 1 / @n.xdut.xamp.xm5.nsg13_hv_pmos[gds]
+let headroom = abs(@n.xdut.xamp_xm5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xamp_xm5.nsg13_hv_pmos[vdss])
+let rout = 1 / @n.xdut.xamp_xm5.nsg13_hv_pmos[gds]
 echo "operating point low_cm: vout $&cm_op target $cm_level trim $trim tail_headroom $&headroom tail_rout $&rout"
 .endc
 .end

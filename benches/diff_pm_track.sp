@@ -29,8 +29,8 @@ Lxn xdut.xn xfixn 1e3
 
 * Start the clock generator's gates in their hold state
 * A held keeper pair can settle midway in a hard operating point and flip at the first step.
-.ic v(xdut.xclock.start1_n)={vdd} v(xdut.xclock.start1_p)=0
-+ v(xdut.xclock.start2_n)=0 v(xdut.xclock.start2_p)={vdd}
+.ic v(xdut.xclock_start1_n)={vdd} v(xdut.xclock_start1_p)=0
++ v(xdut.xclock_start2_n)=0 v(xdut.xclock_start2_p)={vdd}
 
 * Breaks at both op-amp outputs
 Vbreakp voutp ampp DC 0 AC 0
@@ -41,9 +41,9 @@ Iinjectn 0 voutn DC 0 AC 0
 * Hold both boosted gates at their track level
 * The boosted node floats in track, so 1 Gohm sets it at the operating point. The sources start at
 * 0 V, the discharged level of the hold phase, and the resistors leave the transient undisturbed.
-Rgatep xdut.xinputp.boost gatep_fix 1e9 noisy=0
+Rgatep xdut.xinputp_boost gatep_fix 1e9 noisy=0
 Vgatep gatep_fix 0 0
-Rgaten xdut.xinputn.boost gaten_fix 1e9 noisy=0
+Rgaten xdut.xinputn_boost gaten_fix 1e9 noisy=0
 Vgaten gaten_fix 0 0
 
 * Tie the control node to the refresh's steady state
@@ -51,15 +51,15 @@ Vgaten gaten_fix 0 0
 * Vtrim moves the tie onto the common mode of the clocked run. The 1 Tohm shunt that the
 * simulator options put on every node pulls the tied nodes and moves the held common mode by
 * up to about 12 mV. The post refuses a trim above 20 mV.
-Bcmfb cmfb_ideal 0 V = v(xdut.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_ideal 0 V = v(xdut.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Vtrim cmfb_target cmfb_ideal 0
 Rcmfb cmfb_target cmfb 1e9 noisy=0
 
 .control
 * Find the boosted gate levels and the output common mode in track
 tran 1n 380n 0 1n
-meas tran boost_p find v(xdut.xinputp.boost) at=375n
-meas tran boost_n find v(xdut.xinputn.boost) at=375n
+meas tran boost_p find v(xdut.xinputp_boost) at=375n
+meas tran boost_n find v(xdut.xinputn_boost) at=375n
 meas tran cm_run find v(voutp) at=375n
 meas tran cm_run_n find v(voutn) at=375n
 let cm_target = (cm_run + cm_run_n) / 2
@@ -81,7 +81,7 @@ alter vtrim dc = $trim
 op
 let vout_op = v(voutp) - v(voutn)
 let cm_op = (v(voutp) + v(voutn)) / 2
-let ms_vgs = v(xdut.xinputp.boost) - v(vinp)
+let ms_vgs = v(xdut.xinputp_boost) - v(vinp)
 echo "operating point level0: vout $&vout_op target 0 ms_vgs $&ms_vgs"
 echo "operating point cm0: vout $&cm_op target $cm_level trim $trim"
 

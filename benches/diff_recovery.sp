@@ -25,7 +25,7 @@ Rinn inn_source vinn 50
 * its clamp, as after a slow supply ramp or an input common mode far from vcm. No fixture holds
 * any node, so the circuit must find its way back alone.
 .ic v(voutp)={vdd} v(voutn)={vdd} v(xdut.xcore.xp)={vdd} v(xdut.xcore.xn)={vdd} v(xdut.cmfb)={vdd}
-+ v(xdut.xcore.xamp.tail)={vdd} v(xdut.xcore.xamp.n1p)=0.6 v(xdut.xcore.xamp.n1n)=0.6 v(xdut.cmmid)=0.6
++ v(xdut.xcore.xamp_tail)={vdd} v(xdut.xcore.xamp_n1p)=0.6 v(xdut.xcore.xamp_n1n)=0.6 v(xdut.cmmid)=0.6
 
 * Transient at the function bench's largest step
 .param max_step=0.25n

@@ -21,8 +21,8 @@ Rinn inn_source vinn 50
 
 * Start the clock generator's gates in their hold state
 * A held keeper pair can settle midway in a hard operating point and flip at the first step.
-.ic v(xdut.xclock.start1_n)={vdd} v(xdut.xclock.start1_p)=0
-+ v(xdut.xclock.start2_n)=0 v(xdut.xclock.start2_p)={vdd}
+.ic v(xdut.xclock_start1_n)={vdd} v(xdut.xclock_start1_p)=0
++ v(xdut.xclock_start2_n)=0 v(xdut.xclock_start2_p)={vdd}
 
 * Break between the first-stage sense and the load gates
 Vbreak1 cmgate cmmid DC 0 AC 0
@@ -44,7 +44,7 @@ Rfixn xdut.xn fixn 1e9 noisy=0
 * Vtrim moves the tie onto the common mode of the clocked run. The 1 Tohm shunt that the
 * simulator options put on every node pulls the tied nodes and moves the held common mode by
 * up to about 12 mV. The post refuses a trim above 20 mV.
-Bcmfb cmfb_ideal 0 V = v(xdut.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_ideal 0 V = v(xdut.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Vtrim cmfb_target cmfb_ideal 0
 Rcmfb cmfb_target cmfb 1e9 noisy=0
 

@@ -22,13 +22,13 @@ Rinn inn_source vinn 50
 * Start every run from the zero-current state
 * With the ramp at zero length the run starts at full supply, so the bias lines must be held
 * at the rail for the operating point alone.
-.ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp.vbpf)={ramp_start} v(xdut.xcore.xbias.vbn)=0
-+ v(xdut.xcore.xbias.sense)=0 v(xdut.xcore.xp)={ramp_start / 2} v(xdut.xcore.xn)={ramp_start / 2}
+.ic v(xdut.xcore.vbp)={ramp_start} v(xdut.xcore.xamp_vbpf)={ramp_start} v(xdut.xcore.xbias_vbn)=0
++ v(xdut.xcore.xbias_sense)=0 v(xdut.xcore.xp)={ramp_start / 2} v(xdut.xcore.xn)={ramp_start / 2}
 + v(voutp)={ramp_start / 2} v(voutn)={ramp_start / 2}
 
 * Tie the control node to the refresh's steady state
 * It has no DC path while the clock is held, so the operating point would put it at a rail.
-Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
 * Copies of the reference and start-up devices, read through their drains
@@ -37,8 +37,8 @@ Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 Eref_gate ref_gate 0 xdut.xcore.vbp 0 1
 Vref_sense ref_gate ref_drain 0
 XREF ref_drain ref_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2
-Einj_gate inj_gate 0 xdut.xcore.xbias.sense 0 1
-Einj_drain inj_node 0 xdut.xcore.xbias.vbn 0 1
+Einj_gate inj_gate 0 xdut.xcore.xbias_sense 0 1
+Einj_drain inj_node 0 xdut.xcore.xbias_vbn 0 1
 Vinj_sense inj_node inj_drain 0
 XINJ inj_drain inj_gate vdd vdd sg13_hv_pmos w=2u l=1u
 

@@ -29,7 +29,7 @@ Rinn inn_source vinn 50
 
 * Start the control node at the refresh's steady state
 * The resistor sets it at the operating point, and its time constant of milliseconds leaves the transient to the refresh.
-Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp.vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
+Bcmfb cmfb_target 0 V = v(xdut.xcore.xamp_vbpf) + (v(voutp) + v(voutn)) / 2 - v(vcm)
 Rcmfb cmfb_target xdut.cmfb 1e9 noisy=0
 
 * Transient at the function bench's largest step

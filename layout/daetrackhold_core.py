@@ -2,133 +2,22 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import LAYERS, Block, fail, output_path  # noqa: E402
+from assembly import POWER, Assembly  # noqa: E402
+from common import fail, output_path  # noqa: E402
 
-GDS = os.environ.get("LAYOUT_OUT", "build/gds")
-PIN_METALS = {30: "Metal3", 50: "Metal4"}
-SPACE = 0.25
-SIGNAL = 0.3
-POWER = 1.0
-
-block = Block("daetrackhold_core")
-leaves = {}
-
-
-class Leaf:
-    def __init__(self, name, x, y, mirror):
-        source = pya.Layout()
-        source.read(os.path.join(GDS, f"{name}.gds"))
-        cell = block.layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
-        self.trans = pya.DCplxTrans(1, 180 if mirror else 0, mirror, x, y)
-        block.top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
-        self.name = name
-        self.cell = cell
-        self.bbox = cell.dbbox().transformed(self.trans)
-        self.pins = {}
-        for metal_number, metal in PIN_METALS.items():
-            index = block.layout.find_layer(metal_number, 2)
-            if index is None:
-                continue
-            boxes = [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
-            for shape in cell.shapes(index).each():
-                if not shape.is_text():
-                    continue
-                spot = pya.DPoint(shape.text.x * block.layout.dbu, shape.text.y * block.layout.dbu)
-                for box in boxes:
-                    if box.contains(spot):
-                        self.pins[shape.text.string] = (metal, box.transformed(self.trans))
-        leaves[name] = self
-
-    def pin(self, label):
-        if label not in self.pins:
-            fail(f"daetrackhold_core: {self.name} has no pin {label}")
-        return self.pins[label]
-
-    def region(self, layer):
-        index = block.layer(layer)
-        return pya.Region(self.cell.begin_shapes_rec(index)).transformed(
-            self.trans.to_itrans(block.layout.dbu)).merged()
-
-
-def guard(layer, box, pins=()):
-    """Refuse a new shape that comes within spacing of a leaf's shape on its layer."""
-    dbu = block.layout.dbu
-    probe = pya.Region(box.enlarged(SPACE, SPACE).to_itype(dbu))
-    for leaf in leaves.values():
-        if not leaf.bbox.enlarged(SPACE, SPACE).overlaps(box):
-            continue
-        shapes = leaf.region(layer)
-        for pin in pins:
-            own = shapes.interacting(pya.Region(pin.to_itype(dbu)))
-            shapes = shapes - own
-        hit = shapes & probe
-        if not hit.is_empty():
-            fail(f"daetrackhold_core: {layer} at {box} meets {leaf.name} at {hit.bbox().to_dtype(dbu)}")
-
-
-def wire(layer, x1, y1, x2, y2, width=SIGNAL, pins=()):
-    half = width / 2
-    box = pya.DBox(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-    guard(layer, box, pins)
-    block.wire(layer, x1, y1, x2, y2, width)
-
-
-def via(lower, upper, x, y, pins=()):
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    first, last = metals.index(lower), metals.index(upper)
-    for metal in metals[first:last + 1]:
-        guard(metal, pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2), pins)
-        block.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    for index in range(first, last):
-        block.box(f"Via{index + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def pin(leaf, label):
-    metal, box = leaves[leaf].pin(label)
-    return metal, box, (box.center().x, box.center().y)
-
-
-def route(net, start, steps, end=None, width=SIGNAL, port=None):
-    """Straight segments from a pin or point through each (layer, x, y) step, vias at layer changes."""
-    metals = ["Metal3", "Metal4", "Metal5"]
-    allowed = []
-    if isinstance(start[1], str):
-        layer, box, point = pin(*start)
-        allowed.append(box)
-    else:
-        layer, point = start
-    if end is not None:
-        allowed.append(pin(*end)[1])
-    for next_layer, x, y in steps:
-        if next_layer != layer:
-            low, high = sorted((layer, next_layer), key=metals.index)
-            via(low, high, point[0], point[1], allowed)
-        wire(next_layer, point[0], point[1], x, y, width, allowed)
-        layer, point = next_layer, (x, y)
-    if end is not None:
-        end_layer, box, spot = pin(*end)
-        if abs(spot[0] - point[0]) > box.width() / 2 + 1e-6 and abs(spot[1] - point[1]) > box.height() / 2 + 1e-6:
-            fail(f"daetrackhold_core: {net} ends at {point}, off its pin {box}")
-        if end_layer != layer:
-            low, high = sorted((layer, end_layer), key=metals.index)
-            via(low, high, point[0], point[1], allowed)
-    if port is not None:
-        half = max(width, 0.3) / 2
-        block.pin(layer, port, point[0] - half, point[1] - half, point[0] + half, point[1] + half)
-    print(f"daetrackhold_core: routed {net}")
+block = Assembly("daetrackhold_core")
+pin = block.leaf_pin
+route = block.route
 
 
 # Place the blocks
 print("daetrackhold_core: placing the five blocks")
-Leaf("sampling_switches", 130.0, 80.0, False)
-Leaf("opamp", 238.0, 29.3, False)
-Leaf("bootstrap_switch", 114.8, 60.0, True)
-Leaf("clock_gen", 40.0, -18.9, False)
-Leaf("bias", 300.0, -60.0, False)
+block.leaf("sampling_switches", 130.0, 80.0, False)
+block.leaf("opamp", 238.0, 29.3, False)
+block.leaf("bootstrap_switch", 114.8, 60.0, True)
+block.leaf("clock_gen", 40.0, -18.9, False)
+block.leaf("bias", 300.0, -60.0, False)
 
 # Tracks below the switches, Metal5
 CLK, PHI1E, PHI1EB, PHI2, PHI2B, PHI1, PHI1B, VOUT = 31.0, 32.0, 33.0, 34.0, 35.0, 36.0, 37.0, 38.0
