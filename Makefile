@@ -10,7 +10,7 @@ BENCHES := function sfdr settling offset power pm_hold pm_track noise startup
 DIFF_BENCHES := opamp_fd diff_function diff_sfdr diff_settling diff_cm_step diff_offset diff_power \
 	diff_pm_hold diff_stage1 diff_pm_track diff_noise diff_psrr diff_startup diff_recovery
 CORNER ?= tt
-LAYOUT_CELLS := bias clock_gen opamp bootstrap_switch sampling_switches daetrackhold_core
+LAYOUT_CELLS := bias clock_gen clock_gen_diff opamp bootstrap_switch sampling_switches daetrackhold_core
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 MODEL_SOURCES := model/daetrackhold_model.sv model/daetrackhold_model_tb.sv
 MODEL := build/model/daetrackhold_model
@@ -49,8 +49,14 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/common.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $<; status=$$?; rm -rf $$tmp; exit $$status
 
-# Assemble the drawn blocks
-build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds,$(GDS))
+# Draw both clock generators with one script, each at its own netlist's sizes
+build/gds/clock_gen.gds: ip/clock_gen.spice
+
+build/gds/clock_gen_diff.gds: layout/clock_gen.py layout/common.py ip/clock_gen_diff.spice
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd cell=clock_gen_diff -r $<; status=$$?; rm -rf $$tmp; exit $$status
+
+# Assemble the drawn blocks of the single-ended core
+build/gds/daetrackhold_core.gds: $(filter-out build/gds/daetrackhold_core.gds build/gds/clock_gen_diff.gds,$(GDS))
 
 # Build the real-number model and its testbench
 model: $(MODEL)

@@ -3,129 +3,160 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Block, output_path  # noqa: E402
+from common import Block, fail, output_path, read_devices  # noqa: E402
 
-# Columns of an NMOS and a PMOS: (name, w, ng, outer net, inner net, gate net)
+# Columns of an NMOS and a PMOS: (name, outer net, inner net, gate net)
+# Sizes come from the cell's netlist. The outer strips are the source and the inner ones the drain.
 COLUMNS = [
-    (("XINVE_N", "6u", 2, "vss", "early_a", "clk"), ("XINVE_P", "15u", 2, "vdd", "early_a", "clk")),
-    (("XPASSE_N", "6u", 2, "clk", "early_b", "vdd"), ("XPASSE_P", "15u", 2, "clk", "early_b", "vss")),
-    (("XKEEPE_AN", "0.4u", 1, "vss", "early_b", "early_a"), ("XKEEPE_AP", "1u", 1, "vdd", "early_b", "early_a")),
-    (("XKEEPE_BN", "0.4u", 1, "vss", "early_a", "early_b"), ("XKEEPE_BP", "1u", 1, "vdd", "early_a", "early_b")),
-    (("XINVP1E_N", "6u", 2, "vss", "phi1e", "early_a"), ("XINVP1E_P", "15u", 2, "vdd", "phi1e", "early_a")),
-    (("XINVP1EB_N", "6u", 2, "vss", "phi1eb", "early_b"), ("XINVP1EB_P", "15u", 2, "vdd", "phi1eb", "early_b")),
-    (("XDLYA_N", "1.4u", 1, "vss", "late", "early_a"), ("XDLYA_P", "3.5u", 1, "vdd", "late", "early_a")),
-    (("XDLYB_N", "1.4u", 1, "vss", "late_b", "early_b"), ("XDLYB_P", "3.5u", 1, "vdd", "late_b", "early_b")),
-    (("XNAND1_NA", "2.4u", 1, "stack1_n", "start1_n", "phi2b"), ("XNAND1_PA", "8u", 1, "vdd", "start1_n", "late")),
-    (("XNAND1_NB", "2.4u", 1, "vss", "stack1_n", "late"), ("XNAND1_PB", "1.5u", 1, "vdd", "start1_n", "phi2b")),
-    (("XNOR1_NA", "3.2u", 1, "vss", "start1_p", "late_b"), ("XNOR1_PA", "6u", 1, "vdd", "stack1_p", "late_b")),
-    (("XNOR1_NB", "0.6u", 1, "vss", "start1_p", "phi2"), ("XNOR1_PB", "6u", 1, "stack1_p", "start1_p", "phi2")),
-    (("XSTACK1_N", "0.4u", 1, "vss", "stack1_n", "phi2"), ("XSTACK1_P", "1u", 1, "vdd", "stack1_p", "phi2b")),
-    (("XKEEP1_AN", "0.4u", 1, "vss", "start1_p", "start1_n"), ("XKEEP1_AP", "1u", 1, "vdd", "start1_p", "start1_n")),
-    (("XKEEP1_BN", "0.4u", 1, "vss", "start1_n", "start1_p"), ("XKEEP1_BP", "1u", 1, "vdd", "start1_n", "start1_p")),
-    (("XINVP1_N", "5u", 2, "vss", "phi1", "start1_n"), ("XINVP1_P", "12u", 2, "vdd", "phi1", "start1_n")),
-    (("XINVP1B_N", "5u", 2, "vss", "phi1b", "start1_p"), ("XINVP1B_P", "12u", 2, "vdd", "phi1b", "start1_p")),
-    (("XNAND2_NA", "2.4u", 1, "stack2_n", "start2_n", "phi1b"), ("XNAND2_PA", "8u", 1, "vdd", "start2_n", "late_b")),
-    (("XNAND2_NB", "2.4u", 1, "vss", "stack2_n", "late_b"), ("XNAND2_PB", "1.5u", 1, "vdd", "start2_n", "phi1b")),
-    (("XNOR2_NA", "3.2u", 1, "vss", "start2_p", "late"), ("XNOR2_PA", "6u", 1, "vdd", "stack2_p", "late")),
-    (("XNOR2_NB", "0.6u", 1, "vss", "start2_p", "phi1"), ("XNOR2_PB", "6u", 1, "stack2_p", "start2_p", "phi1")),
-    (("XSTACK2_N", "0.4u", 1, "vss", "stack2_n", "phi1"), ("XSTACK2_P", "1u", 1, "vdd", "stack2_p", "phi1b")),
-    (("XKEEP2_AN", "0.4u", 1, "vss", "start2_p", "start2_n"), ("XKEEP2_AP", "1u", 1, "vdd", "start2_p", "start2_n")),
-    (("XKEEP2_BN", "0.4u", 1, "vss", "start2_n", "start2_p"), ("XKEEP2_BP", "1u", 1, "vdd", "start2_n", "start2_p")),
-    (("XINVP2_N", "6u", 2, "vss", "phi2", "start2_n"), ("XINVP2_P", "15u", 2, "vdd", "phi2", "start2_n")),
-    (("XINVP2B_N", "6u", 2, "vss", "phi2b", "start2_p"), ("XINVP2B_P", "15u", 2, "vdd", "phi2b", "start2_p")),
+    (("XINVE_N", "vss", "early_a", "clk"), ("XINVE_P", "vdd", "early_a", "clk")),
+    (("XPASSE_N", "clk", "early_b", "vdd"), ("XPASSE_P", "clk", "early_b", "vss")),
+    (("XKEEPE_AN", "vss", "early_b", "early_a"), ("XKEEPE_AP", "vdd", "early_b", "early_a")),
+    (("XKEEPE_BN", "vss", "early_a", "early_b"), ("XKEEPE_BP", "vdd", "early_a", "early_b")),
+    (("XINVP1E_N", "vss", "phi1e", "early_a"), ("XINVP1E_P", "vdd", "phi1e", "early_a")),
+    (("XINVP1EB_N", "vss", "phi1eb", "early_b"), ("XINVP1EB_P", "vdd", "phi1eb", "early_b")),
+    (("XDLYA_N", "vss", "late", "early_a"), ("XDLYA_P", "vdd", "late", "early_a")),
+    (("XDLYB_N", "vss", "late_b", "early_b"), ("XDLYB_P", "vdd", "late_b", "early_b")),
+    (("XNAND1_NA", "stack1_n", "start1_n", "phi2b"), ("XNAND1_PA", "vdd", "start1_n", "late")),
+    (("XNAND1_NB", "vss", "stack1_n", "late"), ("XNAND1_PB", "vdd", "start1_n", "phi2b")),
+    (("XNOR1_NA", "vss", "start1_p", "late_b"), ("XNOR1_PA", "vdd", "stack1_p", "late_b")),
+    (("XNOR1_NB", "vss", "start1_p", "phi2"), ("XNOR1_PB", "stack1_p", "start1_p", "phi2")),
+    (("XSTACK1_N", "vss", "stack1_n", "phi2"), ("XSTACK1_P", "vdd", "stack1_p", "phi2b")),
+    (("XKEEP1_AN", "vss", "start1_p", "start1_n"), ("XKEEP1_AP", "vdd", "start1_p", "start1_n")),
+    (("XKEEP1_BN", "vss", "start1_n", "start1_p"), ("XKEEP1_BP", "vdd", "start1_n", "start1_p")),
+    (("XINVP1_N", "vss", "phi1", "start1_n"), ("XINVP1_P", "vdd", "phi1", "start1_n")),
+    (("XINVP1B_N", "vss", "phi1b", "start1_p"), ("XINVP1B_P", "vdd", "phi1b", "start1_p")),
+    (("XNAND2_NA", "stack2_n", "start2_n", "phi1b"), ("XNAND2_PA", "vdd", "start2_n", "late_b")),
+    (("XNAND2_NB", "vss", "stack2_n", "late_b"), ("XNAND2_PB", "vdd", "start2_n", "phi1b")),
+    (("XNOR2_NA", "vss", "start2_p", "late"), ("XNOR2_PA", "vdd", "stack2_p", "late")),
+    (("XNOR2_NB", "vss", "start2_p", "phi1"), ("XNOR2_PB", "stack2_p", "start2_p", "phi1")),
+    (("XSTACK2_N", "vss", "stack2_n", "phi1"), ("XSTACK2_P", "vdd", "stack2_p", "phi1b")),
+    (("XKEEP2_AN", "vss", "start2_p", "start2_n"), ("XKEEP2_AP", "vdd", "start2_p", "start2_n")),
+    (("XKEEP2_BN", "vss", "start2_n", "start2_p"), ("XKEEP2_BP", "vdd", "start2_n", "start2_p")),
+    (("XINVP2_N", "vss", "phi2", "start2_n"), ("XINVP2_P", "vdd", "phi2", "start2_n")),
+    (("XINVP2B_N", "vss", "phi2b", "start2_p"), ("XINVP2B_P", "vdd", "phi2b", "start2_p")),
 ]
+
+# Routing of each cell that differs from the defaults below
+# The single-ended generator keeps one track a net, so that its signed-off layout stays as
+# it is. The differential one shares a track between nets whose trunks do not overlap, which
+# shortens its drops and joins, and spaces the tracks wider against coupling.
+STYLES = {
+    "clock_gen_diff": {"pitch": 1.4, "shared": True},
+}
+
 PORTS = ["clk", "phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b", "vdd", "vss"]
 PITCH = 0.7
 TRUNK = 0.3
 LEFT = 4.0
 
-block = Block("clock_gen")
+# Cell to draw, set with klayout -rd cell=NAME
+CELL = globals().get("cell", "clock_gen")
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "ip", f"{CELL}.spice")
 
 
-def tracks(names, base):
-    """One Metal3 track a net, upwards from base."""
-    return {name: base + PITCH * index for index, name in enumerate(names)}
+def microns(value):
+    return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
+
+
+def sized(entry, model, bulk):
+    """A column entry with the netlist's w, l and ng, after checking its nets."""
+    name, outer, inner, gate = entry
+    device = devices.get(name)
+    if device is None:
+        fail(f"{CELL}: {name} is drawn but is not in {NETLIST}")
+    if device.model != model or device.bulk != bulk:
+        fail(f"{CELL}: {name} is {device.model} on {device.bulk} in the netlist, and the layout draws {model} on {bulk}")
+    drawn = (inner, gate, outer)
+    wanted = (device.drain, device.gate, device.source)
+    if drawn != wanted:
+        fail(f"{CELL}: {name} has drain, gate and source {' '.join(wanted)} in the netlist, "
+             f"and COLUMNS draws {' '.join(drawn)}")
+    return (name, device.w, device.l, device.ng, outer, inner, gate)
+
+
+# Sizes from the netlist
+devices = read_devices(NETLIST, CELL)
+style = STYLES.get(CELL, {})
+columns = [(sized(nmos, "sg13_hv_nmos", "vss"), sized(pmos, "sg13_hv_pmos", "vdd")) for nmos, pmos in COLUMNS]
+drawn = {entry[0] for column in COLUMNS for entry in column}
+missing = sorted(set(devices) - drawn)
+if missing:
+    fail(f"{CELL}: the netlist has devices that COLUMNS does not draw: {', '.join(missing)}")
+
+
+def tallest(position):
+    return max(microns(column[position][1]) / column[position][3] for column in columns)
+
+
+block = Block(CELL)
 
 
 def nets(position, role):
     """Nets in a channel: outer nets below a row, inner and gate nets above it."""
     found = []
-    for column in COLUMNS:
+    for column in columns:
         device = column[position]
-        wanted = [device[3]] if role == "outer" else [device[4], device[5]]
+        wanted = [device[4]] if role == "outer" else [device[5], device[6]]
         for net in wanted:
             if net not in found:
                 found.append(net)
     return found
 
 
-# Channel heights
-nmos_outer = nets(0, "outer")
-nmos_upper = nets(0, "upper")
-pmos_outer = nets(1, "outer")
-pmos_upper = nets(1, "upper")
-channel_a = tracks(nmos_outer, 0.5)
-nmos_row = channel_a[nmos_outer[-1]] + 1.6
-channel_b_names = nmos_upper + [net for net in pmos_outer if net not in nmos_upper]
-channel_b = tracks(channel_b_names, nmos_row + 3.75 + 1.4)
-pmos_row = channel_b[channel_b_names[-1]] + 2.0
-channel_c = tracks(pmos_upper, pmos_row + 9.0 + 1.4)
-top = channel_c[pmos_upper[-1]] + 0.8
+def place(target, nmos_row, pmos_row, route):
+    """Place the columns and the ties on target, and route each terminal to its channel."""
+    x = LEFT
+    ties = []
+    for index, (nmos, pmos) in enumerate(columns):
+        if index % 4 == 0:
+            ties.append(x)
+            x += 2.0
+        right = x
+        for (name, width, length, fingers, outer, inner, gate), kind, row, below, above in (
+                (nmos, "nmosHV", nmos_row, "a", "b"),
+                (pmos, "pmosHV", pmos_row, "b", "c")):
+            device = target.mos(kind, width, length, fingers, x, row)
+            route(device.a, device.strips[0].center().x, below, outer)
+            route(device.b, device.strips[1].center().x, above, inner)
+            route(device.gate, device.gate.box.left + 0.2, above, gate)
+            right = max(right, device.bbox.right)
+        x = right + 1.2
 
-# Devices and their drops
-print(f"clock_gen: placing {2 * len(COLUMNS)} transistors in {len(COLUMNS)} columns")
+    # Substrate and well ties between columns
+    for tie_x in ties:
+        tie = target.tap("ptap1", tie_x + 0.3, nmos_row + 0.5, "0.78u", "0.78u")
+        route(tie, tie.box.center().x, "a", "vss")
+        tie = target.tap("ntap1", tie_x + 0.2, pmos_row + 1.0, "1u", "1u")
+        route(tie, tie.box.center().x, "b", "vdd")
+    return x
+
+
+print(f"{CELL}: placing {2 * len(columns)} transistors in {len(columns)} columns")
+
+# Find each terminal's column in a trial placement
 spans = {}
 
 
-def reach(channel, net, x):
+def reach(terminal, x, channel, net):
     low, high = spans.get((channel, net), (x, x))
     spans[(channel, net)] = (min(low, x), max(high, x))
 
 
-x = LEFT
-ties = []
-for index, (nmos, pmos) in enumerate(COLUMNS):
-    if index % 4 == 0:
-        ties.append(x)
-        x += 2.0
-    right = x
-    for (name, width, fingers, outer, inner, gate), kind, row, below, above in (
-            (nmos, "nmosHV", nmos_row, channel_a, channel_b),
-            (pmos, "pmosHV", pmos_row, channel_b, channel_c)):
-        device = block.mos(kind, width, "0.6u" if kind == "nmosHV" else "0.5u", fingers, x, row)
-        column = device.strips[0].center().x
-        block.drop(device.a, column, below[outer])
-        reach(id(below), outer, column)
-        column = device.strips[1].center().x
-        block.drop(device.b, column, above[inner])
-        reach(id(above), inner, column)
-        column = device.gate.box.left + 0.2
-        block.drop(device.gate, column, above[gate])
-        reach(id(above), gate, column)
-        right = max(right, device.bbox.right)
-    x = right + 1.2
-devices_right = x
+place(Block(CELL), 0.0, 0.0, reach)
 
-# Substrate and well ties between columns
-for tie_x in ties:
-    tie = block.tap("ptap1", tie_x + 0.3, nmos_row + 0.5, "0.78u", "0.78u")
-    block.drop(tie, tie.box.center().x, channel_a["vss"])
-    reach(id(channel_a), "vss", tie.box.center().x)
-    tie = block.tap("ntap1", tie_x + 0.2, pmos_row + 1.0, "1u", "1u")
-    column = tie.box.center().x
-    block.drop(tie, column, channel_b["vdd"])
-    reach(id(channel_b), "vdd", column)
-block.box("NWell", LEFT - 1.0, pmos_row - 1.2, devices_right, pmos_row + 10.2)
-
-# Join each net's trunks on Metal4 near its devices
+# Pick a Metal4 column for each net near its devices
 # A join beyond the devices would run every trunk across the block, and the weak delay
 # stages cannot carry that much wiring.
-channels = [channel_a, channel_b, channel_c]
-joined = sorted({net for channel in channels for net in channel})
+channel_names = {
+    "a": nets(0, "outer"),
+    "b": nets(0, "upper") + [net for net in nets(1, "outer") if net not in nets(0, "upper")],
+    "c": nets(1, "upper"),
+}
+joined = sorted({net for names in channel_names.values() for net in names})
 taken = []
 column_of = {}
 for net in joined:
-    spots = [spans[(id(channel), net)] for channel in channels if (id(channel), net) in spans]
+    spots = [spans[(channel, net)] for channel in "abc" if (channel, net) in spans]
     wanted = sum(low + high for low, high in spots) / (2 * len(spots))
     column = round(wanted / 0.2) * 0.2
     step = 0
@@ -134,14 +165,61 @@ for net in joined:
         column = round(wanted / 0.2) * 0.2 + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
     taken.append(column)
     column_of[net] = column
-for channel in channels:
-    for net, y in channel.items():
-        low, high = spans[(id(channel), net)]
-        low, high = min(low, column_of[net]), max(high, column_of[net])
-        middle = (low + high) / 2
-        block.trunk(y, min(low, middle - 0.3), max(high, middle + 0.3), TRUNK)
+
+
+def trunk_span(channel, net):
+    low, high = spans[(channel, net)]
+    low, high = min(low, column_of[net]), max(high, column_of[net])
+    middle = (low + high) / 2
+    return min(low, middle - 0.3), max(high, middle + 0.3)
+
+
+def tracks(channel, base):
+    """Metal3 track heights of a channel's nets, upwards from base."""
+    names = channel_names[channel]
+    pitch = style.get("pitch", PITCH)
+    if not style.get("shared"):
+        return {name: base + pitch * index for index, name in enumerate(names)}
+
+    # Give each net the lowest track that is free over its trunk
+    ends = []
+    index_of = {}
+    for name in sorted(names, key=lambda name: trunk_span(channel, name)[0]):
+        left, right = trunk_span(channel, name)
+        index = next((index for index, end in enumerate(ends) if end + TRUNK + 0.4 <= left), len(ends))
+        if index == len(ends):
+            ends.append(right)
+        else:
+            ends[index] = right
+        index_of[name] = index
+    return {name: base + pitch * index_of[name] for name in names}
+
+
+# Channel heights
+channel_a = tracks("a", 0.5)
+nmos_row = max(channel_a.values()) + 1.6
+
+# Rows as tall as their longest finger
+nmos_height = tallest(0) + 0.55
+pmos_height = tallest(1) + 1.0
+channel_b = tracks("b", nmos_row + nmos_height + 1.4)
+pmos_row = max(channel_b.values()) + 2.0
+channel_c = tracks("c", pmos_row + pmos_height + 1.4)
+top = max(channel_c.values()) + 0.8
+channels = {"a": channel_a, "b": channel_b, "c": channel_c}
+
+# Devices, ties and their drops
+devices_right = place(block, nmos_row, pmos_row,
+                      lambda terminal, x, channel, net: block.drop(terminal, x, channels[channel][net]))
+well_top = pmos_row + pmos_height + 1.2
+block.box("NWell", LEFT - 1.0, pmos_row - 1.2, devices_right, well_top)
+
+# Join each net's trunks on Metal4
+for channel, heights in channels.items():
+    for net, y in heights.items():
+        block.trunk(y, *trunk_span(channel, net), TRUNK)
 for net in joined:
-    heights = [channel[net] for channel in channels if net in channel]
+    heights = [channels[channel][net] for channel in "abc" if net in channels[channel]]
     column = column_of[net]
     if len(heights) < 2 and net not in PORTS:
         continue
@@ -152,6 +230,6 @@ for net in joined:
         block.pin("Metal4", net, column - 0.15, top + 0.4, column + 0.15, top + 1.15)
 
 # Thick gate oxide over every transistor
-block.box("ThickGateOx", LEFT - 1.0, nmos_row - 1.0, devices_right, pmos_row + 10.2)
+block.box("ThickGateOx", LEFT - 1.0, nmos_row - 1.0, devices_right, well_top)
 
-block.write(output_path("clock_gen"))
+block.write(output_path(CELL))

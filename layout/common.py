@@ -202,3 +202,56 @@ def output_path(name):
 def fail(message):
     print(message, file=sys.stderr)
     sys.exit(1)
+
+
+class Device:
+    def __init__(self, name, drain, gate, source, bulk, model, params):
+        self.name = name
+        self.drain = drain
+        self.gate = gate
+        self.source = source
+        self.bulk = bulk
+        self.model = model
+        self.w = params.get("w")
+        self.l = params.get("l")
+        self.ng = int(params.get("ng", "1"))
+
+
+def read_devices(path, cell):
+    """Instances of one subcircuit, by upper-case instance name."""
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as error:
+        fail(f"{cell}: cannot read its netlist: {error}")
+
+    # Join continuations and drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Read the instances of the subcircuit
+    devices = {}
+    inside = False
+    found = False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6:
+            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            nets = [net.lower() for net in words[1:5]]
+            devices[words[0].upper()] = Device(words[0].upper(), *nets, words[5].lower(), params)
+    if not found:
+        fail(f"{cell}: no subcircuit {cell} in {path}")
+    return devices
