@@ -52,6 +52,12 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/common.py
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $<; status=$$?; rm -rf $$tmp; exit $$status
 
+# Draw both clock generators with one script, each at its own netlist's sizes
+build/gds/clock_gen.gds: ip/clock_gen.spice
+
+build/gds/clock_gen_diff.gds: layout/clock_gen.py layout/common.py ip/clock_gen_diff.spice
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd cell=clock_gen_diff -r $<; status=$$?; rm -rf $$tmp; exit $$status
+
 # Assemble the drawn blocks
 build/gds/daetrackhold_core.gds: layout/assembly.py $(LEAVES:%=build/gds/%.gds)
 build/gds/daetrackhold_diff_core.gds: layout/assembly.py $(DIFF_LEAVES:%=build/gds/%.gds)
