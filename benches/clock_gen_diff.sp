@@ -4,21 +4,16 @@ Differential clock generator: phase timing into the loads of both halves
 * Device under test
 Xclock clk phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 clock_gen_diff
 
-* Gate loads of the two bootstrap switches
-XL1P phi1 0 cap_cmim w=10.6u l=10.6u
-XL1N phi1 0 cap_cmim w=10.6u l=10.6u
-XL1BP phi1b 0 cap_cmim w=10.6u l=10.6u
-XL1BN phi1b 0 cap_cmim w=10.6u l=10.6u
-
-* Gate loads of the two pairs of transmission gates
-XL1EP phi1e 0 cap_cmim w=13.4u l=13.4u
-XL1EN phi1e 0 cap_cmim w=13.4u l=13.4u
-XL1EBP phi1eb 0 cap_cmim w=13.4u l=13.4u
-XL1EBN phi1eb 0 cap_cmim w=13.4u l=13.4u
-XL2P phi2 0 cap_cmim w=13.4u l=13.4u
-XL2N phi2 0 cap_cmim w=13.4u l=13.4u
-XL2BP phi2b 0 cap_cmim w=13.4u l=13.4u
-XL2BN phi2b 0 cap_cmim w=13.4u l=13.4u
+* Both halves' switches, inputs and outputs at common mode
+* Their gate charge is what the phases drive, so the switches themselves stand for it.
+.include ip/bootstrap_switch.spice
+.include ip/sampling_switches.spice
+Xinputp vcm topp phi1 phi1b vdd 0 bootstrap_switch
+Xinputn vcm topn phi1 phi1b vdd 0 bootstrap_switch
+Xsamplep topp xp vcm phi1e phi1eb phi2 phi2b vdd 0 sampling_switches
+Xsamplen topn xn vcm phi1e phi1eb phi2 phi2b vdd 0 sampling_switches
+Rxp xp vcm 1k
+Rxn xn vcm 1k
 
 * Gates of the op-amp's refresh switches, eight of each kind on every phase pair
 * Their channels sit at the common mode, as in opamp_fd, so the gate charge follows the bias.

@@ -13,7 +13,7 @@ HALVES = {"p": -1, "n": 1}
 
 # Sampling switches level with the op-amp inputs, bootstrap switches beside them as in the single-ended core
 SAMPLE_Y = 0.0
-BOOT_OFFSET, BOOT_DROP = 15.2, 20.0
+BOOT_OFFSET, BOOT_DROP = 24.0, 20.0
 SWITCH_GAP = 8.0
 
 # Place the op-amp on the axis with its inputs level with x
@@ -45,21 +45,22 @@ def side(x, half):
 
 
 # Columns in the gap between each bootstrap switch and its sampling switches, left half
+# Complementary phases have a column between them, since side by side their coupling counts twice.
 gap_right = block.leaves["sample_p"].bbox.left
-COLUMN = {name: gap_right - 0.8 * (index + 1) for index, name in enumerate(
-    ["top", "phi1e", "phi1eb", "phi2", "phi2b", "vss_sample", "vdd_sample", "vin", "vss_boot", "vdd_boot",
-     "phi1", "phi1b"])}
+COLUMN = {name: gap_right - 1.6 * (index + 0.5) for index, name in enumerate(
+    ["top", "phi1e", "phi2", "phi1eb", "phi2b", "vss_sample", "vin", "vdd_sample", "phi1", "vss_boot", "phi1b",
+     "vdd_boot"])}
 if min(COLUMN.values()) < block.leaves["boot_p"].bbox.right + 0.6:
     fail("daetrackhold_diff_core: the gap columns do not fit between the switches")
 
 # Tracks above the blocks, Metal5, from the supply trunks up
 band = max(switch_top, AMP_TOP) + 3.0
 VSS, VDD = band, band + 2.0
-PHASES = ["phi1e", "phi1eb", "phi2", "phi2b", "phi1", "phi1b"]
+PHASES = ["phi1e", "phi2", "phi1", "phi1eb", "phi2b", "phi1b"]
 MAIN = {}
 FEED = {}
 for index, net in enumerate(PHASES):
-    MAIN[net] = VDD + 2.0 + 2.0 * index
+    MAIN[net] = VDD + 2.0 + 3.0 * index
     FEED[net] = MAIN[net] + 1.0
 CLK = FEED[PHASES[-1]] + 1.0
 CLOCK_VSS, CLOCK_VDD = CLK + 1.0, CLK + 2.0

@@ -473,12 +473,12 @@ the largest figure (3.77 V) is the clock generator's keeper overshoot that
 | folder | content |
 | --- | --- |
 | ip/ | one block a file, the cores `daetrackhold_core.spice` and `daetrackhold_diff_core.spice`, and the top levels `daetrackhold.spice` and `daetrackhold_diff.spice` |
-| layout/ | one KLayout script a block, the assembly, and the plot script |
+| layout/ | one KLayout script a block (both clock generators come from `clock_gen.py`), the two assemblies and the placing and routing steps that they share (`assembly.py`), and the plot script |
 | benches/ | ngspice testbenches, one for each figure of the specification |
 | measure/ | Python measurements (coherent FFT, SFDR, settling, loop gain, noise integration), the posts of each product's benches, `single_ended.py` and `differential.py`, and the sign-off's run times (`runtime.py`, `cpu_sampler.py`) and the comparison of two runs' figures (`compare_runs.py`) |
 | model/ | real-number model, its Verilator testbench, and the fit of the model bench |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | sweeps/ | configurations and the runners of the make targets outside CI |
-| scripts/ | the sign-off run of every configuration |
+| scripts/ | the sign-off run of every configuration, and the joining of an extraction's fingers (`merge_fingers.py`) |
 | tests/ | tests of the measurements, the model and the plots, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | datasheet and its plot script, design review, design notes, corner runs, plots |
