@@ -101,8 +101,8 @@ pytest: setup model
 	$(VENV)/bin/python -m pytest -q tests
 
 # CPU seconds of each large configuration, which size their shares of the cores: the single-ended
-# one from the clean-clone run of commit 822863c, the differential one from signoff run of commit 611ffcb
-SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=4422
+# one from the clean-clone run of commit 822863c, the differential one from the signoff run of commit 1021c98
+SIGNOFF_CPU := $(CONFIG)=2850 $(DIFF_CONFIG)=2711
 
 signoff: setup layout model $(MERGED)
 	scripts/signoff_all.sh $(SIGNOFF_CPU) -- $(filter-out $(CONFIG) $(DIFF_CONFIG) %.limits.toml,$(CONFIGS))

@@ -1920,3 +1920,419 @@ vcm against the 25 mV of ``diff_output_common_mode``, which catches it at
 every corner. The clock-held testbenches refuse such a run at their
 operating-point check, so the fault aims at the function testbench, which
 measures it.
+
+Differential layout
+~~~~~~~~~~~~~~~~~~~
+
+The differential track-and-hold is drawn as three views of its own beside the
+single-ended leaves that it reuses. ``layout/opamp_fd.py`` draws the op-amp,
+``layout/clock_gen.py`` draws the differential clock generator when it is run
+with ``-rd cell=clock_gen_diff``, and ``layout/daetrackhold_diff_core.py``
+places the blocks and routes between them. The placing and routing steps that
+both assemblies use are in ``layout/assembly.py``. Each view has a
+configuration of kind analog with DRC, LVS and one row
+(``signoff/opamp_fd.toml``, ``signoff/clock_gen_diff.toml`` and
+``signoff/daetrackhold_diff_core.toml``).
+
+The op-amp is 348 by 242 um, drawn about one vertical axis. The input pair is
+in common centroid on two rows (``DABCBAD`` and ``DABBCAABD``, with end and
+centre dummies), the tail as six 300 um units beside the pair's centroid, and
+the second-stage row holds the halves of XM6P, XM6N, XM4 and XM3 as
+``PN4334NP`` between the two XMZ, which are mirrored. The two halves' Cc units
+form one array, ``PPP NNN``, with XCOD in its centre gap. The sense, refresh
+and first-stage sense capacitors are mirrored above the refresh switches. The
+left edge carries inn, outp and sensep, the right edge their mirror images,
+and every other port is on the top edge near the axis. Each device keeps the
+schematic's length and finger width, and LVS joins the pieces of a device that
+is split into units.
+
+The clock generator script reads each device's width and finger count from
+the cell's own netlist and fails when a netlist's nets disagree with its
+column table. ``clock_gen_diff`` shares Metal3 tracks between nets whose
+trunks do not overlap, at a 1.4 um pitch. ``clock_gen`` keeps one track a
+net at 0.7 um, and its GDS is unchanged: the records are identical apart from
+the time stamps that KLayout writes, and an XOR of the two layouts is empty.
+
+The assembly places the op-amp on the axis with its inputs level with the x
+pins of the sampling switches. Half p (sampling switches, then the
+bootstrapped switch further out) is left of the op-amp and half n is its
+mirror image. The clock generator is flipped above a band of Metal5 tracks,
+with the bias block beside it. Every phase leaves the generator on a feed
+track to the axis and meets its main track there, so both halves hang on one
+tee. The routes from the generator's pin to each half are mirror images, and
+the script prints their lengths and stops when they differ: 551.17 um for
+phi1e and 546.58 um for phi1eb to either half. Note that the extraction is of
+capacitance only, so no simulation shows a skew from unequal lengths.
+
+Attempts on the differential generator's delay
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The generator's own bench (``clock_gen_diff``) first loaded each phase with
+twice the single-ended bench's cmim stand-ins for the switch gates. With those
+loads no track order met 2 ns at ss_hot on the extraction. The table gives the
+delay at ss_hot and the smallest gap at ff_cold of each drawing, with
+``clock_gen_diff.wiring_fF``, on that first bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - drawing
+     - delay, ns
+     - gap, ns
+     - wiring, fF
+   * - column table order, one track a net, 0.7 um pitch
+     - 2.516
+     - 0.414
+     - 360.6
+   * - columns regrouped (phi1e inverters, phi1 gates, input stage and delay
+       pair, phi2 gates)
+     - 2.499
+     - 0.408
+     - 362.0
+   * - regrouped, 1.0 um pitch
+     - 2.453
+     - 0.391
+     - 356.8
+   * - regrouped, shared tracks, 1.0 um
+     - 2.375
+     - 0.374
+     - 344.4
+   * - ring order, shared tracks, 1.0 um
+     - 2.386
+     - 0.390
+     - 365.0
+   * - regrouped, shared tracks, 1.4 um
+     - 2.360
+     - 0.371
+     - 351.9
+   * - column table order, shared tracks, 1.4 um (kept)
+     - 2.352
+     - 0.370
+     - 316.2
+   * - column table order, shared tracks, 2.0 um
+     - 2.359
+     - 0.371
+     - 342.5
+
+The same bench read 2.176 ns on the generator's schematic, and 1.779 ns with
+the single-ended stand-ins, while the differential top had read 1.605 ns on
+that schematic. The stand-ins carried more charge than the switches that they
+stood for, so the bench now loads the generator with both halves' bootstrapped
+and sampling switches themselves, their inputs and outputs at vcm, beside the
+refresh switches' gates and 60 fF of route on each phase. On the kept drawing
+it reads 1.682 ns at ss_hot and a gap of 0.328 ns at ff_cold (``signoff run``
+of ``signoff/clock_gen_diff.toml`` on commit 1021c98).
+
+At the differential top the assembly's first routing read 1.993 ns from clk
+to phi1 at ss_hot (``signoff run`` of the differential configuration on
+commit 2b343a6). The gap columns between each bootstrapped switch and its
+sampling switches were 0.8 um apart, as in the single-ended core, with phi1e
+beside phi1eb, phi2 beside phi2b and phi1 beside phi1b, and the main tracks
+were in the same order. Each complementary pair coupled 58 fF, which counts
+twice since the two edges move in opposite directions. The columns are now
+1.6 um apart with another net between complementary phases, and the main
+tracks are 3 um apart in the order phi1e, phi2, phi1, phi1eb, phi2b, phi1b.
+The complementary couplings fell to 11 to 25 fF and the delay to 1.872 ns.
+
+Joined fingers
+^^^^^^^^^^^^^^
+
+Magic writes every finger as a transistor of its own, 796 of them in the
+differential core against 148 devices in its schematic. With every multi-finger
+device of the op-amp and the generator split into single fingers,
+``diff_function`` at tt took 287 s against 95 s on the schematic, and the
+whole differential configuration would have taken three times its CPU time.
+``scripts/merge_fingers.py`` joins the fingers of each transistor back into
+one device with the fingers' widths, areas and perimeters summed and a
+finger count, and keeps every wiring capacitor. It names each joined device
+after the one schematic device with the same model, nets and length, so the
+testbenches can probe the tail as ``xamp_xm5``. ``make`` runs ``signoff
+extract`` on the assembly and then the script, and the differential
+configuration simulates that netlist (``extracted``), which signoff holds to
+the schematic. The assembly's own configuration simulates Magic's netlist
+unchanged.
+
+On the single-ended core the joined netlist read ``function`` at tt as
+1.707 mV of held error against 1.788 mV on Magic's netlist, with the phase
+gap 0.4654 against 0.4659 ns and clk to the last phase 1.2339 against
+1.2346 ns, in 17.8 s against 62.0 s. The single-ended configuration keeps
+Magic's netlist. The held error at zero input of the drawn differential
+track-and-hold reads 0.006 to 0.013 mV on Magic's netlist (assembly row) and
+the differential hold offset's mean 0.0 mV on the joined one.
+
+Extracted against schematic
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The schematic column is the ``signoff run`` of commit 611ffcb, with the op-amp
+and the generator as schematics and estimated wire loads in the core. The
+extracted column is the ``signoff run`` of the differential configuration on
+commit 1021c98, on the joined extraction of the drawn track-and-hold. Each
+figure is the worst over the row's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - row
+     - limit
+     - schematic
+     - extracted
+     - share of the margin
+   * - ``diff_function``
+     - 20 mV
+     - 4.02
+     - 4.05
+     - 0.2 %
+   * - ``diff_function_low_cm``
+     - 20 mV
+     - 3.51
+     - 3.56
+     - 0.3 %
+   * - ``diff_output_common_mode``
+     - 25 mV
+     - 5.54
+     - 9.67
+     - 21 %
+   * - ``diff_sfdr``
+     - 70 dB
+     - 81.5
+     - 80.7
+     - 7 %
+   * - ``diff_sfdr_mismatch``
+     - 70 dB
+     - 82.1
+     - 78.5
+     - 30 %
+   * - ``diff_settling``
+     - 40 ns
+     - 30.7
+     - 30.8
+     - 0.6 %
+   * - ``diff_settling_low_cm``
+     - 40 ns
+     - 29.3
+     - 29.4
+     - 0.6 %
+   * - ``diff_cm_step``
+     - 40 ns
+     - 37.5
+     - 29.5
+     - gained
+   * - ``diff_cm_rejection``
+     - 1 mV
+     - 0.022
+     - 0.040
+     - 1.8 %
+   * - ``diff_phase_margin_hold``
+     - 60 deg
+     - 65.5
+     - 64.7
+     - 15 %
+   * - ``diff_phase_margin_hold_mismatch``
+     - 60 deg
+     - 64.9
+     - 63.5
+     - 29 %
+   * - ``diff_cm_margin_hold``
+     - 60 deg
+     - 117.5
+     - 116.7
+     - 1.4 %
+   * - ``diff_stage1_margin``
+     - 60 deg
+     - 126.1
+     - 122.7
+     - 5 %
+   * - ``diff_phase_margin_track``
+     - 45 deg
+     - 48.7
+     - 48.0
+     - 19 %
+   * - ``diff_cm_margin_track``
+     - 45 deg
+     - 113.0
+     - 112.1
+     - 1.3 %
+   * - ``diff_hold_offset``
+     - 5 mV
+     - -0.28, +0.23
+     - -0.41, +0.37
+     - 3 %
+   * - ``diff_output_noise``
+     - 200 uV
+     - 181.5
+     - 181.8
+     - 2 %
+   * - ``diff_supply_power``
+     - 7.2 mW
+     - 6.94
+     - 6.98
+     - 17 %
+   * - ``diff_supply_rejection``
+     - 50 dB
+     - 53.4
+     - 51.0
+     - 69 %
+   * - ``diff_recovery_error``
+     - 20 mV
+     - 2.00
+     - 2.01
+     - 0.1 %
+   * - ``diff_recovery_common_mode``
+     - 25 mV
+     - 13.8
+     - 18.7
+     - 44 %
+   * - ``diff_clock_phase_order``
+     - 0.3 ns
+     - 0.330
+     - 0.393
+     - gained
+   * - ``diff_clock_delay``
+     - 2 ns
+     - 1.605
+     - 1.872
+     - 68 %
+   * - ``diff_clock_complement_skew``
+     - 0.2 ns
+     - 0.073
+     - 0.046
+     - gained
+   * - ``diff_opamp_gain``
+     - 66 dB
+     - 69.2
+     - 69.3
+     - gained
+
+The start-up rows read the same on both (3.47 us, 16.2 uA and 3.2e-5 %). The
+drawn track-and-hold carries 3746 fF of wiring
+(``daetrackhold_diff_core.wiring_fF``): 2124 fF in the op-amp, 316 fF in the
+generator, 432 and 282 fF in the two bootstrapped and two sampling switches,
+110 fF in the bias block, and about 480 fF in the assembly's own routes.
+
+Three rows lose more than a third of their margin. The delay is clk rise to
+phi1 rise at ss_hot. In the extraction phi1 carries 199 fF of wiring: 54 fF
+on the assembly's routes (the schematic estimated 60 fF), 56 fF on the
+op-amp's refresh switch lines, 69 fF inside the two bootstrapped switches
+(which the schematic run already had) and 21 fF at the generator's output.
+The generator's inner nets carry the rest of its 316 fF, 21 to 37 fF each on
+early_a, early_b, late, late_b and the four start nets. The other phases
+carry 109 to 185 fF, of which 54 to 67 fF is route.
+
+The supply rejection at 4.06 MHz and ss_hot falls from 53.4 to 51.0 dB because
+of the op-amp's first-stage wiring, which is not symmetric: n1p couples
+15.0 fF to clampg and 14.9 fF to tailg, two nodes that follow vdd, and n1n has
+neither, while n1n couples 10.4 fF to the other half's output ampp. With the
+391 fF on the first-stage nets (n1p, n1n, cmmid, cmgate, zcp, zcn, clampg and
+clampmid) taken out of the joined netlist, the run reads 56.9 dB. Without the
+wiring of cmfb it reads 51.5 dB, and without that of tail and tailg 51.4 dB
+(``signoff sim`` of ``diff_psrr`` at ss_hot and 26 cycles on copies of the
+netlist of commit 1021c98). A later drawing of the op-amp can mirror its
+first-stage tracks as well as its devices.
+
+The output common mode in the tenth hold after the start with the pair cut
+off rises from 13.8 to 18.7 mV at ss_cold because of cmfb's 289 fF of
+wiring, 282 fF of it in the op-amp: 121 fF to vdd, 47 fF to the two outputs,
+44 fF to phi2 and phi2b and 23 fF to vbpf. The refresh shares its 0.25 pF
+steps with that node as well as with the 1 pF of sense capacitance. With
+cmfb's wiring taken out the row reads 13.4 mV, and without its 121 fF to vdd
+alone 18.0 mV (``signoff sim`` of ``diff_recovery`` at ss_cold, as above).
+
+Planted layout fault
+^^^^^^^^^^^^^^^^^^^^
+
+``xn_stub_beside_phi1e`` leaves a spare stub of half n's x node in the
+assembly, on Metal5 160 um along the phi1e trunk, in a copy of the layout
+script. LVS still passes. The stub couples 19.2 fF from phi1e onto xn, whose
+falling edge then adds a pedestal to half n alone, and the assembly's row
+(held differential error at zero input, within 5 mV) reads -19.8 to -28.2 mV
+at the four corners against 0.006 to 0.013 mV for the drawn core
+(``signoff run`` of ``signoff/daetrackhold_diff_core.toml`` on commit
+1021c98). A skew between the halves' phi1e routes, the other case that the
+plan's budget names, cannot be planted this way: the extraction holds no
+resistance, so a longer route only adds capacitance to the one phi1e net.
+``cmfb_sign_turned`` is now netlisted and drawn, and reads 1505 to 1943 mV
+of output common mode at the four corners on the joined extraction.
+
+Layout failures
+^^^^^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - ``opamp_fd``: TGO.e, a notch in the thick gate oxide of the upper pair
+       row.
+     - The script's oxide box stopped 0.4 um above the active, and the
+       PCell's own reaches 0.62 um.
+     - The box reaches 0.7 um.
+   * - ``opamp_fd``: M4.b and V3.b.
+     - The link to XCSP's plate came 0.15 um from XM16P's own join to n1p.
+     - The sense capacitor links moved to 92.5 um from the axis. The
+       script's own check of nets meeting on a routing layer then caught a
+       similar clash of n1n and the replica.
+   * - ``opamp_fd``: V2.a between the refresh switches.
+     - Each PMOS switch's drain drop and its NMOS twin's were 0.12 um apart,
+       so their Via2 cuts overlapped.
+     - The NMOS switches moved by 0.88 um, so both drops share one column.
+   * - ``opamp_fd``: TM1.b, and XCF2's top plate open in LVS.
+     - The TopMetal1 strip between XCF1 and XCF2 reached only the plates'
+       edges, because a 75 um cmim insets its TopMetal1 more than the small
+       units do.
+     - The strip overlaps each plate by 3 um.
+   * - ``opamp_fd``: LVS, port vbp lacks one rppd end.
+     - XRF's pad offset was estimated and sat 0.6 um off the pin's column.
+     - The offset is measured from the PCell.
+   * - ``opamp_fd``: LVS, a floating net on the one-finger pair dummies.
+     - Their tie bar across all strips was missing.
+     - The bar is drawn.
+   * - ``opamp_fd``: LVS, the lower pair row's sources reach tail only through
+       the well.
+     - The tail join at 22 um from the axis missed that row's tap strip,
+       which ends at 19.4 um.
+     - The join is at 12 um.
+   * - ``opamp_fd``: the top pins ended 0.15 um short of the outline.
+     - The end cap of a 0.3 um Metal4 wire set the bounding box.
+     - The pin boxes end at the measured top of the outline.
+   * - ``clock_gen_diff``: the md5 of a rebuilt ``clock_gen.gds`` never
+       matched, with the script unchanged too.
+     - KLayout writes a time stamp into each library and cell header.
+     - The GDS records are compared with the time stamps masked, and with an
+       XOR of the layouts.
+   * - ``clock_gen_diff``: the generator's bench missed 2 ns at ss_hot on
+       every drawing (2.352 ns at best).
+     - Twice the single-ended cmim stand-ins carried more charge than the
+       switches of both halves (attempts above).
+     - The bench is loaded with the switches themselves, 1.682 ns.
+   * - ``daetrackhold_diff_core``: LVS, vdd and vss shorted.
+     - The generator's vdd and vss routes went down one column.
+     - vdd takes the next column.
+   * - ``daetrackhold_diff_core``: LVS, phi2b on vss.
+     - The bias block's vss column ran down the op-amp's phi2b column at
+       8 um from the axis.
+     - The bias supply columns are at 14 and 15 um, clear of the op-amp's
+       top pins.
+   * - ``daetrackhold_diff_core``: clk to phi1 1.993 ns at ss_hot.
+     - Complementary phases side by side in the gap columns and the band
+       (attempts above).
+     - Columns 1.6 um apart with a net between complementary phases, and
+       main tracks 3 um apart, 1.872 ns.
+   * - ``cmfb_sign_turned``: every run of the fault gave no value once the
+       core was drawn.
+     - The fault changed the op-amp's schematic only, and the simulated
+       netlist is the layout's, which signoff holds to the schematic.
+     - The fault is netlisted and drawn, and its build makes the layout and
+       the joined extraction.
+   * - Planted layout fault: a 4 um phi1e strap under half n's sampling
+       capacitor coupled only 1.2 fF onto xn in the extraction, and a stub of
+       xn under the phi1e trunk coupled 4.0 fF from phi1e and 2.8 fF from
+       phi1eb.
+     - The extraction does not see wiring under a MIM's bottom plate, and a
+       Metal4 line under the trunk couples to the next track about as much as
+       to the trunk. phi1eb moves the other way, so the two cancel in part.
+     - The stub runs on Metal5 beside the phi1e trunk, 19.2 fF from phi1e
+       and 2.5 fF from phi1eb.

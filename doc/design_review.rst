@@ -203,7 +203,7 @@ their extractions.
      - The phase rows at the differential top (``diff_function``). With
        these drivers the gap (0.379 ns at ff_cold) and the skew (0.080 ns)
        were met and the delay read 2.093 ns at ss_hot. D16 below closes
-       the delay.
+       the delay, on the drawn track-and-hold too.
    * - D5
      - An input at 2.55 V lifts the boosted gate, and the protection device
        of the bootstrapped switch reaches about 3.37 V against its 3.3 V
@@ -300,8 +300,13 @@ done.
      - The differential hold margin is 64.7 deg at ff, 110 C and 65.5 deg at
        ss_hot, 5 deg above the row before extraction.
      - low
-     - None yet. Rz*gm6 is the knob once the op-amp is drawn.
-     - ``diff_phase_margin_hold`` and its mismatch row at every corner.
+     - None needed once drawn. On the extraction of the drawn track-and-hold
+       the margin is 64.7 deg at ss_hot, 0.8 deg below the schematic, so
+       Rz*gm6 is left as it is.
+     - ``diff_phase_margin_hold`` and its mismatch row at every corner on the
+       extraction: 64.7 deg at ss_hot and 63.5 deg worst over the ten seeds
+       (``signoff run`` of the differential configuration on commit
+       1021c98).
    * - D13
      - At ff_cold the gaps between phi1 and phi2 are 0.347 and 0.323 ns at
        vdd/2, but only 0.24 and 0.21 ns between 10 % points.
@@ -373,8 +378,20 @@ cases by hand with the kit's corner figures. Three findings were serious.
        directly, with its input stage, delay pair and gates widened. The
        final drivers are gone, and the single-ended generator is unchanged.
      - ``diff_clock_delay``, ``diff_clock_phase_order`` and
-       ``diff_clock_complement_skew`` at every corner on the generator's
-       schematic. It is not drawn yet, which the pending list says.
+       ``diff_clock_complement_skew`` at every corner on the extraction of
+       the drawn generator and assembly: 1.872 ns at ss_hot, 0.393 ns at
+       ff_cold and 0.046 ns (``signoff run`` of the differential
+       configuration on commit 1021c98). The drawing first read 1.993 ns,
+       until the complementary phases were moved apart (design notes,
+       differential layout).
+
+The drawing of the differential track-and-hold closes the repairs that
+waited for a layout: D12 (the hold margin read on the extraction) and D16
+(the differential generator drawn and its delay met on the extraction), and
+with them the layout parts of the plan's own remarks, the two halves
+mirrored about the op-amp and phi1e reaching both bottom-plate switches by
+routes of equal length. Every differential row is now read on the joined
+extraction of the drawn core at every corner.
 
 Of the lesser remarks, the one on mismatch led to ``diff_sfdr_mismatch``:
 the SFDR record with three fixed mismatch seeds at ss_hot, with the second and

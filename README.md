@@ -189,8 +189,12 @@ extraction at the four corners.
 | bootstrap_switch | `signoff/bootstrap_switch.toml` | on-resistance of Ms | at most 50 ohm | 42.8 ohm | ss_hot |
 | sampling_switches | `signoff/sampling_switches.toml` | bottom-plate switch resistance at 1.65 V | at most 300 ohm | 272.5 ohm | ss_hot |
 | daetrackhold_core | `signoff/daetrackhold_core.toml` | held error at common mode | within 20 mV | +5.15 mV | ff_cold |
+| opamp_fd | `signoff/opamp_fd.toml` | open-loop differential DC gain over -1.6 to +1.6 V | at least 66 dB | 69.3 dB | ss_hot |
+| clock_gen_diff | `signoff/clock_gen_diff.toml` | clk to the last phase into both halves' switches | at most 2 ns | 1.682 ns | ss_hot |
+| daetrackhold_diff_core | `signoff/daetrackhold_diff_core.toml` | held differential error at zero input | within 5 mV | +0.013 mV | ff_cold |
 
-The assembly `daetrackhold_core` keeps the op-amp output (`amp`) on its own
+The rows of `opamp_fd`, `clock_gen_diff` and `daetrackhold_diff_core` are from
+the `signoff run` of each configuration on commit 1021c98. The assembly `daetrackhold_core` keeps the op-amp output (`amp`) on its own
 pin beside `vout`, and the top level `daetrackhold` joins the two. The
 loop-gain benches instantiate the core and break the loop between the two pins,
 so the extracted netlist needs no change for them. The two pins are placed
@@ -399,62 +403,76 @@ tenth hold.
 ### Differential results
 
 These figures come from `signoff run signoff/daetrackhold_diff.toml` on commit
-611ffcb, and the clean-clone CI run of commit 505025d gave the same. The op-amp `opamp_fd` and the differential clock generator
-`clock_gen_diff` are simulated from their schematics, since they are not drawn
-yet, and the bias, both bootstrapped switches and both sampling switches from
-the extractions of their drawn layouts. The differential core's own wires are
-estimates in its schematic. Each figure is the worst over the corners that its
-row names (tt, ss_hot, ss_cold, ff_cold). The rows are the project's own, from
-the differential plan.
+1021c98. Every differential testbench simulates the extraction of the drawn
+differential track-and-hold (`layout/daetrackhold_diff_core.py`, capacitance
+only), with the fingers of each transistor joined into one device by
+`scripts/merge_fingers.py`, which keeps every wiring capacitor and which
+signoff holds to the schematic. Magic writes each finger as a transistor of
+its own, and simulated that way the differential configuration took about
+three times its CPU time. On the single-ended core the joined netlist moved
+the held error at tt by 0.08 mV and the clock figures by less than 1 ps
+(design notes, differential layout). Each figure is the worst over the corners
+that its row names (tt, ss_hot, ss_cold, ff_cold). The rows are the project's
+own, from the differential plan.
 
 | figure | limit | worst | where |
 | --- | --- | --- | --- |
-| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.64 mV | tt |
-| differential held error, eight levels | at most 20 mV | 4.02 mV | ff_cold |
-| differential held error, input common mode 1.55 V, eight levels from -1.4 to +1.4 V | at most 20 mV | 3.51 mV | ff_cold |
-| output common mode from vcm at the read instants | at most 25 mV | 5.54 mV | ss_cold |
-| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 81.5 dB | ss_hot |
-| differential SFDR, three mismatch seeds | at least 70 dB | 82.1 dB | ss_hot |
-| differential SFDR at typical (stretch) | at least 80 dB | 103.7 dB | tt |
-| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 30.7 ns | ss_cold |
-| settling of a 1.4 V step, input common mode 1.55 V | at most 40 ns | 29.3 ns | ss_cold |
-| output common mode within 1 mV after a 0.1 V input common-mode step up or down | at most 40 ns | 37.5 ns | ff_cold |
-| differential output change for that step, at 1.4 V | at most 1 mV | 0.022 mV | ss_hot |
-| differential hold-loop margin | at least 60 deg | 65.5 deg | ss_hot |
-| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 64.9 deg | ss_hot |
-| output common-mode loop margin in hold | at least 60 deg | 117.5 deg | ff_cold |
-| first-stage common-mode loop margin | at least 60 deg | 126.1 deg | ff_cold |
-| differential track-loop margin | at least 45 deg | 48.7 deg | ss_hot |
-| output common-mode loop margin in track | at least 45 deg | 113.0 deg | ss_hot |
-| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.28 and +0.23 mV | tt |
-| differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.5 uV | tt, 110 C |
-| supply power | at most 7.2 mW | 6.94 mW | tt |
-| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 53.4 dB | ss_hot, 4.06 MHz |
+| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.69 mV | tt |
+| differential held error, eight levels | at most 20 mV | 4.05 mV | ff_cold |
+| differential held error, input common mode 1.55 V, eight levels from -1.4 to +1.4 V | at most 20 mV | 3.56 mV | ff_cold |
+| output common mode from vcm at the read instants | at most 25 mV | 9.67 mV | ss_cold |
+| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 80.7 dB | ss_hot |
+| differential SFDR, three mismatch seeds | at least 70 dB | 78.5 dB | ss_hot |
+| differential SFDR at typical (stretch) | at least 80 dB | 100.6 dB | tt |
+| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 30.8 ns | ss_cold |
+| settling of a 1.4 V step, input common mode 1.55 V | at most 40 ns | 29.4 ns | ss_cold |
+| output common mode within 1 mV after a 0.1 V input common-mode step up or down | at most 40 ns | 29.5 ns | ff_cold |
+| differential output change for that step, at 1.4 V | at most 1 mV | 0.040 mV | ss_hot |
+| differential hold-loop margin | at least 60 deg | 64.7 deg | ss_hot |
+| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 63.5 deg | ss_hot |
+| output common-mode loop margin in hold | at least 60 deg | 116.7 deg | ff_cold |
+| first-stage common-mode loop margin | at least 60 deg | 122.7 deg | ff_cold |
+| differential track-loop margin | at least 45 deg | 48.0 deg | ss_hot |
+| output common-mode loop margin in track | at least 45 deg | 112.1 deg | ff_cold |
+| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.41 and +0.37 mV | tt |
+| differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.8 uV | tt, 110 C |
+| supply power | at most 7.2 mW | 6.98 mW | tt |
+| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 51.0 dB | ss_hot, 4.06 MHz |
 | bias start-up time, three ramps | at most 5 us | 3.47 us | ss_hot, ramp 0 |
 | bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
 | start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
-| clock phase gap at the phase nets | at least 0.3 ns | 0.330 ns | ff_cold |
-| clk to the last phase | at most 2 ns | 1.605 ns | ss_hot |
-| complement skew at the phase nets | at most 0.2 ns | 0.073 ns | ss_hot |
-| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.00 mV | ff_cold |
-| output common mode, same hold | at most 25 mV | 13.8 mV | ss_cold |
-| open-loop differential gain over the output span (`opamp_fd` alone) | at least 66 dB | 69.2 dB | ss_hot |
+| clock phase gap at the phase nets | at least 0.3 ns | 0.393 ns | ff_cold |
+| clk to the last phase | at most 2 ns | 1.872 ns | ss_hot |
+| complement skew at the phase nets | at most 0.2 ns | 0.046 ns | ss_cold |
+| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.01 mV | ff_cold |
+| output common mode, same hold | at most 25 mV | 18.7 mV | ss_cold |
+| open-loop differential gain over the output span (`opamp_fd` alone, extracted) | at least 66 dB | 69.3 dB | ss_hot |
 
-Every row is met, and the configuration ends in `SIGNOFF PASS`, on the
-schematics of the op-amp and the clock generator. Neither is drawn yet, so
-the differential product is not signed off on its layout. `signoff/pending`
-keeps the drawings, the model and the datasheet section as open items. The
-clock generator is faster on its schematic than it will be drawn. With the
-single-ended generator's extracted wiring on its devices it reads 1.84 ns
-from clk to the last phase at ss_hot (design notes, differential clock
-generator).
+Every row is met on the extraction, and the configuration ends in `SIGNOFF
+PASS`. `signoff/pending` keeps the model and the datasheet section of the
+differential product as open items. The design notes (differential layout)
+compare each row with its schematic figure. The extraction takes more than a
+third of the margin of three rows: the clock delay (the phase nets carry 109
+to 199 fF of wiring, of which 54 to 67 fF is route), the supply rejection at
+4.06 MHz and the output common mode after the start with the pair cut off,
+both set by the op-amp's own wiring.
+
+The layout plots `doc/layout_opamp_fd.png`, `doc/layout_clock_gen_diff.png`
+and `doc/layout_daetrackhold_diff_core.png` show the drawn op-amp, the
+differential generator and the assembly. In the assembly the two halves are
+mirror images about the op-amp's axis and every phase reaches both halves from
+one tee on that axis, so the phi1e routes to the two bottom-plate switches
+are equal (551.17 um each, printed by the layout script). The extraction is
+of capacitance only, so a skew from unequal routes would not show in any
+simulation.
 
 The pair's tail keeps 129 mV above its saturation voltage at ss_hot with the
 input common mode at 1.55 V (`tail_headroom_mv`), with 23.5 kohm of output
-resistance, where the first cut had 66 mV and 8.5 kohm. Each output alone reads 57.1 dB of
-SFDR at tt, set by its second harmonic, against 103.7 dB for the difference.
-That harmonic is in the output common mode, which the difference cancels. It
-was 65.1 dB before the low-saturation tail. The supply rejection run holds
+resistance, where the first cut had 66 mV and 8.5 kohm. Each output alone reads 60.6 dB of
+SFDR at tt on the extraction, set by its second harmonic, against 100.6 dB for
+the difference. That harmonic is in the output common mode, which the
+difference cancels. On the schematics it read 57.1 dB, and 65.1 dB before the
+low-saturation tail. The supply rejection run holds
 0.8 V of differential input, so the two halves sit at different levels and
 the ripple moves them by different amounts. That difference is the spur
 above. The run has no mismatch, which would add to it.
