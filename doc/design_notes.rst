@@ -2327,6 +2327,15 @@ Layout failures
        netlist is the layout's, which signoff holds to the schematic.
      - The fault is netlisted and drawn, and its build makes the layout and
        the joined extraction.
+   * - ``diff_opamp_gain`` gave no value at ff_cold once the op-amp's
+       bench took its bias block and sampling switches from their
+       extractions as well.
+     - The operating point at -1.6 V did not converge (gmin and source
+       stepping failed) and stopped with both outputs 0.38 V high, which
+       the bench refuses. A first operating point at zero difference did
+       not help, since each one starts again.
+     - The bench keeps the schematics of those two blocks, and the op-amp
+       under test is extracted (clean-clone CI run of commit 61daed5).
    * - Planted layout fault: a 4 um phi1e strap under half n's sampling
        capacitor coupled only 1.2 fF onto xn in the extraction, and a stub of
        xn under the phi1e trunk coupled 4.0 fF from phi1e and 2.8 fF from
