@@ -84,40 +84,53 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit 505025d took 1254 s (21 minutes) of wall
-time on 8 cores, with SIGNOFF PASS on all eight configurations and all six
+The clean-clone CI run of commit 709e480 took 1030 s (17 minutes) of wall
+time on 8 cores, with SIGNOFF PASS on all eleven configurations and all seven
 planted faults caught. Every single-ended figure was the same as in the run of
 commit 822863c above, and every differential figure the same as in the run of
-commit 611ffcb below. `scripts/signoff_all.sh` gives each large configuration
+commit 1021c98 below. `scripts/signoff_all.sh` gives each large configuration
 its own share of the cores, in proportion to its CPU time, and runs the
 configurations of the drawn blocks one after another on the remaining core.
 No configuration is niced, so no run waits for a core that another
 configuration holds. The wall and CPU (user plus system) times are bash's, for
-each `signoff run`. The clean-clone run of commit 56684fe, which changed only
-how two posts call their helpers, took 1192 s of wall time and 2810 + 4289 s of
-CPU time for the two large configurations, with the same figures.
+each `signoff run`.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| daetrackhold | 3 | 1184 | 2958 |
-| daetrackhold_diff | 4 | 1120 | 4426 |
-| bias | 1 | 169 | 165 |
-| daetrackhold_core | 1 | 89 | 89 |
-| clock_gen | 1 | 78 | 78 |
-| bootstrap_switch | 1 | 45 | 45 |
-| opamp | 1 | 35 | 35 |
-| sampling_switches | 1 | 13 | 13 |
+| daetrackhold | 4 | 961 | 2862 |
+| daetrackhold_diff | 3 | 885 | 2533 |
+| daetrackhold_diff_core | 1 | 303 | 298 |
+| bias | 1 | 174 | 171 |
+| clock_gen_diff | 1 | 143 | 143 |
+| daetrackhold_core | 1 | 82 | 81 |
+| clock_gen | 1 | 73 | 72 |
+| opamp_fd | 1 | 50 | 51 |
+| bootstrap_switch | 1 | 44 | 44 |
+| opamp | 1 | 35 | 36 |
+| sampling_switches | 1 | 13 | 14 |
 
-The two large configurations took 7384 s of CPU time together. Four
-clean-clone runs of the single-ended benches as they are now (commits 822863c,
-e23ff48, 2f1e979 and 1a59e3f) took 6231 to 7012 s with the differential
-configuration of that time, 66.9 to 75.3 % of the 9311 s of the run of commit
-dd7ca0a, so the CPU time of the same work moves by about 12 % from run to run
-on this machine. The differential configuration has since gained the runs at
-the low end of the input common mode, three mismatch seeds of its SFDR record,
-a longer common-mode step and a planted fault, about 800 s of CPU time. The
-design notes (run time) list each cut, its CPU time a run, and every figure
-that it moved, none by more than a tenth of its margin.
+The two large configurations took 5395 s of CPU time together, against 6481 s
+in the run of commit 822863c that the sign-off on a slower machine reached and
+7384 s in the run of commit 505025d, when the differential benches still
+simulated the op-amp and the generator from their schematics. Four clean-clone
+runs of the single-ended benches as they are now (commits 822863c, e23ff48,
+2f1e979 and 1a59e3f) took 6231 to 7012 s with the differential configuration
+of that time, so the CPU time of the same work moves by about 12 % from run to
+run on this machine. The design notes (run time) list each cut of the
+single-ended benches, its CPU time a run, and every figure that it moved.
+
+The extraction of the drawn differential track-and-hold costs no simulation
+time, because the differential configuration simulates it with each
+transistor's fingers joined (`scripts/merge_fingers.py`): 148 devices, as
+many as the schematics, and 626 wiring capacitors. Before, the bias block and
+the four switch blocks were simulated from Magic's netlists with one
+transistor a finger, so the differential configuration's CPU time fell from
+4426 to 2533 s with every figure now from the extraction. Split into fingers
+(796 transistors), a `diff_function` run at tt took three times as long. The
+extraction's cost goes instead to the three new drawn configurations (about
+490 s of CPU on the small configurations' core, of which the assembly's own
+row took 166 s and its planted layout fault 136 s, both on Magic's netlist)
+and to `signoff extract` and the joining before the runs (about 10 s).
 
 The bench times below, from the same run, are printed by `python3 -m
 measure.runtime`. The wall time of a bench spans its first run's start to its
@@ -131,34 +144,34 @@ three decks at once, so its CPU time is above its run time.
 
 | bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
 | --- | --- | --- | --- | --- | --- | --- |
-| sfdr | 4 | 248 | 1800 | 948 | 941 | 3 |
-| offset (30 mismatch seeds) | 30 | 15 | 1800 | 392 | 371 | 1 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 294 | 266 | 1 |
-| fault input_switch_narrow (model bench) | 1 | 238 | 2700 | 238 | 381 | 0 |
-| model | 1 | 221 | 2700 | 221 | 358 | 6 |
-| function | 4 | 57 | 1800 | 221 | 215 | 1 |
-| startup (three ramps) | 12 | 19 | 1800 | 99 | 90 | 0 |
-| settling | 4 | 25 | 1800 | 97 | 95 | 0 |
-| pm_track | 4 | 18 | 1800 | 67 | 65 | 0 |
-| power | 1 | 46 | 1800 | 46 | 44 | 2 |
-| noise | 1 | 23 | 1800 | 23 | 18 | 1 |
-| fault bias_tie_missing (kit_rules) | 4 | 2 | 1800 | 8 | not read | |
-| kit_rules | 4 | 2 | 1800 | 5 | not read | |
-| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 240 | 2700 | 1568 | 1556 | 5 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 163 | 1800 | 626 | 620 | 1 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 15 | 1800 | 559 | 530 | 0 |
-| diff_offset (30 mismatch seeds) | 30 | 16 | 1800 | 381 | 360 | 1 |
-| diff_function (input common mode 1.65 and 1.55 V) | 8 | 51 | 1800 | 367 | 359 | 0 |
-| diff_cm_step | 4 | 54 | 1800 | 205 | 199 | 2 |
-| fault cmfb_sign_turned (diff_function) | 4 | 50 | 1800 | 193 | 188 | 0 |
-| diff_recovery | 4 | 41 | 1800 | 163 | 160 | 0 |
-| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 23 | 1800 | 155 | 145 | 5 |
-| diff_pm_track | 4 | 15 | 1800 | 57 | 54 | 0 |
-| diff_startup (three ramps) | 12 | 8 | 1800 | 54 | 47 | 0 |
-| diff_stage1 | 4 | 13 | 1800 | 49 | 46 | 0 |
-| diff_power | 1 | 38 | 1800 | 38 | 38 | 0 |
-| diff_noise | 1 | 14 | 1800 | 14 | 12 | 0 |
-| opamp_fd | 4 | 1 | 1800 | 5 | 2 | 0 |
+| sfdr | 4 | 246 | 1800 | 929 | 923 | 3 |
+| offset (30 mismatch seeds) | 30 | 14 | 1800 | 372 | 349 | 2 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 10 | 1800 | 315 | 284 | 1 |
+| model | 1 | 225 | 2700 | 225 | 354 | 11 |
+| function | 4 | 55 | 1800 | 206 | 202 | 0 |
+| fault input_switch_narrow (model bench) | 1 | 205 | 2700 | 205 | 325 | 2 |
+| startup (three ramps) | 12 | 18 | 1800 | 95 | 88 | 0 |
+| settling | 4 | 25 | 1800 | 92 | 90 | 0 |
+| pm_track | 4 | 16 | 1800 | 60 | 57 | 0 |
+| power | 1 | 50 | 1800 | 50 | 44 | 6 |
+| noise | 1 | 25 | 1800 | 25 | 17 | 4 |
+| kit_rules | 4 | 4 | 1800 | 13 | not read | |
+| fault bias_tie_missing (kit_rules) | 4 | 3 | 1800 | 11 | not read | |
+| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 149 | 2700 | 923 | 914 | 3 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 99 | 1800 | 371 | 366 | 1 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 299 | 271 | 0 |
+| diff_function (input common mode 1.65 and 1.55 V) | 8 | 27 | 1800 | 200 | 192 | 1 |
+| diff_offset (30 mismatch seeds) | 30 | 8 | 1800 | 194 | 172 | 2 |
+| diff_cm_step | 4 | 28 | 1800 | 105 | 101 | 0 |
+| diff_recovery | 4 | 29 | 1800 | 103 | 91 | 9 |
+| fault cmfb_sign_turned (diff_function) | 4 | 26 | 1800 | 99 | 95 | 0 |
+| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 11 | 1800 | 84 | 77 | 1 |
+| opamp_fd | 4 | 9 | 1800 | 33 | 31 | 0 |
+| diff_pm_track | 4 | 9 | 1800 | 31 | 30 | 0 |
+| diff_startup (three ramps) | 12 | 5 | 1800 | 29 | 22 | 0 |
+| diff_stage1 | 4 | 8 | 1800 | 28 | 25 | 0 |
+| diff_power | 1 | 21 | 1800 | 21 | 20 | 0 |
+| diff_noise | 1 | 8 | 1800 | 8 | 7 | 0 |
 
 Every bench's longest run is within a third of its time-out. diff_sfdr and
 the model bench have 45 minutes of their own, and the others signoff's
