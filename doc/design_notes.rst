@@ -2059,7 +2059,8 @@ gap 0.4654 against 0.4659 ns and clk to the last phase 1.2339 against
 1.2346 ns, in 17.8 s against 62.0 s. The single-ended configuration keeps
 Magic's netlist. The held error at zero input of the drawn differential
 track-and-hold reads 0.006 to 0.013 mV on Magic's netlist (assembly row) and
-the differential hold offset's mean 0.0 mV on the joined one.
+the mean of the 30 mismatch seeds of the differential hold offset -0.02 mV on
+the joined one.
 
 Extracted against schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
