@@ -3,7 +3,7 @@ import os
 
 import pya
 
-from common import Block, fail
+from common import METALS, Block, fail
 
 PIN_METALS = {30: "Metal3", 50: "Metal4"}
 ROUTE_METALS = ["Metal3", "Metal4", "Metal5"]
@@ -73,7 +73,6 @@ class Assembly(Block):
         super().__init__(name)
         self.gds = os.environ.get("LAYOUT_OUT", "build/gds")
         self.leaves = {}
-        self.lengths = {}
 
     def leaf(self, name, x, y, mirror=False, block=None, flip=False):
         """Place a drawn block under its own name, or a second copy of one under a new name."""
@@ -102,9 +101,8 @@ class Assembly(Block):
         self.wire(layer, x1, y1, x2, y2, width)
 
     def guarded_via(self, lower, upper, x, y, pins=()):
-        metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-        first, last = metals.index(lower), metals.index(upper)
-        for metal in metals[first:last + 1]:
+        first, last = METALS.index(lower), METALS.index(upper)
+        for metal in METALS[first:last + 1]:
             self.guard(metal, pya.DBox(x - 0.2, y - 0.2, x + 0.2, y + 0.2), pins)
             self.box(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         for index in range(first, last):
@@ -114,8 +112,8 @@ class Assembly(Block):
         metal, box = self.leaves[key].pin(label)
         return metal, box, (box.center().x, box.center().y)
 
-    def route(self, net, start, steps, end=None, width=SIGNAL, port=None, name=None):
-        """Straight segments from a pin or point through each (layer, x, y) step, vias at layer changes."""
+    def route(self, net, start, steps, end=None, width=SIGNAL, port=None):
+        """Straight segments from a pin or point through each (layer, x, y) step, vias at layer changes; their length."""
         allowed = []
         if isinstance(start[1], str):
             layer, box, point = self.leaf_pin(*start)
@@ -142,6 +140,5 @@ class Assembly(Block):
         if port is not None:
             half = max(width, 0.3) / 2
             self.pin(layer, port, point[0] - half, point[1] - half, point[0] + half, point[1] + half)
-        self.lengths[name or net] = length
         print(f"{self.name}: routed {net}")
         return length

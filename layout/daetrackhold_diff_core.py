@@ -9,7 +9,7 @@ from common import fail, output_path  # noqa: E402
 block = Assembly("daetrackhold_diff_core")
 pin = block.leaf_pin
 route = block.route
-HALVES = {"p": -1, "n": 1}
+HALVES = ("p", "n")
 
 # Sampling switches level with the op-amp inputs, bootstrap switches beside them as in the single-ended core
 SAMPLE_Y = 0.0

@@ -60,7 +60,7 @@ def flatten(cells, top, prefix="", nets=None):
         name = prefix + words[0].lower()
         if model in cells:
             devices += flatten(cells, model, name + "_", dict(zip(cells[model][0], connected)))
-        elif MOS.match(" ".join(words[:6] + ["w=0"])) and len(connected) == 4:
+        elif re.fullmatch(r"sg13_hv_[np]mos", model) and len(connected) == 4:
             length = parameters(" ".join(word for word in words[6:] if "=" in word)).get("l", "")
             devices.append((name, *connected, model, length))
     return devices
@@ -78,7 +78,6 @@ def schematic_names(devices):
 def merge(lines, names=None):
     """Return the netlist with parallel fingers joined, and the device counts before and after."""
     groups = {}
-    order = []
     kept = []
     for line in lines:
         match = MOS.match(line.strip())
@@ -97,7 +96,6 @@ def merge(lines, names=None):
         key = (model, gate, bulk, ends, found["l"], found.get("pre_layout", ""))
         if key not in groups:
             groups[key] = {"name": name, "fingers": 0, **{item: 0.0 for item in SUMMED}}
-            order.append(key)
             kept.append(key)
         group = groups[key]
         group["fingers"] += 1
@@ -130,7 +128,7 @@ def merge(lines, names=None):
             line += f" pre_layout={pre_layout}"
         merged.append(line + "\n")
     fingers = sum(group["fingers"] for group in groups.values())
-    return merged, fingers, len(order)
+    return merged, fingers, len(groups)
 
 
 def main(argv=None):
