@@ -84,7 +84,7 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit 709e480 took 1030 s (17 minutes) of wall
+The clean-clone CI run of commit e2c802f took 1042 s (17 minutes) of wall
 time on 8 cores, with SIGNOFF PASS on all eleven configurations and all seven
 planted faults caught. Every single-ended figure was the same as in the run of
 commit 822863c above, and every differential figure the same as in the run of
@@ -97,19 +97,19 @@ each `signoff run`.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| daetrackhold | 4 | 961 | 2862 |
-| daetrackhold_diff | 3 | 885 | 2533 |
-| daetrackhold_diff_core | 1 | 303 | 298 |
-| bias | 1 | 174 | 171 |
-| clock_gen_diff | 1 | 143 | 143 |
-| daetrackhold_core | 1 | 82 | 81 |
-| clock_gen | 1 | 73 | 72 |
-| opamp_fd | 1 | 50 | 51 |
-| bootstrap_switch | 1 | 44 | 44 |
-| opamp | 1 | 35 | 36 |
-| sampling_switches | 1 | 13 | 14 |
+| daetrackhold | 4 | 973 | 2888 |
+| daetrackhold_diff | 3 | 891 | 2546 |
+| daetrackhold_diff_core | 1 | 311 | 308 |
+| bias | 1 | 168 | 165 |
+| clock_gen_diff | 1 | 156 | 156 |
+| daetrackhold_core | 1 | 85 | 85 |
+| clock_gen | 1 | 69 | 69 |
+| opamp_fd | 1 | 53 | 54 |
+| bootstrap_switch | 1 | 42 | 42 |
+| opamp | 1 | 39 | 39 |
+| sampling_switches | 1 | 14 | 14 |
 
-The two large configurations took 5395 s of CPU time together, against 6481 s
+The two large configurations took 5434 s of CPU time together, against 6481 s
 in the run of commit 822863c that the sign-off on a slower machine reached and
 7384 s in the run of commit 505025d, when the differential benches still
 simulated the op-amp and the generator from their schematics. Four clean-clone
@@ -125,11 +125,11 @@ transistor's fingers joined (`scripts/merge_fingers.py`): 148 devices, as
 many as the schematics, and 626 wiring capacitors. Before, the bias block and
 the four switch blocks were simulated from Magic's netlists with one
 transistor a finger, so the differential configuration's CPU time fell from
-4426 to 2533 s with every figure now from the extraction. Split into fingers
+4426 to 2546 s with every figure now from the extraction. Split into fingers
 (796 transistors), a `diff_function` run at tt took three times as long. The
 extraction's cost goes instead to the three new drawn configurations (about
-490 s of CPU on the small configurations' core, of which the assembly's own
-row took 166 s and its planted layout fault 136 s, both on Magic's netlist)
+520 s of CPU on the small configurations' core, of which the assembly's own
+row took 168 s and its planted layout fault 143 s, both on Magic's netlist)
 and to `signoff extract` and the joining before the runs (about 10 s).
 
 The bench times below, from the same run, are printed by `python3 -m
@@ -144,40 +144,40 @@ three decks at once, so its CPU time is above its run time.
 
 | bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
 | --- | --- | --- | --- | --- | --- | --- |
-| sfdr | 4 | 246 | 1800 | 929 | 923 | 3 |
-| offset (30 mismatch seeds) | 30 | 14 | 1800 | 372 | 349 | 2 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 10 | 1800 | 315 | 284 | 1 |
-| model | 1 | 225 | 2700 | 225 | 354 | 11 |
-| function | 4 | 55 | 1800 | 206 | 202 | 0 |
-| fault input_switch_narrow (model bench) | 1 | 205 | 2700 | 205 | 325 | 2 |
-| startup (three ramps) | 12 | 18 | 1800 | 95 | 88 | 0 |
-| settling | 4 | 25 | 1800 | 92 | 90 | 0 |
-| pm_track | 4 | 16 | 1800 | 60 | 57 | 0 |
-| power | 1 | 50 | 1800 | 50 | 44 | 6 |
-| noise | 1 | 25 | 1800 | 25 | 17 | 4 |
-| kit_rules | 4 | 4 | 1800 | 13 | not read | |
+| sfdr | 4 | 233 | 1800 | 879 | 872 | 3 |
+| offset (30 mismatch seeds) | 30 | 17 | 1800 | 399 | 374 | 3 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 11 | 1800 | 338 | 306 | 2 |
+| fault input_switch_narrow (model bench) | 1 | 221 | 2700 | 221 | 358 | 1 |
+| model | 1 | 216 | 2700 | 216 | 335 | 11 |
+| function | 4 | 52 | 1800 | 201 | 197 | 0 |
+| startup (three ramps) | 12 | 19 | 1800 | 103 | 96 | 1 |
+| settling | 4 | 26 | 1800 | 96 | 94 | 0 |
+| pm_track | 4 | 21 | 1800 | 69 | 66 | 0 |
+| power | 1 | 45 | 1800 | 45 | 41 | 4 |
+| noise | 1 | 28 | 1800 | 28 | 17 | 7 |
+| kit_rules | 4 | 4 | 1800 | 14 | not read | |
 | fault bias_tie_missing (kit_rules) | 4 | 3 | 1800 | 11 | not read | |
-| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 149 | 2700 | 923 | 914 | 3 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 99 | 1800 | 371 | 366 | 1 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 9 | 1800 | 299 | 271 | 0 |
-| diff_function (input common mode 1.65 and 1.55 V) | 8 | 27 | 1800 | 200 | 192 | 1 |
-| diff_offset (30 mismatch seeds) | 30 | 8 | 1800 | 194 | 172 | 2 |
-| diff_cm_step | 4 | 28 | 1800 | 105 | 101 | 0 |
-| diff_recovery | 4 | 29 | 1800 | 103 | 91 | 9 |
-| fault cmfb_sign_turned (diff_function) | 4 | 26 | 1800 | 99 | 95 | 0 |
-| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 11 | 1800 | 84 | 77 | 1 |
-| opamp_fd | 4 | 9 | 1800 | 33 | 31 | 0 |
-| diff_pm_track | 4 | 9 | 1800 | 31 | 30 | 0 |
-| diff_startup (three ramps) | 12 | 5 | 1800 | 29 | 22 | 0 |
-| diff_stage1 | 4 | 8 | 1800 | 28 | 25 | 0 |
-| diff_power | 1 | 21 | 1800 | 21 | 20 | 0 |
-| diff_noise | 1 | 8 | 1800 | 8 | 7 | 0 |
+| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 135 | 2700 | 887 | 877 | 3 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 97 | 1800 | 377 | 373 | 1 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 8 | 1800 | 294 | 264 | 0 |
+| diff_function (input common mode 1.65 and 1.55 V) | 8 | 31 | 1800 | 214 | 206 | 1 |
+| diff_offset (30 mismatch seeds) | 30 | 9 | 1800 | 199 | 179 | 1 |
+| fault cmfb_sign_turned (diff_function) | 4 | 32 | 1800 | 115 | 111 | 0 |
+| diff_recovery | 4 | 29 | 1800 | 103 | 93 | 7 |
+| diff_cm_step | 4 | 25 | 1800 | 95 | 92 | 0 |
+| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 13 | 1800 | 84 | 73 | 5 |
+| opamp_fd | 4 | 12 | 1800 | 41 | 39 | 0 |
+| diff_startup (three ramps) | 12 | 6 | 1800 | 36 | 28 | 0 |
+| diff_pm_track | 4 | 8 | 1800 | 31 | 28 | 0 |
+| diff_stage1 | 4 | 8 | 1800 | 30 | 27 | 0 |
+| diff_power | 1 | 27 | 1800 | 27 | 27 | 0 |
+| diff_noise | 1 | 9 | 1800 | 9 | 8 | 0 |
 
 Every bench's longest run is within a third of its time-out. diff_sfdr and
 the model bench have 45 minutes of their own, and the others signoff's
 default of 30 minutes. A machine of this kind has taken twice this machine's
 time for the same run, and there the longest run, an sfdr record, would
-take about 9 minutes.
+take about 8 minutes.
 
 Each long single-ended bench takes its largest time step from a step study
 whose table is in the design notes (run time). The sfdr records run at a
@@ -428,38 +428,38 @@ the held error at tt by 0.08 mV and the clock figures by less than 1 ps
 that its row names (tt, ss_hot, ss_cold, ff_cold). The rows are the project's
 own, from the differential plan.
 
-| figure | limit | worst | where |
-| --- | --- | --- | --- |
-| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.69 mV | tt |
-| differential held error, eight levels | at most 20 mV | 4.05 mV | ff_cold |
-| differential held error, input common mode 1.55 V, eight levels from -1.4 to +1.4 V | at most 20 mV | 3.56 mV | ff_cold |
-| output common mode from vcm at the read instants | at most 25 mV | 9.67 mV | ss_cold |
-| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 80.7 dB | ss_hot |
-| differential SFDR, three mismatch seeds | at least 70 dB | 78.5 dB | ss_hot |
-| differential SFDR at typical (stretch) | at least 80 dB | 100.6 dB | tt |
-| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 30.8 ns | ss_cold |
-| settling of a 1.4 V step, input common mode 1.55 V | at most 40 ns | 29.4 ns | ss_cold |
-| output common mode within 1 mV after a 0.1 V input common-mode step up or down | at most 40 ns | 29.5 ns | ff_cold |
-| differential output change for that step, at 1.4 V | at most 1 mV | 0.040 mV | ss_hot |
-| differential hold-loop margin | at least 60 deg | 64.7 deg | ss_hot |
-| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 63.5 deg | ss_hot |
-| output common-mode loop margin in hold | at least 60 deg | 116.7 deg | ff_cold |
-| first-stage common-mode loop margin | at least 60 deg | 122.7 deg | ff_cold |
-| differential track-loop margin | at least 45 deg | 48.0 deg | ss_hot |
-| output common-mode loop margin in track | at least 45 deg | 112.1 deg | ff_cold |
-| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.41 and +0.37 mV | tt |
-| differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.8 uV | tt, 110 C |
-| supply power | at most 7.2 mW | 6.98 mW | tt |
-| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 51.0 dB | ss_hot, 4.06 MHz |
-| bias start-up time, three ramps | at most 5 us | 3.47 us | ss_hot, ramp 0 |
-| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold |
-| start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot |
-| clock phase gap at the phase nets | at least 0.3 ns | 0.393 ns | ff_cold |
-| clk to the last phase | at most 2 ns | 1.872 ns | ss_hot |
-| complement skew at the phase nets | at most 0.2 ns | 0.046 ns | ss_cold |
-| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.01 mV | ff_cold |
-| output common mode, same hold | at most 25 mV | 18.7 mV | ss_cold |
-| open-loop differential gain over the output span (`opamp_fd` alone, extracted) | at least 66 dB | 69.3 dB | ss_hot |
+| figure | limit | worst | where | source |
+| --- | --- | --- | --- | --- |
+| differential held error, eight levels from -1.6 to +1.6 V (tt) | at most 20 mV | 3.69 mV | tt | extracted layout |
+| differential held error, eight levels | at most 20 mV | 4.05 mV | ff_cold | extracted layout |
+| differential held error, input common mode 1.55 V, eight levels from -1.4 to +1.4 V | at most 20 mV | 3.56 mV | ff_cold | extracted layout |
+| output common mode from vcm at the read instants | at most 25 mV | 9.67 mV | ss_cold | extracted layout |
+| differential SFDR, 4.84 MHz, 3.2 Vpp | at least 70 dB | 80.7 dB | ss_hot | extracted layout |
+| differential SFDR, three mismatch seeds | at least 70 dB | 78.5 dB | ss_hot | extracted layout |
+| differential SFDR at typical (stretch) | at least 80 dB | 100.6 dB | tt | extracted layout |
+| settling of a 1.6 V differential hold step to 0.4 mV | at most 40 ns | 30.8 ns | ss_cold | extracted layout |
+| settling of a 1.4 V step, input common mode 1.55 V | at most 40 ns | 29.4 ns | ss_cold | extracted layout |
+| output common mode within 1 mV after a 0.1 V input common-mode step up or down | at most 40 ns | 29.5 ns | ff_cold | extracted layout |
+| differential output change for that step, at 1.4 V | at most 1 mV | 0.040 mV | ss_hot | extracted layout |
+| differential hold-loop margin | at least 60 deg | 64.7 deg | ss_hot | extracted layout |
+| differential hold-loop margin, 10 mismatch seeds | at least 60 deg | 63.5 deg | ss_hot | extracted layout |
+| output common-mode loop margin in hold | at least 60 deg | 116.7 deg | ff_cold | extracted layout |
+| first-stage common-mode loop margin | at least 60 deg | 122.7 deg | ff_cold | extracted layout |
+| differential track-loop margin | at least 45 deg | 48.0 deg | ss_hot | extracted layout |
+| output common-mode loop margin in track | at least 45 deg | 112.1 deg | ff_cold | extracted layout |
+| differential hold offset, mean minus and plus 3 sigma, 30 seeds | within 5 mV | -0.41 and +0.37 mV | tt | extracted layout |
+| differential output noise, .noise estimate plus kT/C | at most 200 uV | 181.8 uV | tt, 110 C | extracted layout |
+| supply power | at most 7.2 mW | 6.98 mW | tt | extracted layout |
+| supply rejection, 20 mV at 1.09 and 4.06 MHz | at least 50 dB | 51.0 dB | ss_hot, 4.06 MHz | extracted layout |
+| bias start-up time, three ramps | at most 5 us | 3.47 us | ss_hot, ramp 0 | extracted layout |
+| bias reference current after start-up | at least 5 uA | 16.2 uA | ss_cold | extracted layout |
+| start-up device current after start-up | at most 1 % | 3.2e-5 % | ss_hot | extracted layout |
+| clock phase gap at the phase nets | at least 0.3 ns | 0.393 ns | ff_cold | extracted layout |
+| clk to the last phase | at most 2 ns | 1.872 ns | ss_hot | extracted layout |
+| complement skew at the phase nets | at most 0.2 ns | 0.046 ns | ss_cold | extracted layout |
+| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.01 mV | ff_cold | extracted layout |
+| output common mode, same hold | at most 25 mV | 18.7 mV | ss_cold | extracted layout |
+| open-loop differential gain over the output span (`opamp_fd` alone, extracted) | at least 66 dB | 69.3 dB | ss_hot | extracted layout |
 
 Every row is met on the extraction, and the configuration ends in `SIGNOFF
 PASS`. `signoff/pending` keeps the model and the datasheet section of the
