@@ -124,6 +124,13 @@ its sampling switch before clk rises, because the rising edge closes the
 bottom-plate switch at once and vout then slews back towards vcm. Inside the
 window vout moves by at most 0.78 mV (half an LSB of a 10-bit 1.6 V span).
 
+These figures, and the settling and held-error figures below, are for a 1 pF
+that stays on vout through track and hold, so that it starts each hold at
+vcm. Connect your SAR's sampling capacitor to vout by the time clk falls, at
+vcm if it was switched off. A capacitor switched onto vout later in the hold,
+for example at the start of the valid window, pulls vout away from the held
+sample, and vout does not settle again before clk rises.
+
 Performance
 -----------
 

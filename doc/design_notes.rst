@@ -2232,13 +2232,13 @@ wiring of cmfb it reads 51.5 dB, and without that of tail and tailg 51.4 dB
 netlist of commit 1021c98). A later drawing of the op-amp can mirror its
 first-stage tracks as well as its devices.
 
-The output common mode in the tenth hold after the start with the pair cut
-off rises from 13.8 to 18.7 mV at ss_cold because of cmfb's 289 fF of
-wiring, 282 fF of it in the op-amp: 121 fF to vdd, 47 fF to the two outputs,
-44 fF to phi2 and phi2b and 23 fF to vbpf. The refresh shares its 0.25 pF
-steps with that node as well as with the 1 pF of sense capacitance. With
-cmfb's wiring taken out the row reads 13.4 mV, and without its 121 fF to vdd
-alone 18.0 mV (``signoff sim`` of ``diff_recovery`` at ss_cold, as above).
+The output common mode in the tenth hold after the start with both outputs,
+both x nodes and cmfb at vdd rises from 13.8 to 18.7 mV at ss_cold because of
+cmfb's 289 fF of wiring, 282 fF of it in the op-amp: 121 fF to vdd, 47 fF to
+the two outputs, 44 fF to phi2 and phi2b and 23 fF to vbpf. The refresh shares
+its 0.25 pF steps with that node as well as with the 1 pF of sense capacitance.
+With cmfb's wiring taken out the row reads 13.4 mV, and without its 121 fF to
+vdd alone 18.0 mV (``signoff sim`` of ``diff_recovery`` at ss_cold, as above).
 
 Planted layout fault
 ^^^^^^^^^^^^^^^^^^^^

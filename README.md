@@ -305,6 +305,13 @@ vout is valid from 40 ns after clk falls until clk rises. The SAR's sampling
 switch must be fully open before clk rises, because the rising edge closes the
 bottom-plate switch at once and vout then slews back towards vcm.
 
+The window, settling and held-error figures are for a 1 pF that stays on vout
+through track and hold, so that it starts each hold at vcm. Connect the SAR's
+sampling capacitor to vout by the time clk falls, at vcm if it was switched
+off. A capacitor switched onto vout later in the hold, for example at the start
+of the valid window, pulls vout away from the held sample, and vout does not
+settle again before clk rises.
+
 ## Real-number model
 
 `model/daetrackhold_model.sv` is a real-number SystemVerilog model of the
@@ -400,7 +407,9 @@ drive the phase nets of both halves directly.
 The input common mode may move by 0.1 V around vcm. At the ends of that range
 each input must still stay within 0.85 to 2.45 V, so the differential span
 shrinks to 2.8 Vpp. The timing and the output-valid window are those of the
-single-ended design.
+single-ended design. Its figures are likewise for a 1 pF that stays on each
+output through track and hold, so that each starts every hold at vcm: connect
+each SAR capacitor by the time clk falls, as in the single-ended design.
 
 The core `daetrackhold_diff_core` brings the op-amp outputs (ampp, ampn), the
 common-mode control node (cmfb) and the first-stage sense mid-point and load
@@ -411,7 +420,9 @@ steady state, trimmed to the common mode of a short clocked run, and check
 their operating point against that run. The trim is printed, and a trim
 above 20 mV fails the run. `diff_recovery` starts with both outputs, both x
 nodes and cmfb at vdd, with no tie, and must hold the right sample by the
-tenth hold.
+tenth hold. From the operating point with clk held low, the output common
+mode is still more than 25 mV from vcm at the tenth hold, so the two recovery
+rows below hold only for the start that the bench uses.
 
 ### Differential results
 
@@ -457,8 +468,8 @@ own, from the differential plan.
 | clock phase gap at the phase nets | at least 0.3 ns | 0.393 ns | ff_cold | extracted layout |
 | clk to the last phase | at most 2 ns | 1.872 ns | ss_hot | extracted layout |
 | complement skew at the phase nets | at most 0.2 ns | 0.046 ns | ss_cold | extracted layout |
-| differential held error, tenth hold after starting with the pair cut off | at most 20 mV | 2.01 mV | ff_cold | extracted layout |
-| output common mode, same hold | at most 25 mV | 18.7 mV | ss_cold | extracted layout |
+| differential held error, tenth hold after a start with both outputs, both x nodes and cmfb at vdd | at most 20 mV | 2.01 mV | ff_cold | extracted layout |
+| output common mode from vcm, same hold and start | at most 25 mV | 18.7 mV | ss_cold | extracted layout |
 | open-loop differential gain over the output span (`opamp_fd` alone, extracted) | at least 66 dB | 69.3 dB | ss_hot | extracted layout |
 
 Every row is met on the extraction, and the configuration ends in `SIGNOFF
@@ -467,8 +478,9 @@ differential product as open items. The design notes (differential layout)
 compare each row with its schematic figure. The extraction takes more than a
 third of the margin of three rows: the clock delay (the phase nets carry 109
 to 199 fF of wiring, of which 54 to 67 fF is route), the supply rejection at
-4.06 MHz and the output common mode after the start with the pair cut off,
-both set by the op-amp's own wiring.
+4.06 MHz and the output common mode in the tenth hold after the start with
+both outputs, both x nodes and cmfb at vdd, both set by the op-amp's own
+wiring.
 
 The layout plots `doc/layout_opamp_fd.png`, `doc/layout_clock_gen_diff.png`
 and `doc/layout_daetrackhold_diff_core.png` show the drawn op-amp, the
