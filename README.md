@@ -407,9 +407,10 @@ drive the phase nets of both halves directly.
 The input common mode may move by 0.1 V around vcm. At the ends of that range
 each input must still stay within 0.85 to 2.45 V, so the differential span
 shrinks to 2.8 Vpp. The timing and the output-valid window are those of the
-single-ended design. Its figures are likewise for a 1 pF that stays on each
-output through track and hold, so that each starts every hold at vcm: connect
-each SAR capacitor by the time clk falls, as in the single-ended design.
+single-ended design. The differential figures are likewise for a 1 pF that
+stays on each output through track and hold, so that each starts every hold at
+vcm: connect each SAR capacitor by the time clk falls, as in the single-ended
+design.
 
 The core `daetrackhold_diff_core` brings the op-amp outputs (ampp, ampn), the
 common-mode control node (cmfb) and the first-stage sense mid-point and load
