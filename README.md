@@ -84,40 +84,44 @@ to the 2.45 V level, which is gain error. The design notes keep the attempts.
 
 ### Sign-off run time
 
-The clean-clone CI run of commit e2c802f took 1042 s (17 minutes) of wall
-time on 8 cores, with SIGNOFF PASS on all eleven configurations and all seven
-planted faults caught. Every single-ended figure was the same as in the run of
-commit 822863c above, and every differential figure the same as in the run of
-commit 1021c98 below. `scripts/signoff_all.sh` gives each large configuration
-its own share of the cores, in proportion to its CPU time, and runs the
-configurations of the drawn blocks one after another on the remaining core.
-No configuration is niced, so no run waits for a core that another
-configuration holds. The wall and CPU (user plus system) times are bash's, for
-each `signoff run`.
+The clean-clone CI run of commit 3236736 took 1540 s (26 minutes) of wall time
+on 8 cores, with SIGNOFF PASS on all eleven configurations and all seven
+planted faults caught. Every worst figure in the two results tables was the
+same as in the runs that they name (822863c single-ended, 1021c98 differential)
+but one: the Metal1 space beside wide lines, which the single-ended
+configuration reads over every drawn GDS, was 0.51 um, in the differential
+op-amp and assembly drawn since 822863c, against 0.72 um in the single-ended
+blocks. `scripts/signoff_all.sh` gives each large configuration its own share
+of the cores, in proportion to its CPU time, and runs the configurations of the
+drawn blocks one after another on the remaining core. No configuration is
+niced, so no run waits for a core that another configuration holds. The wall
+and CPU (user plus system) times are bash's, for each `signoff run`.
 
 | configuration | cores | wall s | CPU s |
 | --- | --- | --- | --- |
-| daetrackhold | 4 | 973 | 2888 |
-| daetrackhold_diff | 3 | 891 | 2546 |
-| daetrackhold_diff_core | 1 | 311 | 308 |
-| bias | 1 | 168 | 165 |
-| clock_gen_diff | 1 | 156 | 156 |
-| daetrackhold_core | 1 | 85 | 85 |
-| clock_gen | 1 | 69 | 69 |
-| opamp_fd | 1 | 53 | 54 |
-| bootstrap_switch | 1 | 42 | 42 |
-| opamp | 1 | 39 | 39 |
-| sampling_switches | 1 | 14 | 14 |
+| daetrackhold | 4 | 1448 | 4185 |
+| daetrackhold_diff | 3 | 1252 | 3562 |
+| daetrackhold_diff_core | 1 | 526 | 517 |
+| bias | 1 | 220 | 216 |
+| clock_gen_diff | 1 | 215 | 215 |
+| daetrackhold_core | 1 | 109 | 109 |
+| clock_gen | 1 | 102 | 101 |
+| opamp_fd | 1 | 78 | 79 |
+| opamp | 1 | 50 | 51 |
+| bootstrap_switch | 1 | 49 | 48 |
+| sampling_switches | 1 | 19 | 20 |
 
-The two large configurations took 5434 s of CPU time together, against 6481 s
-in the run of commit 822863c that the sign-off on a slower machine reached and
-7384 s in the run of commit 505025d, when the differential benches still
-simulated the op-amp and the generator from their schematics. Four clean-clone
-runs of the single-ended benches as they are now (commits 822863c, e23ff48,
-2f1e979 and 1a59e3f) took 6231 to 7012 s with the differential configuration
-of that time, so the CPU time of the same work moves by about 12 % from run to
-run on this machine. The design notes (run time) list each cut of the
-single-ended benches, its CPU time a run, and every figure that it moved.
+The two large configurations took 7747 s of CPU time together, against 5434 s
+in the clean-clone run of commit e2c802f, whose circuits, testbenches and
+configurations are the same (1042 s of wall time), and 6481 s in the run of
+commit 822863c that the sign-off on a slower machine reached. Bench by bench,
+this run took 1.0 to 1.75 times the CPU time of the run of e2c802f, with at
+most 16 s of any bench spent waiting for a core, so the machine itself ran
+slower on this day. Four earlier clean-clone runs of the single-ended benches
+as they are now (commits 822863c, e23ff48, 2f1e979 and 1a59e3f) took 6231 to
+7012 s with the differential configuration of that time, a spread of about
+12 %. The design notes (run time) list each cut of the single-ended benches,
+its CPU time a run, and every figure that it moved.
 
 The extraction of the drawn differential track-and-hold costs no simulation
 time, because the differential configuration simulates it with each
@@ -125,11 +129,13 @@ transistor's fingers joined (`scripts/merge_fingers.py`): 148 devices, as
 many as the schematics, and 626 wiring capacitors. Before, the bias block and
 the four switch blocks were simulated from Magic's netlists with one
 transistor a finger, so the differential configuration's CPU time fell from
-4426 to 2546 s with every figure now from the extraction. Split into fingers
+4426 to 2546 s (run of commit e2c802f) with every figure now from the
+extraction. Split into fingers
 (796 transistors), a `diff_function` run at tt took three times as long. The
-extraction's cost goes instead to the three new drawn configurations (about
-520 s of CPU on the small configurations' core, of which the assembly's own
-row took 168 s and its planted layout fault 143 s, both on Magic's netlist)
+extraction's cost goes instead to the three new drawn configurations (811 s
+of CPU on the small configurations' core in the run of commit 3236736, of
+which the assembly's own row took 278 s and its planted layout fault 247 s,
+both on Magic's netlist)
 and to `signoff extract` and the joining before the runs (about 10 s).
 
 The bench times below, from the same run, are printed by `python3 -m
@@ -144,40 +150,42 @@ three decks at once, so its CPU time is above its run time.
 
 | bench or fault | runs | longest run s | time-out s | run s | CPU s | waited s |
 | --- | --- | --- | --- | --- | --- | --- |
-| sfdr | 4 | 233 | 1800 | 879 | 872 | 3 |
-| offset (30 mismatch seeds) | 30 | 17 | 1800 | 399 | 374 | 3 |
-| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 11 | 1800 | 338 | 306 | 2 |
-| fault input_switch_narrow (model bench) | 1 | 221 | 2700 | 221 | 358 | 1 |
-| model | 1 | 216 | 2700 | 216 | 335 | 11 |
-| function | 4 | 52 | 1800 | 201 | 197 | 0 |
-| startup (three ramps) | 12 | 19 | 1800 | 103 | 96 | 1 |
-| settling | 4 | 26 | 1800 | 96 | 94 | 0 |
-| pm_track | 4 | 21 | 1800 | 69 | 66 | 0 |
-| power | 1 | 45 | 1800 | 45 | 41 | 4 |
-| noise | 1 | 28 | 1800 | 28 | 17 | 7 |
-| kit_rules | 4 | 4 | 1800 | 14 | not read | |
-| fault bias_tie_missing (kit_rules) | 4 | 3 | 1800 | 11 | not read | |
-| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 135 | 2700 | 887 | 877 | 3 |
-| diff_psrr (two ripples at tt and ss_hot) | 4 | 97 | 1800 | 377 | 373 | 1 |
-| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 8 | 1800 | 294 | 264 | 0 |
-| diff_function (input common mode 1.65 and 1.55 V) | 8 | 31 | 1800 | 214 | 206 | 1 |
-| diff_offset (30 mismatch seeds) | 30 | 9 | 1800 | 199 | 179 | 1 |
-| fault cmfb_sign_turned (diff_function) | 4 | 32 | 1800 | 115 | 111 | 0 |
-| diff_recovery | 4 | 29 | 1800 | 103 | 93 | 7 |
-| diff_cm_step | 4 | 25 | 1800 | 95 | 92 | 0 |
-| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 13 | 1800 | 84 | 73 | 5 |
-| opamp_fd | 4 | 12 | 1800 | 41 | 39 | 0 |
-| diff_startup (three ramps) | 12 | 6 | 1800 | 36 | 28 | 0 |
-| diff_pm_track | 4 | 8 | 1800 | 31 | 28 | 0 |
-| diff_stage1 | 4 | 8 | 1800 | 30 | 27 | 0 |
-| diff_power | 1 | 27 | 1800 | 27 | 27 | 0 |
-| diff_noise | 1 | 9 | 1800 | 9 | 8 | 0 |
+| sfdr | 4 | 337 | 1800 | 1263 | 1255 | 4 |
+| offset (30 mismatch seeds) | 30 | 23 | 1800 | 519 | 493 | 5 |
+| pm_hold (10 seeds at 4 corners, and nominal) | 44 | 13 | 1800 | 415 | 380 | 1 |
+| fault input_switch_narrow (model bench) | 1 | 328 | 2700 | 328 | 556 | 3 |
+| model | 1 | 377 | 2700 | 377 | 568 | 16 |
+| function | 4 | 89 | 1800 | 328 | 321 | 1 |
+| startup (three ramps) | 12 | 28 | 1800 | 132 | 125 | 1 |
+| settling | 4 | 42 | 1800 | 153 | 150 | 1 |
+| pm_track | 4 | 19 | 1800 | 75 | 72 | 0 |
+| power | 1 | 73 | 1800 | 73 | 69 | 4 |
+| noise | 1 | 32 | 1800 | 32 | 24 | 4 |
+| kit_rules | 4 | 5 | 1800 | 18 | not read | |
+| fault bias_tie_missing (kit_rules) | 4 | 5 | 1800 | 19 | not read | |
+| diff_sfdr (4 corners, and 3 mismatch seeds at ss_hot) | 7 | 193 | 2700 | 1165 | 1154 | 3 |
+| diff_psrr (two ripples at tt and ss_hot) | 4 | 137 | 1800 | 494 | 487 | 2 |
+| diff_pm_hold (10 seeds at 4 corners, and nominal) | 44 | 14 | 1800 | 451 | 419 | 0 |
+| diff_function (input common mode 1.65 and 1.55 V) | 8 | 38 | 1800 | 259 | 251 | 1 |
+| diff_offset (30 mismatch seeds) | 30 | 12 | 1800 | 338 | 314 | 0 |
+| fault cmfb_sign_turned (diff_function) | 4 | 49 | 1800 | 187 | 180 | 0 |
+| diff_recovery | 4 | 35 | 1800 | 132 | 128 | 1 |
+| diff_cm_step | 4 | 45 | 1800 | 163 | 150 | 10 |
+| diff_settling (input common mode 1.65 and 1.55 V) | 8 | 20 | 1800 | 119 | 107 | 6 |
+| opamp_fd | 4 | 17 | 1800 | 60 | 57 | 2 |
+| diff_startup (three ramps) | 12 | 9 | 1800 | 55 | 46 | 0 |
+| diff_pm_track | 4 | 14 | 1800 | 50 | 47 | 0 |
+| diff_stage1 | 4 | 12 | 1800 | 43 | 40 | 0 |
+| diff_power | 1 | 28 | 1800 | 28 | 27 | 0 |
+| diff_noise | 1 | 15 | 1800 | 15 | 13 | 0 |
 
 Every bench's longest run is within a third of its time-out. diff_sfdr and
 the model bench have 45 minutes of their own, and the others signoff's
 default of 30 minutes. A machine of this kind has taken twice this machine's
-time for the same run, and there the longest run, an sfdr record, would
-take about 8 minutes.
+time for the same run. On such a machine, twice as slow as in this run, the
+longest runs would take about 13 minutes (the model bench, of 45) and
+11 minutes (an sfdr record, of 30), inside their time-outs, while the whole
+run would take about 51 minutes of wall time, beyond CI's 30-minute aim.
 
 Each long single-ended bench takes its largest time step from a step study
 whose table is in the design notes (run time). The sfdr records run at a
